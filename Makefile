@@ -1,0 +1,42 @@
+# tanlay: cells, templates and sign-off
+VENV ?= .venv
+PYTHON ?= $(VENV)/bin/python
+TANLAY ?= PYTHONPATH=$(CURDIR) $(PYTHON) -m tanlay.cli
+SOURCES := $(wildcard tanlay/*.py tanlay/*/*.py)
+
+.PHONY: all setup cells templates signoff test unit clean
+
+all: cells templates
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet --upgrade pip
+	$(VENV)/bin/pip install --no-cache-dir --quiet -e ".[test]"
+	touch $@
+
+cells: build/rtz_c/rtz_c.gds build/rtz_b/rtz_b.gds
+
+build/rtz_c/rtz_c.gds: $(SOURCES) $(VENV)/.installed
+	$(TANLAY) cell rtz --weight 1 --unit-w 3.4 --unit-l 30 --cascode --name rtz_c --out build/rtz_c
+
+build/rtz_b/rtz_b.gds: $(SOURCES) $(VENV)/.installed
+	$(TANLAY) cell rtz --weight 4 --unit-w 3.4 --unit-l 30 --cascode --name rtz_b --out build/rtz_b
+
+# the committed templates and grids cover the variants of both cells
+templates: build/tech/templates.yaml
+
+build/tech/templates.yaml: $(SOURCES) $(VENV)/.installed
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m tanlay.tech.regenerate build/tech
+
+signoff: cells templates
+	signoff run signoff/dacarray.toml
+
+unit: $(VENV)/.installed
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q
+
+test: unit signoff
+
+clean:
+	rm -rf build

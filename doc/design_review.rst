@@ -1,0 +1,152 @@
+Design review
+=============
+
+This table keeps the ten findings of *Design review of the plan*. The plan
+was fixed for all of them before any design work started, and no requirement
+was eased on the way. The status column says which findings a test or run
+covers today and which are still open.
+
+Today the project is on its first issue, which builds the dual return-to-zero
+cells ``rtz_c`` and ``rtz_b`` with their layout generators, netlist writers and
+DRC, LVS and extraction sign-off by ``signoff``. Everything that needs the
+array, the benches or the digital stream is therefore still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 6 22 20 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - The kit's latch-up rules ask for a ptap within 20 µm of every N+ active
+       (LU.b) and an ntap within 20 µm of every P+ active (LU.a). With the
+       isolated p-well tied only by its ring, tiles 90 µm away from the ring
+       and each cell on its own would fail DRC on a clean build.
+     - high
+     - Every unit tile, dummy tile and latch strip carries its own tap strips.
+       They are placed symmetrically, so no centroid moves.
+     - ``signoff`` DRC on ``rtz_c``, ``rtz_b`` and ``dacarray``
+     - Partly covered. DRC on ``rtz_c`` and ``rtz_b`` runs now, and each cell
+       carries its own tap strips that meet both distances. DRC on
+       ``dacarray`` is open until the array is built.
+   * - 2
+     - On the plan's own figures CI needed 64.5 minutes on two cores. The
+       per-run times came from a netlist smaller than the array, and the
+       swapper fault repeated all 200 Monte Carlo runs.
+     - high
+     - ``array_mc`` is kept lean (a walk of 48 steps), compliance and gain are
+       measured in the 10 plain runs only, and the transient lasts five
+       periods. Every run has a time budget, the measured bench times are
+       recorded, and CI logs its wall time.
+     - The CI wall-time log, and bench timings on the extracted array at ss
+     - Open. The timings come with the first array issue, which times each
+       bench on the extracted array at ss, and the wall-time log comes with
+       the full CI run.
+   * - 3
+     - A 1 kHz tone makes 10.67 cycles in 2^16 clocks and is not coherent. An
+       ideal modulator then reads 43.5 dB through a Hann window, and no sample
+       can pass ``snr_yield``.
+     - high
+     - The tone makes exactly 43 cycles in 2^18 clocks, after 4,096 clocks of
+       settling. The record is weighted with a periodic Hann window, and the
+       noise is taken from bins 2 to 853.
+     - The SNR script against the closed-form 133.3 dB of an ideal modulator,
+       within 1 dB
+     - Open. It comes with the SNR script (``benches/snr.py``) and the
+       reference model.
+   * - 4
+     - A stuck swapper was not certain to fail ``snr_yield``. In three
+       independent models a stuck swapper in scrambler C still let 37 to 40 of
+       40 samples pass, and one in scrambler B let 30 to 40 of 40 pass when
+       harmonics were not counted as noise.
+     - high
+     - The SNR counts every in-band bin except the tone, harmonics included.
+       The fault sits in a last-stage swapper of scrambler B and is planted
+       only after the model shows fewer than 36 of 40 samples passing. A
+       scrambler C case, if one is written, is kept as a listed miss.
+     - The ``[[fault]]`` entry for ``spec:snr_yield``, and the model run that
+       comes before it
+     - Open. It comes with the swapper fault patch, the element-bit stream
+       from Icarus and the model run on each corner's measured mismatch.
+   * - 5
+     - With the switch gates driven to VDD, the switch stays in triode at
+       1.32 V and the cascode drain tracks OUTA. A schematic check put the
+       current change at 0.10 to 0.11% at every corner, and a second one with
+       the series-stack source at 0.075 to 0.086%, against a limit of 0.1%.
+     - high
+     - The switch gates are driven from a rail VSWH of about 1.0 V, made from
+       IREF in the bias tile, so the output impedance no longer depends on
+       VDD.
+     - Compliance at 1.32 V in ``array_dc``, and the cascode fault checked
+       again on the final cell
+     - Partly built. The switch drivers of ``rtz_c`` and ``rtz_b`` take their
+       high level from the cell pin VSWH. The compliance measurement at
+       1.32 V is open, because neither the cell bench nor ``array_dc`` exists
+       yet.
+   * - 6
+     - The unit source was 17 to 34 µm long, while the kit's model and PCells
+       hold only up to 10 µm. The mismatch budget also left out the kit's
+       4 nm width error per device, which is 0.12% at W = 3.4 µm.
+     - medium
+     - The source is drawn and netlisted as a series stack of segments no
+       longer than 10 µm. The budget includes the width term and comes to
+       about 0.31% with the reference branch.
+     - A unit test that no netlist writer emits L or W over 10 µm, and
+       ``unit_mismatch``
+     - Partly covered. The size limit is covered by the netlist-writer test
+       in ``tests/test_netlist.py``. ``unit_mismatch`` is open until
+       ``array_mc`` is built.
+   * - 7
+     - L2 opens on the same rising edge that sends subcell 2 to DUMP. When the
+       bit changes, the new value steers subcell 2 to OUTA until the DUMP
+       switch takes the current, so the charge depends on the previous bit.
+       L1 has the same race on the falling edge.
+     - medium
+     - Each latch is clocked by a copy of CLK that is delayed until its
+       subcell's DUMP switch has turned on.
+     - The wrong-output charge printed by ``array_tran`` at ss and ff, and the
+       ``isi`` row
+     - Drawn. In ``rtz_c`` and ``rtz_b`` each latch is clocked from the cell's
+       own delay chain, so it opens only after its subcell's DUMP switch is
+       on. The measurement in ``array_tran`` and the ``isi`` row are open.
+   * - 8
+     - Charge windows that start at the CLK pin count the clock-to-switch
+       delay d as intersymbol interference (isi = d / T). A perfect cell with
+       d = 1 ns would read 0.6%.
+     - medium
+     - The windows start at the switching edge measured at the switch gates
+       in the same run.
+     - ``array_tran`` reading 0% on an ideal cell delayed by 1 ns, and well
+       above the limit on a non-return-to-zero variant
+     - Open. It comes with ``array_tran`` and its two reference cells, the
+       ideal delayed cell and the non-return-to-zero variant.
+   * - 9
+     - A B subcell sends 6 µA through a switch sized for a C subcell. The
+       0.20 V drop takes the cascode drain below the source's drain at an
+       output of 0.5 V and the ss corner, and the B cell falls out of
+       saturation.
+     - medium
+     - B switches are four times as wide as C switches. The stack is checked
+       per segment with the on-chip VCAS at ss and ff and at both supplies.
+     - Compliance of the B cell in ``array_dc`` at ss
+     - Partly built. The netlist writer makes the B switches four times as
+       wide as the C switches. The compliance measurement at ss is open,
+       because neither the cell bench nor ``array_dc`` exists yet.
+   * - 10
+     - The measured subcell always takes its bit from a latch that is holding.
+       A second ``.dc`` starts from fresh junction voltages and leaves the
+       latches in arbitrary states, and a signed isi below zero would slip
+       under the row's single maximum.
+     - medium
+     - Each DC bench is one continuation, with OUTA stepped by the same
+       source. At every measured step the latch outputs and the range of the
+       OUTA current are checked, and a wrong value voids the run. ``isi`` is
+       printed as a magnitude.
+     - Tests of the benches' checks on a log with a wrong latch state, and
+       ``array_dc`` itself
+     - Open. It comes with the benches and the pytest cases that feed their
+       checks a log with a wrong latch state.

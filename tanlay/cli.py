@@ -1,0 +1,142 @@
+"""The tanlay command line."""
+import argparse
+import os
+import shutil
+import sys
+import tempfile
+
+from . import gds, tech
+from .layout import LayoutError
+from .netlist import NetlistError
+from .primitives import PrimitiveError, RtzCell
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+
+
+class UsageError(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise UsageError(message)
+
+
+def microns_to_nm(text, option):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise UsageError("%s needs a number in um, not %r" % (option, text))
+    if value != value or value in (float("inf"), float("-inf")):
+        raise UsageError("%s needs a finite number in um, not %r" % (option, text))
+    nm = round(value * 1000)
+    if abs(nm - value * 1000) > 1e-6:
+        raise UsageError("%s = %s um is not on the 1 nm grid" % (option, text))
+    return nm
+
+
+def whole(text, option):
+    try:
+        return int(text)
+    except (TypeError, ValueError):
+        raise UsageError("%s needs a whole number, not %r" % (option, text))
+
+
+def signoff_config(name, out_dir):
+    """A configuration for signoff run --only drc,lvs,pex on one built folder."""
+    lines = ["# Written by tanlay cell for the folder %s; run from the project's root." % out_dir,
+             'kind = "analog"', 'kit = "%s"' % tech.KIT, 'name = "%s"' % name]
+    for corner in CORNERS:
+        lines += ["", "[[corner]]", 'name = "%s"' % corner, 'process = "%s"' % corner, "vdd = 1.08", "temp = 27"]
+    lines += ["", "[[cell]]", 'name = "%s"' % name,
+              'layout = "%s"' % os.path.join(out_dir, name + ".gds"),
+              'schematic = "%s"' % os.path.join(out_dir, name + ".spice"),
+              'parasitics = "rc"']
+    return "\n".join(lines) + "\n"
+
+
+def build_cell(cell, out_dir):
+    """Draws cell into out_dir: GDS, netlist, device templates and a signoff configuration."""
+    parent = os.path.dirname(os.path.abspath(out_dir))
+    os.makedirs(parent, exist_ok=True)
+    staging = tempfile.mkdtemp(prefix=".tanlay-", dir=parent)
+    try:
+        tech_dir = os.path.join(staging, "tech")
+        templates = tech.generate_templates(cell.variants(), tech_dir)
+        drawn = cell.layout(templates)
+        gds.write(drawn.design, os.path.join(staging, cell.cell_name + ".gds"), os.path.join(tech_dir, "devices.gds"))
+        with open(os.path.join(staging, cell.cell_name + ".spice"), "w") as stream:
+            stream.write(cell.netlist())
+        with open(os.path.join(staging, cell.cell_name + ".toml"), "w") as stream:
+            stream.write(signoff_config(cell.cell_name, os.path.relpath(out_dir) if not os.path.isabs(out_dir) else out_dir))
+        os.makedirs(out_dir, exist_ok=True)
+        for entry in os.listdir(staging):
+            target = os.path.join(out_dir, entry)
+            if os.path.isdir(target):
+                shutil.rmtree(target)
+            os.replace(os.path.join(staging, entry), target)
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    return drawn
+
+
+def command_cell(args):
+    if args.kind != "rtz":
+        raise UsageError("unknown cell kind %r (known: rtz)" % args.kind)
+    if args.kit != tech.KIT:
+        raise UsageError("unknown kit %r (known: %s)" % (args.kit, tech.KIT))
+    tech.pdk_root()
+    if not args.out:
+        raise UsageError("--out is needed")
+    weight = whole(args.weight, "--weight")
+    if weight < 1:
+        raise UsageError("--weight must be 1 or more, not %d" % weight)
+    segments = None if args.segments is None else whole(args.segments, "--segments")
+    if segments is not None and segments < 1:
+        raise UsageError("--segments must be 1 or more, not %d" % segments)
+    cell = RtzCell(
+        weight=weight,
+        unit_w=microns_to_nm(args.unit_w, "--unit-w"),
+        unit_l=microns_to_nm(args.unit_l, "--unit-l"),
+        segments=segments,
+        cascode=args.cascode,
+        name=args.name or ("rtz_w%d" % weight),
+    )
+    cell.devices()
+    drawn = build_cell(cell, args.out)
+    print("%s: %d devices, %.2f x %.2f um, in %s" % (
+        cell.cell_name, drawn.devices, drawn.width / 1000.0, drawn.height / 1000.0, args.out))
+    return 0
+
+
+def parser():
+    top = Parser(prog="tanlay", description="IHP SG13G2 layout primitives and DAC cells")
+    commands = top.add_subparsers(dest="command")
+    cell = commands.add_parser("cell", help="one DAC cell: GDS, netlist and a signoff configuration")
+    cell.add_argument("kind", help="cell kind (rtz)")
+    cell.add_argument("--weight", default="1", help="unit tiles per subcell (default 1)")
+    cell.add_argument("--unit-w", default="3.4", help="unit source width, um")
+    cell.add_argument("--unit-l", default="30", help="unit source length, um, split into segments of 10 um or less")
+    cell.add_argument("--segments", default=None, help="segments of the unit source (default: fewest of 10 um or less)")
+    cell.add_argument("--cascode", dest="cascode", action="store_true", default=True, help="cascode each unit (default)")
+    cell.add_argument("--no-cascode", dest="cascode", action="store_false", help="no cascode")
+    cell.add_argument("--name", default=None, help="cell name (default rtz_wN)")
+    cell.add_argument("--kit", default=tech.KIT, help="process kit (only %s)" % tech.KIT)
+    cell.add_argument("--out", default=None, help="output folder")
+    cell.set_defaults(run=command_cell)
+    return top
+
+
+def main(argv=None):
+    try:
+        args = parser().parse_args(argv)
+        if not getattr(args, "run", None):
+            raise UsageError("a command is needed: cell")
+        return args.run(args)
+    except (UsageError, tech.TechError, PrimitiveError, LayoutError, NetlistError, gds.GdsError) as error:
+        print("tanlay: error: %s" % error, file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

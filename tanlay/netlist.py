@@ -1,0 +1,28 @@
+"""SPICE netlist writer shared by every primitive."""
+from . import tech
+
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def um(value_nm):
+    text = ("%.3f" % (value_nm / 1000.0)).rstrip("0").rstrip(".")
+    return text + "u"
+
+
+def device_line(device):
+    """One MOS instance line; refuses sizes the kit's models do not cover."""
+    if device.kind not in MODELS:
+        raise NetlistError("%s: unknown device kind %r" % (device.name, device.kind))
+    tech.check_size(device.w, device.l)
+    return "XM%s %s %s %s %s %s w=%s l=%s ng=1 m=1" % (
+        device.name, device.d, device.g, device.s, device.b, MODELS[device.kind], um(device.w), um(device.l))
+
+
+def subckt(name, ports, body_lines):
+    if len(set(ports)) != len(ports):
+        raise NetlistError("%s: repeated port in %s" % (name, " ".join(ports)))
+    return "\n".join([".subckt %s %s" % (name, " ".join(ports))] + list(body_lines) + [".ends %s" % name]) + "\n"

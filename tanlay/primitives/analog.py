@@ -1,0 +1,97 @@
+"""Current-source tile and steering switches of a dual return-to-zero subcell."""
+import math
+
+from .. import layout as engine
+from .. import tech
+from .base import Primitive, PrimitiveError, mos
+
+
+def split_length(total, segments=None):
+    """Segment count and length of a series stack of total length (nm)."""
+    if total <= 0:
+        raise PrimitiveError("unit length must be positive")
+    if total % tech.SIZE_GRID:
+        raise PrimitiveError("unit length %g um is not on the 10 nm grid" % (total / 1000))
+    if segments is None:
+        # fewest equal segments of 10 um or less that stay on the 10 nm grid
+        segments = math.ceil(total / tech.MAX_SIZE)
+        while (total // tech.SIZE_GRID) % segments:
+            segments += 1
+    if segments < 1:
+        raise PrimitiveError("a stack needs at least one segment")
+    if total % (segments * tech.SIZE_GRID):
+        raise PrimitiveError("%g um does not split into %d equal segments on the 10 nm grid" % (total / 1000, segments))
+    length = total // segments
+    if length > tech.MAX_SIZE:
+        raise PrimitiveError("segment of %g um is longer than the kit's 10 um" % (length / 1000))
+    tech.check_size(tech.MIN_FINGER_WIDTH, length)
+    return segments, length
+
+
+class CascodeMirror(Primitive):
+    """One unit tile: a series stack of source segments under an optional cascode."""
+
+    ports = ("OUT", "VBN", "VCAS", "VSS")
+
+    def __init__(self, unit_w=3400, unit_l=30000, segments=None, cascode=True, cascode_w=2000, cascode_l=1000):
+        tech.check_size(unit_w, tech.MIN_LENGTH)
+        self.unit_w, self.unit_l = unit_w, unit_l
+        self.segments, self.segment_l = split_length(unit_l, segments)
+        self.cascode = cascode
+        self.cascode_w, self.cascode_l = cascode_w, cascode_l
+        if cascode:
+            tech.check_size(cascode_w, cascode_l)
+
+    @property
+    def cell_name(self):
+        name = "cascode_mirror_w%d_l%d_s%d" % (self.unit_w, self.unit_l, self.segments)
+        if self.cascode:
+            name += "_c%d_%d" % (self.cascode_w, self.cascode_l)
+        return name
+
+    @property
+    def ports_used(self):
+        return self.ports if self.cascode else ("OUT", "VBN", "VSS")
+
+    def devices(self):
+        top = "SRC" if self.cascode else "OUT"
+        devices = []
+        below = "VSS"
+        for index in range(self.segments):
+            above = top if index == self.segments - 1 else "N%d" % (index + 1)
+            devices.append(mos("S%d" % index, "nmos", self.unit_w, self.segment_l, above, "VBN", below))
+            below = above
+        if self.cascode:
+            devices.append(mos("C", "nmos", self.cascode_w, self.cascode_l, "OUT", "VCAS", "SRC"))
+        return devices
+
+    def subckts(self):
+        from .. import netlist
+        lines = [netlist.device_line(device) for device in self.devices()]
+        return {self.cell_name: netlist.subckt(self.cell_name, list(self.ports_used), lines)}
+
+    def layout(self, templates):
+        return engine.draw(self.cell_name, self.bands(), list(self.ports_used), templates)
+
+
+class SteeringPair(Primitive):
+    """Three switches on a common tail: to OUTA, OUTB and the throwaway node."""
+
+    ports = ("TAIL", "SA", "SB", "SD", "OUTA", "OUTB", "DUMP", "VSS")
+
+    def __init__(self, weight=1, unit_switch_w=1000, length=130):
+        if weight < 1:
+            raise PrimitiveError("weight must be 1 or more")
+        self.weight = weight
+        self.width = unit_switch_w * weight
+        self.length = length
+        tech.check_size(self.width, length)
+
+    @property
+    def cell_name(self):
+        return "steering_w%d_l%d" % (self.width, self.length)
+
+    def devices(self):
+        return [mos("A", "nmos", self.width, self.length, "OUTA", "SA", "TAIL"),
+                mos("B", "nmos", self.width, self.length, "OUTB", "SB", "TAIL"),
+                mos("D", "nmos", self.width, self.length, "DUMP", "SD", "TAIL")]

@@ -1,0 +1,67 @@
+"""Common ground of the primitives: devices, a netlist and a layout from one set of parameters."""
+from .. import layout as engine
+from .. import netlist, tech
+
+Device = engine.Device
+
+
+class PrimitiveError(Exception):
+    pass
+
+
+class Primitive:
+    """A circuit with named ports whose netlist and layout read the same devices."""
+
+    ports = ()
+
+    @property
+    def cell_name(self):
+        raise NotImplementedError
+
+    def devices(self):
+        raise NotImplementedError
+
+    def bands(self):
+        """Default layout: NMOS in one band, PMOS in the band above."""
+        devices = self.devices()
+        bands = []
+        for kind, tie in (("nmos", "VSS"), ("pmos", "VDD")):
+            chosen = [device for device in devices if device.kind == kind]
+            if chosen:
+                bands.append(engine.Band(kind, chosen, tie))
+        return bands
+
+    def subckts(self):
+        """Subcircuit definitions this one needs, in order, keyed by name."""
+        lines = [netlist.device_line(device) for device in self.devices()]
+        return {self.cell_name: netlist.subckt(self.cell_name, list(self.ports), lines)}
+
+    def netlist(self):
+        header = "* %s, written by tanlay from the same parameters as its layout\n" % self.cell_name
+        return header + "\n".join(self.subckts().values())
+
+    def variants(self):
+        return engine.variants_of(self.bands())
+
+    def layout(self, templates):
+        return engine.draw(self.cell_name, self.bands(), list(self.ports), templates)
+
+
+def mos(name, kind, width, length, drain, gate, source, bulk=None):
+    if bulk is None:
+        bulk = "VSS" if kind == "nmos" else "VDD"
+    tech.check_size(width, length)
+    return Device(name, kind, width, length, drain, gate, source, bulk)
+
+
+def renamed(devices, prefix, mapping):
+    """Copies devices into a parent: ports follow mapping, inner nets get the prefix."""
+    def net(name):
+        if name in mapping:
+            return mapping[name]
+        if name in ("VDD", "VSS"):
+            return name
+        return "%s_%s" % (prefix, name)
+
+    return [Device("%s_%s" % (prefix, device.name), device.kind, device.w, device.l,
+                   net(device.d), net(device.g), net(device.s), net(device.b)) for device in devices]

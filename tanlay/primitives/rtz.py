@@ -1,0 +1,100 @@
+"""One dual return-to-zero DAC cell: two subcells, two retiming latches and their drivers."""
+from .. import layout as engine
+from .. import netlist
+from .analog import CascodeMirror, SteeringPair
+from .base import Primitive, PrimitiveError, renamed
+from .digital import ClockDelay, RetimingLatch, SwitchDriver
+from .gates import Inverter
+
+# subcell 1 steers while CLK is high, subcell 2 while CLK is low
+SUBCELLS = (
+    ("1", {"EN": "CLK", "ENB": "CLKB", "BIT": "Q1", "BITB": "QB1"}),
+    ("2", {"EN": "CLKB", "ENB": "CLK", "BIT": "Q2", "BITB": "QB2"}),
+)
+
+
+class RtzCell(Primitive):
+    """A DAC cell of a given weight: 2 x weight unit tiles, two steering pairs, latches and drivers."""
+
+    ports = ("D", "CLK", "VBN", "VCAS", "VSWH", "OUTA", "OUTB", "DUMP", "VDD", "VSS")
+
+    def __init__(self, weight=1, unit_w=3400, unit_l=30000, segments=None, cascode=True,
+                 cascode_w=2000, cascode_l=1000, unit_switch_w=1000, delay_l=500, name=None):
+        if not isinstance(weight, int) or weight < 1:
+            raise PrimitiveError("weight must be a whole number of 1 or more")
+        self.weight = weight
+        self.tile = CascodeMirror(unit_w, unit_l, segments, cascode, cascode_w, cascode_l)
+        self.steering = SteeringPair(weight, unit_switch_w)
+        self.latch = RetimingLatch()
+        self.delay = ClockDelay(delay_l=delay_l)
+        self.clock_inverter = Inverter()
+        self.driver = SwitchDriver(weight)
+        self.name = name
+
+    @property
+    def cell_name(self):
+        return self.name or "rtz_w%d" % self.weight
+
+    def tile_order(self):
+        """Subcell of each unit tile, interleaved ABBA so both subcells share a centroid."""
+        pattern = "1221"
+        return [pattern[index % 4] for index in range(2 * self.weight)]
+
+    def parts(self):
+        parts = []
+        counts = {"1": 0, "2": 0}
+        for subcell in self.tile_order():
+            parts.append(("T%s%d" % (subcell, counts[subcell]), self.tile,
+                          {"OUT": "TAIL" + subcell, "VBN": "VBN", "VCAS": "VCAS"}))
+            counts[subcell] += 1
+        for subcell, _ in SUBCELLS:
+            parts.append(("SW" + subcell, self.steering,
+                          {"TAIL": "TAIL" + subcell, "SA": "SA" + subcell, "SB": "SB" + subcell,
+                           "SD": "SD" + subcell, "OUTA": "OUTA", "OUTB": "OUTB", "DUMP": "DUMP"}))
+        parts.append(("CI", self.clock_inverter, {"A": "CLK", "Y": "CLKB", "VHI": "VDD"}))
+        parts.append(("DL", self.delay, {"CLK": "CLK", "CKD": "CKD", "CKDB": "CKDB"}))
+        # L1 is open while the delayed clock is low, L2 while it is high
+        parts.append(("L1", self.latch, {"D": "D", "Q": "Q1", "QB": "QB1", "CKO": "CKDB", "CKC": "CKD"}))
+        parts.append(("L2", self.latch, {"D": "Q1", "Q": "Q2", "QB": "QB2", "CKO": "CKD", "CKC": "CKDB"}))
+        for subcell, inputs in SUBCELLS:
+            mapping = dict(inputs, SA="SA" + subcell, SB="SB" + subcell, SD="SD" + subcell, VSWH="VSWH")
+            parts.append(("DR" + subcell, self.driver, mapping))
+        return parts
+
+    def devices(self):
+        devices = []
+        for prefix, part, mapping in self.parts():
+            devices += renamed(part.devices(), prefix, mapping)
+        return devices
+
+    def bands(self):
+        """Tile rows of two tiles each, then the switches, then the logic."""
+        bands = []
+        tiles = [(prefix, part, mapping) for prefix, part, mapping in self.parts() if part is self.tile]
+        for start in range(0, len(tiles), 2):
+            devices = []
+            for prefix, part, mapping in tiles[start:start + 2]:
+                devices += renamed(part.devices(), prefix, mapping)
+            bands.append(engine.Band("nmos", devices, "VSS"))
+        switches = []
+        logic = []
+        for prefix, part, mapping in self.parts():
+            if part is self.tile:
+                continue
+            target = switches if part is self.steering else logic
+            target += renamed(part.devices(), prefix, mapping)
+        bands.append(engine.Band("nmos", switches, "VSS"))
+        bands.append(engine.Band("nmos", [d for d in logic if d.kind == "nmos"], "VSS"))
+        bands.append(engine.Band("pmos", [d for d in logic if d.kind == "pmos"], "VDD"))
+        return bands
+
+    def subckts(self):
+        definitions = {}
+        lines = []
+        for prefix, part, mapping in self.parts():
+            definitions.update(part.subckts())
+            ports = getattr(part, "ports_used", part.ports)
+            nets = [mapping.get(port, port) for port in ports]
+            lines.append("X%s %s %s" % (prefix, " ".join(nets), part.cell_name))
+        definitions[self.cell_name] = netlist.subckt(self.cell_name, list(self.ports), lines)
+        return definitions

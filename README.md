@@ -1,0 +1,62 @@
+# tanlay
+
+tanlay is a Python library of layout primitives for the IHP SG13G2 process, built on
+[laygo2](https://pypi.org/project/laygo2/), together with the block that proves it: the
+current-cell array of a segmented, scrambled multibit sigma-delta audio DAC that runs from
+1.2 V, with dual return-to-zero cells. Every layout is drawn by our own generators from the
+kit's SG13_dev PCells and comes with a SPICE netlist written from the same parameters.
+
+Today the two DAC cells are drawn: `rtz_c` (weight 1) and `rtz_b` (weight 4). The array, its
+benches and the digital side follow in later issues, and every item that is still open stands
+in `signoff/pending`.
+
+## Set-up on a fresh machine
+
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), KLayout,
+Magic, Netgen and ngspice on the PATH, Python 3.10 or newer, and the `signoff` command.
+`signoff` is the project's sign-off tool. It runs DRC, LVS, RC extraction, the specification's
+benches and the planted faults, and only a run whose last line reads `SIGNOFF PASS` is signed
+off. While items are open its last line reads `SIGNOFF OPEN`, which is not a sign-off.
+
+Main job (builds both cells and runs their sign-off):
+
+    make setup signoff
+
+Tests (unit tests, then the same sign-off run):
+
+    make setup test
+
+`make setup` makes a virtual environment in `.venv` with the Python packages of
+`pyproject.toml`. CI runs `.ci/run`, which does the set-up, runs `make test` and prints the
+open items and its wall time.
+
+## Building a cell
+
+    tanlay cell rtz --weight 4 --unit-w 3.4 --unit-l 30 --cascode --name rtz_b --out build/rtz_b
+
+writes `rtz_b.gds`, `rtz_b.spice`, the device templates it used (`tech/`) and `rtz_b.toml`,
+a signoff configuration for that folder (`signoff run build/rtz_b/rtz_b.toml --only drc,lvs,pex`
+from the project's root). The unit source of `--unit-l` um is split into the fewest equal series
+segments of 10 um or less, or into `--segments N`. Sizes outside the kit's models (W or L over
+10 um, W under 0.3 um, L under 0.13 um, off the 10 nm grid) are refused.
+
+In Python:
+
+    from tanlay import RtzCell
+    cell = RtzCell(weight=4, name="rtz_b")
+    print(cell.netlist())
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `tanlay/tech/` | rule values, the template generator run in `klayout -zz`, committed templates and grids |
+| `tanlay/layout.py` | the row-and-channel placer and router on laygo2 |
+| `tanlay/gds.py` | the GDS writer in `klayout.db` |
+| `tanlay/primitives/` | `CascodeMirror`, `SteeringPair`, `RetimingLatch`, `ClockDelay`, `SwitchDriver`, `RtzCell` |
+| `signoff/` | `dacarray.toml`, the locked limits and the open items |
+| `tests/` | pytest tests, `cases/` (our inputs), `faults/` (planted bugs as patches) |
+| `doc/` | design notes and the review table |
+
+`make templates` rewrites `build/tech/templates.yaml` and `grids.yaml`; the committed copies in
+`tanlay/tech/` must equal them, which `signoff run` checks.
