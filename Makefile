@@ -4,7 +4,7 @@ PYTHON ?= $(VENV)/bin/python
 TANLAY ?= PYTHONPATH=$(CURDIR) $(PYTHON) -m tanlay.cli
 SOURCES := $(wildcard tanlay/*.py tanlay/*/*.py)
 
-.PHONY: all setup cells templates signoff test unit clean
+.PHONY: all setup cells templates latchup signoff test unit clean
 
 all: cells templates
 
@@ -30,7 +30,11 @@ templates: build/tech/templates.yaml
 build/tech/templates.yaml: $(SOURCES) $(VENV)/.installed
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m tanlay.tech.regenerate build/tech
 
-signoff: cells templates
+# signoff's DRC deck checks LU.b but not LU.a, so our own check stands in for LU.a
+latchup: cells
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m tanlay.check latchup build/rtz_c/rtz_c.gds build/rtz_b/rtz_b.gds
+
+signoff: cells templates latchup
 	signoff run signoff/dacarray.toml
 
 unit: $(VENV)/.installed

@@ -45,7 +45,7 @@ def write(design, path, device_gds):
 
     # wires and boxes, extensions included
     for rect in design.rects.values():
-        (x0, y0), (x1, y1) = sorted(map(tuple, rect.xy))[0], sorted(map(tuple, rect.xy))[1]
+        (x0, y0), (x1, y1) = rect.xy
         left, right = min(x0, x1) - rect.hextension, max(x0, x1) + rect.hextension
         bottom, top_y = min(y0, y1) - rect.vextension, max(y0, y1) + rect.vextension
         if left >= right or bottom >= top_y:
