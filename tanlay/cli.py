@@ -1,6 +1,7 @@
 """The tanlay command line."""
 import argparse
 import os
+import re
 import shutil
 import sys
 import tempfile
@@ -88,6 +89,10 @@ def command_cell(args):
     tech.pdk_root()
     if not args.out:
         raise UsageError("--out is needed")
+    if os.path.exists(args.out) and not os.path.isdir(args.out):
+        raise UsageError("--out %s is a file, not a folder" % args.out)
+    if args.name is not None and not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", args.name):
+        raise UsageError("--name %r must be letters, digits and underscores, not starting with a digit" % args.name)
     weight = whole(args.weight, "--weight")
     if weight < 1:
         raise UsageError("--weight must be 1 or more, not %d" % weight)

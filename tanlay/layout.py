@@ -211,6 +211,9 @@ def draw(name, bands, ports, templates, label_layer="Metal3"):
         for variant, entry in templates.items()
     }
     for band in bands:
+        tie = tech.variant_name(*TIE_VARIANT[band.kind])
+        if tie not in templates:
+            raise LayoutError("no template for the %s band's tie %s" % (band.kind, tie))
         for device in band.devices:
             if device.variant not in templates:
                 raise LayoutError("no template for %s (%s)" % (device.variant, device.name))

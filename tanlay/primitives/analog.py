@@ -14,9 +14,12 @@ def split_length(total, segments=None):
         raise PrimitiveError("unit length %g um is not on the 10 nm grid" % (total / 1000))
     if segments is None:
         # fewest equal segments of 10 um or less that stay on the 10 nm grid
-        segments = math.ceil(total / tech.MAX_SIZE)
-        while (total // tech.SIZE_GRID) % segments:
-            segments += 1
+        fitting = [count for count in range(math.ceil(total / tech.MAX_SIZE), total // tech.MIN_LENGTH + 1)
+                   if total % (count * tech.SIZE_GRID) == 0]
+        if not fitting:
+            raise PrimitiveError("%g um does not split into equal segments of 0.13 to 10 um on the 10 nm grid"
+                                 % (total / 1000))
+        segments = fitting[0]
     if segments < 1:
         raise PrimitiveError("a stack needs at least one segment")
     if total % (segments * tech.SIZE_GRID):
@@ -24,7 +27,8 @@ def split_length(total, segments=None):
     length = total // segments
     if length > tech.MAX_SIZE:
         raise PrimitiveError("segment of %g um is longer than the kit's 10 um" % (length / 1000))
-    tech.check_size(tech.MIN_FINGER_WIDTH, length)
+    if length < tech.MIN_LENGTH:
+        raise PrimitiveError("segment of %g um is shorter than the kit's 0.13 um" % (length / 1000))
     return segments, length
 
 

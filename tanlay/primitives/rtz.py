@@ -30,6 +30,7 @@ class RtzCell(Primitive):
         self.clock_inverter = Inverter()
         self.driver = SwitchDriver(weight)
         self.name = name
+        self.ports = tuple(port for port in RtzCell.ports if cascode or port != "VCAS")
 
     @property
     def cell_name(self):

@@ -139,7 +139,18 @@ def load_templates(path):
     if not isinstance(data, dict) or not isinstance(data.get("devices"), dict):
         raise TechError("template file %s has no devices table" % path)
     for name, entry in data["devices"].items():
+        if not isinstance(entry, dict):
+            raise TechError("template %s in %s is not a table" % (name, path))
         for key in ("kind", "w", "l", "bbox", "active", "pins"):
             if key not in entry:
                 raise TechError("template %s in %s has no %s" % (name, path, key))
+        needed = PINS.get(entry["kind"])
+        if needed is None:
+            raise TechError("template %s in %s has an unknown kind %r" % (name, path, entry["kind"]))
+        pins = entry["pins"]
+        if not isinstance(pins, dict) or any(pin not in pins for pin in needed):
+            raise TechError("template %s in %s needs the pins %s" % (name, path, " ".join(needed)))
     return data["devices"]
+
+
+PINS = {"nmos": ("S", "D", "G"), "pmos": ("S", "D", "G"), "ptap1": ("B",), "ntap1": ("B",)}

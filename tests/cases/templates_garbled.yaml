@@ -1,0 +1,3 @@
+devices:
+  nmos_w500_l130: {kind: nmos, w: 500, l: 130,
+    bbox: [[0, -180], [810, 680]

@@ -1,0 +1,4 @@
+nmos_w500_l130:
+  kind: nmos
+  w: 500
+  l: 130

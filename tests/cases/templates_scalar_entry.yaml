@@ -1,0 +1,2 @@
+devices:
+  nmos_w500_l130: 500

@@ -1,0 +1,119 @@
+import os
+from types import SimpleNamespace
+
+import klayout.db as kdb
+import pytest
+
+from tanlay import cli
+from tanlay.primitives import RtzCell
+
+RTZ_C = ["cell", "rtz", "--weight", "1", "--unit-w", "3.4", "--unit-l", "30", "--cascode", "--name", "rtz_c"]
+
+
+def refused(code, capsys):
+    """True for a non-zero return with exactly one 'tanlay: error:' line on stderr."""
+    lines = capsys.readouterr().err.strip().splitlines()
+    return code != 0 and len(lines) == 1 and lines[0].startswith("tanlay: error:")
+
+
+@pytest.fixture
+def stub_build(monkeypatch):
+    """Stands in for build_cell so a just-inside value is checked without a klayout run."""
+    built = []
+
+    def build(cell, out_dir):
+        built.append(cell)
+        return SimpleNamespace(devices=len(cell.devices()), width=0, height=0)
+
+    monkeypatch.setattr(cli, "build_cell", build)
+    return built
+
+
+# a real build
+
+def test_build_rtz_c(tmp_path, capsys):
+    out = tmp_path / "rtz_c"
+    assert cli.main(RTZ_C + ["--out", str(out)]) == 0
+    assert "rtz_c: 80 devices" in capsys.readouterr().out
+
+    # outputs, and no staging folder left beside them
+    assert sorted(os.listdir(out)) == ["rtz_c.gds", "rtz_c.spice", "rtz_c.toml", "tech"]
+    assert {"devices.gds", "grids.yaml", "templates.yaml"} <= set(os.listdir(out / "tech"))
+    assert os.listdir(tmp_path) == ["rtz_c"]
+
+    layout = kdb.Layout()
+    layout.read(str(out / "rtz_c.gds"))
+    top = layout.top_cell()
+    assert top.name == "rtz_c"
+    labels = {shape.text.string for layer in layout.layer_indexes() for shape in top.shapes(layer).each()
+              if shape.is_text()}
+    assert labels == set(RtzCell.ports)
+
+    spice = (out / "rtz_c.spice").read_text()
+    assert ".subckt rtz_c %s\n" % " ".join(RtzCell.ports) in spice
+    assert spice == RtzCell(1, name="rtz_c").netlist()
+    assert 'layout = "%s"' % (out / "rtz_c.gds") in (out / "rtz_c.toml").read_text()
+
+
+# values just inside the limits
+
+@pytest.mark.parametrize("extra, check", [
+    (["--weight", "1"], lambda cell: cell.weight == 1),
+    (["--unit-l", "20", "--segments", "2"], lambda cell: (cell.tile.segments, cell.tile.segment_l) == (2, 10000)),
+    (["--unit-w", "10"], lambda cell: cell.tile.unit_w == 10000),
+    (["--unit-l", "10.01"], lambda cell: cell.tile.segment_l <= 10000),
+])
+def test_accepts_just_inside(stub_build, tmp_path, extra, check):
+    assert cli.main(["cell", "rtz", "--out", str(tmp_path / "out")] + extra) == 0
+    assert check(stub_build[0])
+
+
+# refused inputs
+
+@pytest.mark.parametrize("extra", [
+    ["--unit-w"],
+    ["--unit-w", "abc"],
+    ["--weight", "0"],
+    ["--weight", "two"],
+    ["--unit-l", "20.02", "--segments", "2"],
+    ["--segments", "0"],
+    ["--unit-w", "10.01"],
+    ["--unit-w", "nan"],
+    ["--kit", "nokit"],
+], ids=" ".join)
+def test_refuses_bad_value(tmp_path, capsys, extra):
+    out = tmp_path / "out"
+    assert refused(cli.main(["cell", "rtz", "--out", str(out)] + extra), capsys)
+    assert os.listdir(tmp_path) == []
+
+
+def test_refuses_without_pdk_root(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    assert refused(cli.main(RTZ_C + ["--out", str(tmp_path / "out")]), capsys)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "empty"))
+    assert refused(cli.main(RTZ_C + ["--out", str(tmp_path / "out")]), capsys)
+    assert os.listdir(tmp_path) == []
+
+
+def test_refuses_without_out(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert refused(cli.main(RTZ_C), capsys)
+    assert os.listdir(tmp_path) == []
+
+
+def test_refuses_without_command(capsys):
+    assert refused(cli.main([]), capsys)
+    assert refused(cli.main(["cell", "sar", "--out", "unused"]), capsys)
+
+
+def test_refuses_name_with_slash(tmp_path, capsys):
+    out = tmp_path / "out"
+    assert refused(cli.main(["cell", "rtz", "--name", "rtz/c", "--out", str(out)]), capsys)
+    assert os.listdir(tmp_path) == []
+
+
+def test_refuses_out_that_is_a_file(tmp_path, capsys):
+    out = tmp_path / "out"
+    out.write_text("")
+    assert refused(cli.main(["cell", "rtz", "--out", str(out)]), capsys)
+    assert os.listdir(tmp_path) == ["out"] and out.read_text() == ""

@@ -1,0 +1,192 @@
+from dataclasses import replace
+
+import pytest
+
+from tanlay import tech
+from tanlay.layout import GAP, Band, Device, LayoutError, _assign_tracks, _place_row, draw
+from tanlay.primitives import RtzCell
+
+NARROW = Device("N", "nmos", 500, 130, "D", "G", "S", "VSS")
+WIDE = Device("W", "nmos", 3400, 10000, "D", "G", "S", "VSS")
+LOGIC_P = Device("P", "pmos", 1000, 130, "D", "G", "S", "VDD")
+DELAY_P = Device("Q", "pmos", 1000, 500, "D", "G", "S", "VDD")
+
+
+def numbered(devices):
+    return [replace(device, name="%s%d" % (device.name, index)) for index, device in enumerate(devices)]
+
+
+def active_span(templates, variant, x):
+    (left, _), (right, _) = templates[variant]["active"]
+    return x + left, x + right
+
+
+def worst_tie_distance(items, templates):
+    """Largest distance from any point of a device's active to its nearest tie."""
+    ties = [active_span(templates, variant, x) for kind, variant, _, x in items if kind == "tie"]
+    worst = 0
+    for kind, variant, _, x in items:
+        if kind == "tie":
+            continue
+        left, right = active_span(templates, variant, x)
+        nearest = min(right - tie_right if tie_right <= left else tie_left - left for tie_left, tie_right in ties)
+        worst = max(worst, nearest)
+    return worst
+
+
+@pytest.fixture(scope="module")
+def rtz_b(templates):
+    return RtzCell(4, name="rtz_b").layout(templates)
+
+
+# track packing
+
+def test_disjoint_segments_share_a_track():
+    assert _assign_tracks([("a", 0, 1000), ("b", 2000, 3000)]) == ({"a": 0, "b": 0}, 1)
+
+
+def test_overlapping_segments_take_two_tracks():
+    assert _assign_tracks([("a", 0, 1000), ("b", 500, 3000)]) == ({"a": 0, "b": 1}, 2)
+
+
+@pytest.mark.parametrize("gap, count", [(tech.METAL_SPACE, 1), (tech.METAL_SPACE - 1, 2)])
+def test_track_spacing(gap, count):
+    segments = [("a", 0, 1000), ("b", 1000 + gap, 3000)]
+    for order in (segments, segments[::-1]):
+        assert _assign_tracks(order)[1] == count
+
+
+def test_packing_ignores_input_order():
+    segments = [("a", 0, 1000), ("b", 500, 3000), ("c", 1300, 2000), ("d", 3210, 4000), ("e", 2210, 2600)]
+    forward = _assign_tracks(segments)
+    assert _assign_tracks(segments[::-1]) == forward
+    assert forward[1] == 2
+
+
+def test_packed_tracks_keep_spacing():
+    segments = [("n%d" % index, 300 * index, 300 * index + 700) for index in range(12)]
+    assigned, _ = _assign_tracks(segments)
+    for first in segments:
+        for second in segments:
+            if first[0] < second[0] and assigned[first[0]] == assigned[second[0]]:
+                low, high = sorted((first, second), key=lambda segment: segment[1])
+                assert low[2] + tech.METAL_SPACE <= high[1]
+
+
+# rows and ties
+
+@pytest.mark.parametrize("weight", [1, 4])
+def test_default_rows_within_latchup(templates, weight):
+    for band in RtzCell(weight).bands():
+        items, _ = _place_row(band, templates)
+        assert worst_tie_distance(items, templates) <= tech.LATCHUP_MAX
+
+
+@pytest.mark.parametrize("pattern", [
+    [NARROW] * 40,
+    [WIDE] * 7,
+    [WIDE, WIDE, NARROW, NARROW, NARROW, WIDE, NARROW, WIDE],
+    [NARROW, WIDE, NARROW, NARROW, WIDE, WIDE, WIDE, NARROW],
+    [LOGIC_P] * 30 + [DELAY_P] * 5,
+])
+def test_rows_within_latchup_in_both_orders(templates, pattern):
+    for order in (pattern, pattern[::-1]):
+        devices = numbered(order)
+        band = Band(devices[0].kind, devices, "VSS" if devices[0].kind == "nmos" else "VDD")
+        items, _ = _place_row(band, templates)
+        assert items[0][0] == "tie" and items[-1][0] == "tie"
+        assert [item[2] for item in items if item[0] != "tie"] == devices
+        assert worst_tie_distance(items, templates) <= tech.LATCHUP_MAX
+
+
+def test_row_of_every_length_within_latchup(templates):
+    for count in range(1, 30):
+        items, _ = _place_row(Band("nmos", numbered([NARROW] * count), "VSS"), templates)
+        assert worst_tie_distance(items, templates) <= tech.LATCHUP_MAX, count
+
+
+def test_row_items_do_not_overlap(templates):
+    items, _ = _place_row(Band("nmos", numbered([WIDE, NARROW] * 4), "VSS"), templates)
+    spans = [active_span(templates, variant, x) for _, variant, _, x in items]
+    for (_, right), (left, _) in zip(spans, spans[1:]):
+        assert left - right >= GAP[("nmos", "nmos")]
+
+
+def test_band_refuses_other_kind():
+    with pytest.raises(LayoutError):
+        Band("nmos", [NARROW, LOGIC_P], "VSS")
+    with pytest.raises(LayoutError):
+        Band("pmos", [NARROW], "VDD")
+    with pytest.raises(LayoutError):
+        Band("cmos", [], "VSS")
+
+
+# a small two-band circuit
+
+def small_bands(flip=False):
+    low = [Device("N1", "nmos", 500, 130, "Y", "A", "VSS", "VSS"),
+           Device("N2", "nmos", 4000, 130, "Z", "Y", "VSS", "VSS")]
+    high = [Device("P1", "pmos", 1000, 130, "Y", "A", "VDD", "VDD")]
+    if flip:
+        return [Band("pmos", high, "VDD"), Band("nmos", low[::-1], "VSS")]
+    return [Band("nmos", low, "VSS"), Band("pmos", high, "VDD")]
+
+
+PORTS = ["A", "Y", "Z", "VDD", "VSS"]
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_draw_labels_every_port(templates, flip):
+    drawn = draw("small", small_bands(flip), PORTS, templates)
+    labels = [(text.text, text.layer[0]) for text in drawn.design.texts.values()]
+    assert sorted(labels) == sorted((port, "Metal3") for port in PORTS)
+    assert drawn.devices == 3 and drawn.ties == 4
+
+
+def test_draw_takes_widest_row_and_tallest_device(templates):
+    straight = draw("small", small_bands(), PORTS, templates)
+    flipped = draw("small", small_bands(flip=True), PORTS, templates)
+    rows = [_place_row(band, templates)[1] for band in small_bands()]
+    assert straight.width == flipped.width == max(rows)
+    assert straight.bands[0][1] == flipped.bands[1][1] == 4000
+
+
+def test_draw_refuses_port_without_terminal(templates):
+    with pytest.raises(LayoutError, match="VBN"):
+        draw("small", small_bands(), PORTS + ["VBN"], templates)
+
+
+def test_draw_refuses_missing_inputs(templates):
+    with pytest.raises(LayoutError):
+        draw("small", [], PORTS, templates)
+    partial = {name: entry for name, entry in templates.items() if name != "nmos_w4000_l130"}
+    with pytest.raises(LayoutError, match="no template"):
+        draw("small", small_bands(), PORTS, partial)
+
+
+def test_draw_refuses_missing_tie_template(templates):
+    partial = {name: entry for name, entry in templates.items() if not name.startswith("ptap1")}
+    with pytest.raises(LayoutError):
+        draw("small", small_bands(), PORTS, partial)
+
+
+# spines
+
+def test_spines_never_conflict(rtz_b):
+    spines = list(rtz_b.spines.items())
+    assert spines
+    for index, (net, (x, span)) in enumerate(spines):
+        assert 0 <= x <= rtz_b.width, net
+        for other, (other_x, other_span) in spines[index + 1:]:
+            overlap = span[0] <= other_span[1] and other_span[0] <= span[1]
+            assert not (overlap and abs(x - other_x) < tech.TRACK_PITCH), (net, other)
+
+
+def test_rtz_b_counts(rtz_b):
+    assert rtz_b.devices == 104
+    assert rtz_b.spines["VBN"][1] == (1, 7)
+
+
+def test_rtz_without_cascode_draws(templates):
+    drawn = RtzCell(1, cascode=False).layout(templates)
+    assert drawn.devices == 80 - 2
