@@ -30,9 +30,11 @@ array, the benches or the digital stream is therefore still open.
      - Every unit tile, dummy tile and latch strip carries its own tap strips.
        They are placed symmetrically, so no centroid moves.
      - ``signoff`` DRC on ``rtz_c``, ``rtz_b`` and ``dacarray``
-     - Partly covered. DRC on ``rtz_c`` and ``rtz_b`` runs now, and each cell
-       carries its own tap strips that meet both distances. DRC on
-       ``dacarray`` is open until the array is built.
+     - Partly covered. ``signoff`` DRC on ``rtz_c`` and ``rtz_b`` runs now
+       and checks LU.b. The kit deck that it runs has no LU.a, so our own
+       check (``make latchup``) finds every P+ active in NWell farther than
+       20 µm from an NWell tie, and both cells pass it. DRC on ``dacarray`` is
+       open until the array is built.
    * - 2
      - On the plan's own figures CI needed 64.5 minutes on two cores. The
        per-run times came from a netlist smaller than the array, and the
@@ -111,8 +113,10 @@ array, the benches or the digital stream is therefore still open.
      - The wrong-output charge printed by ``array_tran`` at ss and ff, and the
        ``isi`` row
      - Drawn. In ``rtz_c`` and ``rtz_b`` each latch is clocked from the cell's
-       own delay chain, so it opens only after its subcell's DUMP switch is
-       on. The measurement in ``array_tran`` and the ``isi`` row are open.
+       own delay chain. A schematic transient at tt (``cell_vswh_load.sp``,
+       below) shows each latch output changing only after its subcell's DUMP
+       gate has risen. The measurement in ``array_tran`` at ss and ff and the
+       ``isi`` row are open.
    * - 8
      - Charge windows that start at the CLK pin count the clock-to-switch
        delay d as intersymbol interference (isi = d / T). A perfect cell with
@@ -150,3 +154,97 @@ array, the benches or the digital stream is therefore still open.
        ``array_dc`` itself
      - Open. It comes with the benches and the pytest cases that feed their
        checks a log with a wrong latch state.
+
+Cases from a second review
+--------------------------
+
+A second reading of the plan raised three more cases. We checked two of them
+with short schematic runs at tt and 27 °C: one unit tile for the noise, and
+one ``rtz_c`` and one ``rtz_b`` for the load on VSWH. The third belongs to the
+bias tile, which is not built yet. Both decks include the netlists and the
+kit's ``.spiceinit`` (set to one solver thread) that
+``benches/write_netlists.py`` writes into ``build/benches``. Every figure below
+comes from these commands, run in this order from the repository root:
+
+.. code-block:: sh
+
+   PYTHONPATH=. .venv/bin/python benches/write_netlists.py
+   (cd build/benches && ngspice -b ../../benches/unit_noise.sp)
+   .venv/bin/python benches/unit_noise.py
+   (cd build/benches && ngspice -b ../../benches/cell_vswh_load.sp)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 38 22
+
+   * - Case
+     - Run
+     - Figure
+     - Verdict
+   * - 1. ``benches/snr.py`` weights the element bits with DC currents, so
+       the noise of the current sources never reaches ``snr_db``. The
+       estimate, without flicker noise, was 103 dB for 72 active units,
+       96 dB for the reference noise that multiplies the signal, and 95 dB
+       for both.
+     - ``unit_noise.sp``, then ``unit_noise.py``
+     - One unit tile at 1.5 µA (VBN = 0.4709 V from a ``.dc`` search,
+       VCAS = 0.7 V, drain at 0.6 V) has gm/Id = 7.0 V⁻¹ for the stack and
+       4.4 V⁻¹ for the bottom segment, which is in triode at 46 mV. Its
+       output noise is 0.69 pA/√Hz at 1 kHz, 0.40 pA/√Hz at 10 kHz and
+       70.4 pA rms from 20 Hz to 20 kHz. Against the -1 dBFS signal of
+       59.6 µA rms, 72 independent units give 100.0 dB, a four-tile
+       reference (2.35e-5 rms of its current) gives 92.6 dB, and the two
+       together give 91.9 dB.
+     - Holds. Flicker noise takes about 3 dB off each estimate, and the
+       current-source noise alone keeps the in-band SNR 8 dB short of the
+       100 dB that ``snr_yield`` counts.
+   * - 2. The bias tile, whose VCAS branch is fed from IREF through a PMOS
+       mirror, may start up with no current.
+     - None
+     - None
+     - Not built yet. The rule goes with the bias tile. The PMOS mirror that
+       feeds VCAS must be fed from an NMOS leg without a VCAS cascode, or
+       the tile must have a start-up device. A transient at every corner
+       must ramp VDD and IREF from zero and check the settled output
+       current.
+   * - 3. VSWH is treated as an unloaded rail, though the switch drivers
+       charge switch gates from it at every clock edge. The estimate was
+       0.6 pF of switch gate for the array, or 3.5 µA at 1 V and 6.144 MHz.
+     - ``cell_vswh_load.sp``
+     - With VDD = 1.08 V, VSWH = 1.0 V, the outputs at 0.6 V and the bits
+       1, 0, 1, 1, the mean current out of VSWH over periods 2 to 6 is
+       0.072 µA for ``rtz_c`` and 0.206 µA for ``rtz_b``. That is 3.87 µA
+       for 16 ``rtz_b`` and 8 ``rtz_c``, or 0.63 pF at 1 V. A period takes
+       the same charge with bit 0 and bit 1 (11.8 and 11.7 fC in ``rtz_c``),
+       and each rising edge takes 317 fC from the array's VSWH.
+     - Holds, at 11% above the estimate. The VSWH branch of the bias tile
+       must source about 4 µA, and its decoupling must absorb the charge of
+       each edge. The bias tile is not built, so the case stays open with it.
+
+Two limits of the noise figures are worth knowing. The 100.0 dB for the units
+counts each active unit's noise as if it reached the output unchanged. In the
+array every unit is steered by its own element bits, which move part of its
+flicker noise out of the band, so that term is a lower bound. The reference
+noise is common to all cells and is not moved, and IREF is an ideal source
+here, so the bias reference will add its own noise to the 92.6 dB. The
+reference that the plan draws (four tiles, diode-connected at the cascode
+drain) was simulated in the same deck and gives the same 92.6 dB as four
+independent tiles.
+
+The VSWH transient also showed how the cells switch. Both cells follow the
+subcell timing of the plan: subcell 1 steers from L1 while CLK is high,
+subcell 2 steers from L2 while CLK is low, and each latch output changes only
+after its own subcell's DUMP switch is on. The first run found the falling
+edge of CLK break-before-make. The gates that turned off followed CLK
+directly, while the gates that turned on came through the cell's CLK inverter
+one gate delay later, so all three gates of every subcell sat below 0.5 V for
+0.10 ns in ``rtz_c`` and 0.12 ns in ``rtz_b``, and the cascode drain fell
+from 0.48 V to 0.38 V. We fixed it in the cell. Each subcell's enable and dump
+phases now come from a pair of cross-coupled NAND gates (``PhaseGenerator``),
+whose rising output always leads the falling one, and the three gate paths
+after it are equal. In the rerun of ``cell_vswh_load.sp`` the highest of each
+subcell's three gates never falls below 0.93 V (``rtz_b``, subcell 1) across
+any edge, the lowest cascode drain is 0.447 V in ``rtz_c`` and 0.467 V in
+``rtz_b``, and the figures of case 3 above come from that rerun. The deck's
+gap measurements now find no dip below 0.5 V and end with ngspice's "out of
+interval" message.

@@ -34,7 +34,7 @@ def stub_build(monkeypatch):
 def test_build_rtz_c(tmp_path, capsys):
     out = tmp_path / "rtz_c"
     assert cli.main(RTZ_C + ["--out", str(out)]) == 0
-    assert "rtz_c: 80 devices" in capsys.readouterr().out
+    assert "rtz_c: 96 devices" in capsys.readouterr().out
 
     # outputs, and no staging folder left beside them
     assert sorted(os.listdir(out)) == ["rtz_c.gds", "rtz_c.spice", "rtz_c.toml", "tech"]

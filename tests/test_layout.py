@@ -183,10 +183,10 @@ def test_spines_never_conflict(rtz_b):
 
 
 def test_rtz_b_counts(rtz_b):
-    assert rtz_b.devices == 104
+    assert rtz_b.devices == 120
     assert rtz_b.spines["VBN"][1] == (1, 7)
 
 
 def test_rtz_without_cascode_draws(templates):
     drawn = RtzCell(1, cascode=False).layout(templates)
-    assert drawn.devices == 80 - 2
+    assert drawn.devices == 96 - 2

@@ -5,7 +5,7 @@ import pytest
 from tanlay import netlist, tech
 from tanlay.layout import Device
 from tanlay.primitives import (CascodeMirror, ClockDelay, Inverter, Nand2, PrimitiveError, RetimingLatch,
-                               RtzCell, SteeringPair, SwitchDriver)
+                               PhaseGenerator, RtzCell, SteeringPair, SwitchDriver)
 
 
 def size_nm(text):
@@ -59,7 +59,7 @@ def default_cells():
 # port order
 
 @pytest.mark.parametrize("primitive", [
-    CascodeMirror(), SteeringPair(1), SteeringPair(4), RetimingLatch(), ClockDelay(), SwitchDriver(1),
+    CascodeMirror(), SteeringPair(1), SteeringPair(4), RetimingLatch(), ClockDelay(), PhaseGenerator(), SwitchDriver(1),
     SwitchDriver(4), Inverter(), Nand2(), RtzCell(1), RtzCell(4),
 ], ids=lambda primitive: primitive.cell_name)
 def test_subckt_ports_follow_class(primitive):
@@ -190,7 +190,7 @@ def test_repeated_port_refused():
 
 # device counts
 
-@pytest.mark.parametrize("weight, count", [(1, 80), (4, 104)])
+@pytest.mark.parametrize("weight, count", [(1, 96), (4, 120)])
 def test_device_count(weight, count):
     cell = RtzCell(weight)
     assert len(cell.devices()) == count

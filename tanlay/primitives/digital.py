@@ -67,14 +67,45 @@ class ClockDelay(Primitive):
         return devices
 
 
+class PhaseGenerator(Primitive):
+    """Enable and dump phases of both subcells from CLK and CLKB.
+
+    Each pair of phases comes from two cross-coupled NAND gates, so the phase
+    that rises always does so before its partner falls. Through the drivers
+    this keeps at least one switch of a subcell on across every clock edge.
+    """
+
+    ports = ("CLK", "CLKB", "ON1", "DMP1", "ON2", "DMP2", "VDD", "VSS")
+
+    @property
+    def cell_name(self):
+        return "phase_generator"
+
+    def parts(self):
+        nand = Nand2()
+        return [
+            ("P1", nand, {"A": "CLKB", "B": "DMP1", "Y": "ON1"}),
+            ("Q1", nand, {"A": "CLK", "B": "ON1", "Y": "DMP1"}),
+            ("P2", nand, {"A": "CLK", "B": "DMP2", "Y": "ON2"}),
+            ("Q2", nand, {"A": "CLKB", "B": "ON2", "Y": "DMP2"}),
+        ]
+
+    def devices(self):
+        devices = []
+        for prefix, part, mapping in self.parts():
+            devices += renamed(part.devices(), prefix, mapping)
+        return devices
+
+
 class SwitchDriver(Primitive):
     """Gate drive of one subcell's three switches, high level VSWH.
 
-    SA = EN and BIT, SB = EN and not BIT, SD = not EN, each as a NAND into an
-    inverter that runs from VSWH.
+    SA = EN and BIT, SB = EN and not BIT, SD = DMP, each as a NAND into an
+    inverter that runs from VSWH. The dump gate goes through a NAND with one
+    input tied high so that all three paths have the same delay.
     """
 
-    ports = ("EN", "ENB", "BIT", "BITB", "SA", "SB", "SD", "VSWH", "VDD", "VSS")
+    ports = ("EN", "DMP", "BIT", "BITB", "SA", "SB", "SD", "VSWH", "VDD", "VSS")
 
     def __init__(self, weight=1):
         self.weight = weight
@@ -91,7 +122,7 @@ class SwitchDriver(Primitive):
         return [
             ("GA", nand, {"A": "EN", "B": "BIT", "Y": "NA"}),
             ("GB", nand, {"A": "EN", "B": "BITB", "Y": "NB"}),
-            ("GD", nand, {"A": "ENB", "B": "VDD", "Y": "ND"}),
+            ("GD", nand, {"A": "DMP", "B": "VDD", "Y": "ND"}),
             ("DA", drive, {"A": "NA", "Y": "SA", "VHI": "VSWH"}),
             ("DB", drive, {"A": "NB", "Y": "SB", "VHI": "VSWH"}),
             ("DD", drive, {"A": "ND", "Y": "SD", "VHI": "VSWH"}),

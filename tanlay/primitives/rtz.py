@@ -3,13 +3,13 @@ from .. import layout as engine
 from .. import netlist
 from .analog import CascodeMirror, SteeringPair
 from .base import Primitive, PrimitiveError, renamed
-from .digital import ClockDelay, RetimingLatch, SwitchDriver
+from .digital import ClockDelay, PhaseGenerator, RetimingLatch, SwitchDriver
 from .gates import Inverter
 
 # subcell 1 steers while CLK is high, subcell 2 while CLK is low
 SUBCELLS = (
-    ("1", {"EN": "CLK", "ENB": "CLKB", "BIT": "Q1", "BITB": "QB1"}),
-    ("2", {"EN": "CLKB", "ENB": "CLK", "BIT": "Q2", "BITB": "QB2"}),
+    ("1", {"EN": "ON1", "DMP": "DMP1", "BIT": "Q1", "BITB": "QB1"}),
+    ("2", {"EN": "ON2", "DMP": "DMP2", "BIT": "Q2", "BITB": "QB2"}),
 )
 
 
@@ -28,6 +28,7 @@ class RtzCell(Primitive):
         self.latch = RetimingLatch()
         self.delay = ClockDelay(delay_l=delay_l)
         self.clock_inverter = Inverter()
+        self.phases = PhaseGenerator()
         self.driver = SwitchDriver(weight)
         self.name = name
         self.ports = tuple(port for port in RtzCell.ports if cascode or port != "VCAS")
@@ -53,6 +54,8 @@ class RtzCell(Primitive):
                           {"TAIL": "TAIL" + subcell, "SA": "SA" + subcell, "SB": "SB" + subcell,
                            "SD": "SD" + subcell, "OUTA": "OUTA", "OUTB": "OUTB", "DUMP": "DUMP"}))
         parts.append(("CI", self.clock_inverter, {"A": "CLK", "Y": "CLKB", "VHI": "VDD"}))
+        parts.append(("PG", self.phases, {"CLK": "CLK", "CLKB": "CLKB", "ON1": "ON1", "DMP1": "DMP1",
+                                           "ON2": "ON2", "DMP2": "DMP2"}))
         parts.append(("DL", self.delay, {"CLK": "CLK", "CKD": "CKD", "CKDB": "CKDB"}))
         # L1 is open while the delayed clock is low, L2 while it is high
         parts.append(("L1", self.latch, {"D": "D", "Q": "Q1", "QB": "QB1", "CKO": "CKDB", "CKC": "CKD"}))

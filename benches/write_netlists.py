@@ -1,0 +1,45 @@
+"""Writes the schematic netlists that the benches include into build/benches."""
+import os
+import pathlib
+import sys
+
+from tanlay import CascodeMirror, RtzCell
+
+OUTPUT = pathlib.Path(__file__).resolve().parent.parent / "build" / "benches"
+
+
+def merged(cells):
+    """One netlist of several cells, with every shared subcircuit written once."""
+    definitions = {}
+    for cell in cells:
+        for name, text in cell.subckts().items():
+            if name in definitions and definitions[name] != text:
+                raise SystemExit("subcircuit %s differs between cells" % name)
+            definitions[name] = text
+    names = ", ".join(cell.cell_name for cell in cells)
+    return "* %s, written by benches/write_netlists.py from tanlay\n" % names + "\n".join(definitions.values())
+
+
+def spiceinit():
+    """The kit's .spiceinit with the kit named outright and one solver thread."""
+    kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    text = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    # PDK may name another kit in this shell, so it is not left to the environment
+    text = text.replace("$PDK/", "ihp-sg13g2/")
+    return text + "\nset num_threads=1\n"
+
+
+def main():
+    OUTPUT.mkdir(parents=True, exist_ok=True)
+    files = {
+        "unit_tile.spice": merged([CascodeMirror()]),
+        "rtz_cells.spice": merged([RtzCell(1, name="rtz_c"), RtzCell(4, name="rtz_b")]),
+        ".spiceinit": spiceinit(),
+    }
+    for name, text in files.items():
+        (OUTPUT / name).write_text(text)
+        print("wrote", OUTPUT / name, file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,129 @@
+Layout generators
+=================
+
+Every layout in tanlay is drawn from one description of the circuit: a list of
+devices with their nets. The same list gives the SPICE netlist, so a primitive
+can't draw one thing and netlist another. The primitives are small classes
+(``CascodeMirror``, ``SteeringPair``, ``RetimingLatch``, ``ClockDelay``,
+``PhaseGenerator``, ``SwitchDriver`` and ``RtzCell``) whose ``devices()``, ``netlist()`` and
+``layout()`` read the same parameters.
+
+Devices and templates
+---------------------
+
+The transistors and well ties are the kit's SG13_dev PCells (``nmos``,
+``pmos``, ``ptap1``, ``ntap1``). ``tanlay/tech/gen_templates.py`` runs in
+``klayout -zz``, draws every size that a cell needs, and records each variant's
+bounding box, active area and pins (source and drain strips, gate) as a laygo2
+template. The drawn variants go into a GDS library of device cells beside the
+templates. The committed ``tanlay/tech/templates.yaml`` and ``grids.yaml``
+cover the two default cells, and ``signoff run`` compares them with the ones
+that ``make templates`` rebuilds.
+
+Sizes the kit's models do not cover are refused before anything is drawn: W or
+L over 10 µm, W under 0.3 µm (the PCells draw no contacts on narrower
+fingers), L under 0.13 µm, or anything off the 10 nm grid. A longer unit source
+is split into equal series segments of 10 µm or less.
+
+Rows and channels
+-----------------
+
+A cell is a stack of bands, and each band is a row of devices of one type.
+Every row begins and ends with a well tie, and further ties are inserted so
+that no active area is more than 15 µm from one, which keeps LU.a and LU.b at
+20 µm with room to spare. PMOS rows share one NWell.
+
+Each band has a channel below it for sources and drains and a channel above it
+for gates. Every terminal rises on a Metal2 stub to its net's Metal3 track in
+that channel. Source and drain stubs start from a Metal1 pad below the active
+area, and gate stubs from a poly contact head above it. Tracks are packed with
+the left-edge algorithm at a 0.42 µm pitch, and a net that lives in more than
+one channel is joined by a Metal4 spine placed near the middle of its
+terminals. Port names are written on Metal3 in the top cell.
+
+Placement and routing are done in a laygo2 ``Design`` on a 5 nm placement grid
+and three routing grids (Metal1 to Metal2, Metal2 to Metal3, Metal3 to
+Metal4). laygo2 has no shape for the source and drain pads, the poly heads and
+the NWell, so ``layout.py`` adds them as plain rectangles (steps 6 and 8 of
+``draw``). ``gds.py`` streams the design with ``klayout.db`` and merges in the
+device cells.
+
+The style is generous with area. It was chosen because it is correct by
+construction (every wire is a straight stub, track or spine), which let both
+cells pass DRC and LVS from the first build. Denser placement is left to the
+array work.
+
+The DAC cell
+------------
+
+``RtzCell(weight)`` contains ``2 x weight`` unit tiles, interleaved 1 2 2 1 so
+that both subcells share a centroid, two steering pairs, the clock inverter, a
+four-stage clock delay, the two retiming latches, the phase generator and two
+switch drivers. The phase generator makes each subcell's enable and dump
+phases with cross-coupled NAND gates, so the phase that rises always leads the
+one that falls, and every switch gate goes through a NAND and an inverter that
+runs from VSWH. At least one switch of a subcell is therefore on across every
+clock edge. The
+bands from the bottom are the tile rows (two tiles each), the switches, the
+NMOS logic and the PMOS logic.
+
+.. list-table:: Default cells (``make cells``)
+   :header-rows: 1
+
+   * - Cell
+     - Weight
+     - Devices
+     - Size (µm)
+     - Area (µm²)
+   * - ``rtz_c``
+     - 1
+     - 96
+     - 80.94 x 29.11
+     - 2377.4
+   * - ``rtz_b``
+     - 4
+     - 120
+     - 80.94 x 53.37
+     - 4349.3
+
+The device counts and sizes are printed by ``make cells``, and the areas are
+the ``area_um2`` figures of ``signoff run signoff/dacarray.toml``.
+
+.. list-table:: Ports of ``RtzCell``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - D
+     - in
+     - element bit, taken by the first latch while the delayed clock is low
+   * - CLK
+     - in
+     - clock; subcell 1 steers while it is high, subcell 2 while it is low
+   * - VBN
+     - in
+     - gate of the unit sources, from the bias tile
+   * - VCAS
+     - in
+     - cascode gate, from the bias tile (absent with ``--no-cascode``)
+   * - VSWH
+     - in
+     - high level of the switch drivers, about 1.0 V, from the bias tile
+   * - OUTA, OUTB
+     - out
+     - current outputs
+   * - DUMP
+     - out
+     - throwaway node
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground; VSS also ties the substrate
+
+Each latch is clocked by a copy of CLK delayed by four inverters, so a latch
+opens only after its own subcell's DUMP switch has taken the current. In a
+schematic transient of ``rtz_c`` at tt (``benches/cell_vswh_load.sp``), the
+DUMP gate of subcell 1 rises 0.17 ns after the falling edge of CLK and the
+output of L1 moves 0.38 ns after it. For subcell 2 the figures are 0.23 ns and
+0.51 ns after the rising edge. The margins at the other corners and on the
+extracted cells come with the cell benches.
