@@ -19,10 +19,10 @@ $(VENV)/.installed: pyproject.toml
 cells: build/rtz_c/rtz_c.gds build/rtz_b/rtz_b.gds
 
 build/rtz_c/rtz_c.gds: $(SOURCES) $(VENV)/.installed
-	$(TANLAY) cell rtz --weight 1 --unit-w 3.4 --unit-l 30 --cascode --name rtz_c --out build/rtz_c
+	$(TANLAY) cell rtz --weight 1 --unit-w 10 --unit-l 20 --cascode --name rtz_c --out build/rtz_c
 
 build/rtz_b/rtz_b.gds: $(SOURCES) $(VENV)/.installed
-	$(TANLAY) cell rtz --weight 4 --unit-w 3.4 --unit-l 30 --cascode --name rtz_b --out build/rtz_b
+	$(TANLAY) cell rtz --weight 4 --unit-w 10 --unit-l 20 --cascode --name rtz_b --out build/rtz_b
 
 # the committed templates and grids cover the variants of both cells
 templates: build/tech/templates.yaml

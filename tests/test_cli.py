@@ -7,7 +7,7 @@ import pytest
 from tanlay import cli
 from tanlay.primitives import RtzCell
 
-RTZ_C = ["cell", "rtz", "--weight", "1", "--unit-w", "3.4", "--unit-l", "30", "--cascode", "--name", "rtz_c"]
+RTZ_C = ["cell", "rtz", "--weight", "1", "--unit-w", "10", "--unit-l", "20", "--cascode", "--name", "rtz_c"]
 
 
 def refused(code, capsys):
@@ -34,7 +34,7 @@ def stub_build(monkeypatch):
 def test_build_rtz_c(tmp_path, capsys):
     out = tmp_path / "rtz_c"
     assert cli.main(RTZ_C + ["--out", str(out)]) == 0
-    assert "rtz_c: 96 devices" in capsys.readouterr().out
+    assert "rtz_c: 94 devices" in capsys.readouterr().out
 
     # outputs, and no staging folder left beside them
     assert sorted(os.listdir(out)) == ["rtz_c.gds", "rtz_c.spice", "rtz_c.toml", "tech"]

@@ -7,7 +7,7 @@ from tanlay.layout import GAP, Band, Device, LayoutError, _assign_tracks, _place
 from tanlay.primitives import RtzCell
 
 NARROW = Device("N", "nmos", 500, 130, "D", "G", "S", "VSS")
-WIDE = Device("W", "nmos", 3400, 10000, "D", "G", "S", "VSS")
+WIDE = Device("W", "nmos", 10000, 10000, "D", "G", "S", "VSS")
 LOGIC_P = Device("P", "pmos", 1000, 130, "D", "G", "S", "VDD")
 DELAY_P = Device("Q", "pmos", 1000, 500, "D", "G", "S", "VDD")
 
@@ -183,10 +183,10 @@ def test_spines_never_conflict(rtz_b):
 
 
 def test_rtz_b_counts(rtz_b):
-    assert rtz_b.devices == 120
+    assert rtz_b.devices == 112
     assert rtz_b.spines["VBN"][1] == (1, 7)
 
 
 def test_rtz_without_cascode_draws(templates):
     drawn = RtzCell(1, cascode=False).layout(templates)
-    assert drawn.devices == 96 - 2
+    assert drawn.devices == 94 - 2

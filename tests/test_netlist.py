@@ -92,7 +92,7 @@ def test_steering_width_scales_with_weight():
 
 def test_mirror_sizes():
     sizes = {name: (w, l) for name, w, l in mos_lines(CascodeMirror().netlist())}
-    assert sizes == {"XMS0": (3400, 10000), "XMS1": (3400, 10000), "XMS2": (3400, 10000), "XMC": (2000, 1000)}
+    assert sizes == {"XMS0": (10000, 10000), "XMS1": (10000, 10000), "XMC": (10000, 2000)}
 
 
 def test_driver_sizes_by_weight():
@@ -190,7 +190,7 @@ def test_repeated_port_refused():
 
 # device counts
 
-@pytest.mark.parametrize("weight, count", [(1, 96), (4, 120)])
+@pytest.mark.parametrize("weight, count", [(1, 94), (4, 112)])
 def test_device_count(weight, count):
     cell = RtzCell(weight)
     assert len(cell.devices()) == count

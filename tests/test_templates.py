@@ -106,7 +106,7 @@ def test_klayout_path_without_kit(tmp_path, monkeypatch):
 # loading templates
 
 def test_load_committed(templates):
-    assert "nmos_w3400_l10000" in templates
+    assert "nmos_w10000_l10000" in templates
 
 
 @pytest.mark.parametrize("case", ["templates_garbled.yaml", "templates_no_devices.yaml"])

@@ -37,7 +37,7 @@ class CascodeMirror(Primitive):
 
     ports = ("OUT", "VBN", "VCAS", "VSS")
 
-    def __init__(self, unit_w=3400, unit_l=30000, segments=None, cascode=True, cascode_w=2000, cascode_l=1000):
+    def __init__(self, unit_w=10000, unit_l=20000, segments=None, cascode=True, cascode_w=10000, cascode_l=2000):
         tech.check_size(unit_w, tech.MIN_LENGTH)
         self.unit_w, self.unit_l = unit_w, unit_l
         self.segments, self.segment_l = split_length(unit_l, segments)

@@ -32,7 +32,7 @@ open items and its wall time.
 
 ## Building a cell
 
-    tanlay cell rtz --weight 4 --unit-w 3.4 --unit-l 30 --cascode --name rtz_b --out build/rtz_b
+    tanlay cell rtz --weight 4 --unit-w 10 --unit-l 20 --cascode --name rtz_b --out build/rtz_b
 
 writes `rtz_b.gds`, `rtz_b.spice`, the device templates it used (`tech/`) and `rtz_b.toml`,
 a signoff configuration for that folder (`signoff run build/rtz_b/rtz_b.toml --only drc,lvs,pex`
