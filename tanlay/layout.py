@@ -191,8 +191,13 @@ def _assign_tracks(segments):
     return assigned, len(track_ends)
 
 
-def draw(name, bands, ports, templates, label_layer="Metal3"):
-    """Places and routes the bands into a laygo2 Design named name."""
+def draw(name, bands, ports, templates, label_layer="Metal3", probes=None):
+    """Places and routes the bands into a laygo2 Design named name.
+
+    probes maps inner nets to the names that label them, so that benches can
+    reach them after extraction where the cell is too symmetric for LVS to
+    name them.
+    """
     if not bands:
         raise LayoutError("%s has no bands" % name)
     design = Design(name=name, libname="tanlay")
@@ -359,15 +364,16 @@ def draw(name, bands, ports, templates, label_layer="Metal3"):
         for y in ys:
             design.via(grid=grid34, mn=_grid_point(x, y))
 
-    # 8. port labels on the first track of each port
-    for port in ports:
-        found = [(channel, net) for (channel, net) in extents if net == port]
+    # 8. port and probe labels on the first track of each net
+    labels = [(port, port) for port in ports] + sorted((probes or {}).items())
+    for net_name, text in labels:
+        found = [(channel, net) for (channel, net) in extents if net == net_name]
         if not found:
-            raise LayoutError("port %s has no terminal in %s" % (port, name))
+            raise LayoutError("net %s has no terminal in %s" % (net_name, name))
         channel, net = min(found)
         left, right = extents[(channel, net)]
         x = (left + right) // 2 // UNIT * UNIT
-        design.append(Text(xy=np.array([x, track_y[(channel, net)]]), layer=[label_layer, "text"], text=port))
+        design.append(Text(xy=np.array([x, track_y[(channel, net)]]), layer=[label_layer, "text"], text=text))
 
     return Drawn(
         design=design, width=width, height=height_total,

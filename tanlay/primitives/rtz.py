@@ -92,6 +92,20 @@ class RtzCell(Primitive):
         bands.append(engine.Band("pmos", [d for d in logic if d.kind == "pmos"], "VDD"))
         return bands
 
+    def probes(self):
+        """Inner nets of the first tile of each subcell, labelled for the benches."""
+        labels = {}
+        for prefix, part, _ in self.parts():
+            if part is self.tile and prefix.endswith("0"):
+                for device in part.devices():
+                    for net in (device.d, device.s):
+                        if net not in part.ports and net not in ("VDD", "VSS"):
+                            labels["%s_%s" % (prefix, net)] = "X%s_%s" % (prefix, net)
+        return labels
+
+    def layout(self, templates):
+        return engine.draw(self.cell_name, self.bands(), list(self.ports), templates, probes=self.probes())
+
     def subckts(self):
         definitions = {}
         lines = []

@@ -1,0 +1,114 @@
+"""Figures of the quasi-static cell bench from the readings that benches/cell_dc.sp prints."""
+import math
+import os
+import re
+import sys
+
+UNIT_CURRENT = 1.5e-6
+WEIGHTS = {"c": 1, "b": 4}
+LATCH_HIGH = 0.8
+CURRENT_WINDOW = 0.2
+GM_STEP = 1e-3
+SETTLED = 2e-5
+SETTLED_GM = 2e-4
+DEVICES = ("source", "cascode", "switch")
+
+READING = re.compile(r"^(\w+)\s*=\s*(\S+)")
+
+
+class BenchError(Exception):
+    pass
+
+
+def needed_names():
+    names = []
+    for cell in WEIGHTS:
+        for subcell, tags in ((1, ("05", "06", "07")), (2, ("05", "06", "07", "gm"))):
+            for tag in tags:
+                names += ["%s_i%d_%s" % (cell, subcell, tag), "%s_i%d_%s_early" % (cell, subcell, tag),
+                          "%s_q%d_%s" % (cell, subcell, tag)]
+            names += ["%s_%s%d_05" % (cell, device, subcell) for device in DEVICES]
+    return names
+
+
+def read_log(text):
+    """The readings of one run; a reading that is missing or not a number fails."""
+    values = {}
+    for line in text.splitlines():
+        match = READING.match(line.strip())
+        if match:
+            values[match.group(1).lower()] = match.group(2)
+    readings = {}
+    for name in needed_names():
+        if name not in values:
+            raise BenchError("the log has no reading %s" % name)
+        try:
+            value = float(values[name])
+        except ValueError:
+            raise BenchError("reading %s is %r, not a number" % (name, values[name]))
+        if not math.isfinite(value):
+            raise BenchError("reading %s is not finite" % name)
+        readings[name] = value
+    return readings
+
+
+def figures(readings, vdd):
+    """Figure name -> value; a latch or current out of place voids the run."""
+    for name, value in readings.items():
+        if "_q" in name and value < LATCH_HIGH * vdd:
+            raise BenchError("%s reads %.3f V, below %.0f%% of %.2f V: the latch lost its 1" % (
+                name, value, 100 * LATCH_HIGH, vdd))
+    for name, value in readings.items():
+        if name.endswith("_early"):
+            final = readings[name[:-len("_early")]]
+            # the gm/Id step is 1.3% of the current, so 0.02% of it is settled enough
+            limit = SETTLED_GM if name.endswith("_gm_early") else SETTLED
+            if abs(value - final) > limit * abs(final):
+                raise BenchError("%s moved by %.2g of itself in its last 100 ns: not settled" % (
+                    name[:-len("_early")], abs(value - final) / abs(final)))
+    result = {}
+    for cell, weight in WEIGHTS.items():
+        expected = weight * UNIT_CURRENT
+        compliance = []
+        for subcell in (1, 2):
+            low, middle, high = (readings["%s_i%d_%s" % (cell, subcell, tag)] for tag in ("05", "06", "07"))
+            if abs(middle / expected - 1) > CURRENT_WINDOW:
+                raise BenchError("rtz_%s subcell %d carries %.4g A, not within %.0f%% of %.4g A" % (
+                    cell, subcell, middle, 100 * CURRENT_WINDOW, expected))
+            result["%s_i%d_ua" % (cell, subcell)] = 1e6 * middle
+            change = 100 * abs(high - low) / middle
+            result["%s_compliance%d_pct" % (cell, subcell)] = change
+            compliance.append(change)
+        result["%s_compliance_pct" % cell] = max(compliance)
+        for device in DEVICES:
+            result["%s_%s_margin_mv" % (cell, device)] = 1000 * min(
+                readings["%s_%s%d_05" % (cell, device, subcell)] for subcell in (1, 2))
+        result["%s_stack_margin_mv" % cell] = min(result["%s_source_margin_mv" % cell],
+                                                  result["%s_cascode_margin_mv" % cell])
+        result["%s_gm_id" % cell] = (readings["%s_i2_gm" % cell] / readings["%s_i2_06" % cell] - 1) / GM_STEP
+    return result
+
+
+def main(folder=None, vdd=None):
+    folder = folder or os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(vdd if vdd is not None else os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        print("cell_dc: SIGNOFF_VDD is not set to a number", file=sys.stderr)
+        return 2
+    path = os.path.join(folder, "run.log")
+    try:
+        if not os.path.isfile(path):
+            raise BenchError("no simulator log %s" % path)
+        with open(path) as stream:
+            result = figures(read_log(stream.read()), vdd)
+    except BenchError as error:
+        print("cell_dc: %s" % error, file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print("%s = %.6g" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
