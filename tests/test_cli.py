@@ -47,7 +47,7 @@ def test_build_rtz_c(tmp_path, capsys):
     assert top.name == "rtz_c"
     labels = {shape.text.string for layer in layout.layer_indexes() for shape in top.shapes(layer).each()
               if shape.is_text()}
-    assert labels == set(RtzCell.ports)
+    assert labels == set(RtzCell.ports) | set(RtzCell(1).probes().values())
 
     spice = (out / "rtz_c.spice").read_text()
     assert ".subckt rtz_c %s\n" % " ".join(RtzCell.ports) in spice
