@@ -9,7 +9,7 @@ from tanlay.primitives import RtzCell
 NARROW = Device("N", "nmos", 500, 130, "D", "G", "S", "VSS")
 WIDE = Device("W", "nmos", 10000, 10000, "D", "G", "S", "VSS")
 LOGIC_P = Device("P", "pmos", 1000, 130, "D", "G", "S", "VDD")
-DELAY_P = Device("Q", "pmos", 1000, 500, "D", "G", "S", "VDD")
+DELAY_P = Device("Q", "pmos", 1000, 2000, "D", "G", "S", "VDD")
 
 
 def numbered(devices):

@@ -41,7 +41,7 @@ class ClockDelay(Primitive):
 
     ports = ("CLK", "CKD", "CKDB", "VDD", "VSS")
 
-    def __init__(self, stages=4, delay_l=500):
+    def __init__(self, stages=4, delay_l=2000):
         if stages < 2 or stages % 2:
             raise ValueError("the clock delay needs an even number of stages, 2 or more")
         self.stages, self.delay_l = stages, delay_l

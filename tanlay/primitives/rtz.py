@@ -19,7 +19,7 @@ class RtzCell(Primitive):
     ports = ("D", "CLK", "VBN", "VCAS", "VSWH", "OUTA", "OUTB", "DUMP", "VDD", "VSS")
 
     def __init__(self, weight=1, unit_w=10000, unit_l=20000, segments=None, cascode=True,
-                 cascode_w=10000, cascode_l=2000, unit_switch_w=1000, delay_l=500, name=None):
+                 cascode_w=10000, cascode_l=2000, unit_switch_w=1000, delay_l=2000, name=None):
         if not isinstance(weight, int) or weight < 1:
             raise PrimitiveError("weight must be a whole number of 1 or more")
         self.weight = weight
