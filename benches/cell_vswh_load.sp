@@ -17,8 +17,8 @@ VDDC vddc 0 dc 1.08
 VDDB vddb 0 dc 1.08
 VSWHC vswhc 0 dc 1.0
 VSWHB vswhb 0 dc 1.0
-VBN vbn 0 dc 0.4709
-VCAS vcas 0 dc 0.7
+VBN vbn 0 dc 0.293
+VCAS vcas 0 dc 0.48
 
 * outputs held at the common-mode voltage
 VOUTA outa 0 dc 0.6

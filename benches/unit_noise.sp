@@ -10,9 +10,9 @@ Unit tile output noise at 1.5 uA, tt, 27 C
 .temp 27
 
 * unit tile with its gate held by a source
-VBN vbn 0 dc 0.47 ac 1
-VCAS vcas 0 dc 0.7
-XU drain vbn vcas 0 cascode_mirror_w3400_l30000_s3_c2000_1000
+VBN vbn 0 dc 0.29 ac 1
+VCAS vcas 0 dc 0.48
+XU drain vbn vcas 0 unit_tile
 VDRAIN drain 0 dc 0.6
 
 * The drain current is copied into a noiseless 1 ohm resistor, because .noise
@@ -22,10 +22,10 @@ RSENSE sense 0 1 noisy=0
 
 * four-tile reference, diode-connected at the cascode drain
 IREF 0 vbr dc 6u ac 1
-XR0 vbr vbr vcas 0 cascode_mirror_w3400_l30000_s3_c2000_1000
-XR1 vbr vbr vcas 0 cascode_mirror_w3400_l30000_s3_c2000_1000
-XR2 vbr vbr vcas 0 cascode_mirror_w3400_l30000_s3_c2000_1000
-XR3 vbr vbr vcas 0 cascode_mirror_w3400_l30000_s3_c2000_1000
+XR0 vbr vbr vcas 0 unit_tile
+XR1 vbr vbr vcas 0 unit_tile
+XR2 vbr vbr vcas 0 unit_tile
+XR3 vbr vbr vcas 0 unit_tile
 
 .control
 set num_threads=1
@@ -33,7 +33,7 @@ set wr_singlescale
 set wr_vecnames
 
 * gate voltage for 1.5 uA
-dc VBN 0.40 0.55 0.5m
+dc VBN 0.15 0.55 0.5m
 meas dc vbn_unit find v(vbn) when i(vdrain)=-1.5u
 let slope = -deriv(i(vdrain))
 meas dc gm_stack find slope at=$&vbn_unit
@@ -44,8 +44,8 @@ alter VBN dc=$vbn_unit
 * operating point
 op
 let unit_current = -i(vdrain)
-let gm_bottom = @n.xu.xms0.nsg13_lv_nmos[gm]
-let vds_bottom = v(xu.n1)
+let gm_bottom = @n.xu.x1.xms0.nsg13_lv_nmos[gm]
+let vds_bottom = v(xu.x1.n1)
 let gm_id_bottom = gm_bottom / unit_current
 let gm_id_stack = $gm_stack / unit_current
 let vbn_reference = v(vbr)

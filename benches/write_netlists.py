@@ -20,6 +20,13 @@ def merged(cells):
     return "* %s, written by benches/write_netlists.py from tanlay\n" % names + "\n".join(definitions.values())
 
 
+def unit_tile_wrapper():
+    """unit_tile, so that the decks need not know the sized subcircuit's name."""
+    tile = CascodeMirror()
+    ports = " ".join(tile.ports_used)
+    return "\n.subckt unit_tile %s\nX1 %s %s\n.ends unit_tile\n" % (ports, ports, tile.cell_name)
+
+
 def spiceinit():
     """The kit's .spiceinit with the kit named outright and one solver thread."""
     kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
@@ -32,7 +39,7 @@ def spiceinit():
 def main():
     OUTPUT.mkdir(parents=True, exist_ok=True)
     files = {
-        "unit_tile.spice": merged([CascodeMirror()]),
+        "unit_tile.spice": merged([CascodeMirror()]) + unit_tile_wrapper(),
         "rtz_cells.spice": merged([RtzCell(1, name="rtz_c"), RtzCell(4, name="rtz_b")]),
         ".spiceinit": spiceinit(),
     }

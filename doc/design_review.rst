@@ -85,10 +85,10 @@ array, the benches or the digital stream is therefore still open.
        VDD.
      - Compliance at 1.32 V in ``array_dc``, and the cascode fault checked
        again on the final cell
-     - Partly built. The switch drivers of ``rtz_c`` and ``rtz_b`` take their
-       high level from the cell pin VSWH. The compliance measurement at
-       1.32 V is open, because neither the cell bench nor ``array_dc`` exists
-       yet.
+     - Covered for the cells, open for the array. The drivers run from the
+       cell pin VSWH, and ``cell_dc`` reads at most 0.041% of compliance on
+       the extracted cells at every corner and at 1.32 V as well as 1.08 V.
+       ``array_dc`` and the cascode fault on the array are open.
    * - 6
      - The unit source was 17 to 34 µm long, while the kit's model and PCells
        hold only up to 10 µm. The mismatch budget also left out the kit's
@@ -99,9 +99,10 @@ array, the benches or the digital stream is therefore still open.
        about 0.31% with the reference branch.
      - A unit test that no netlist writer emits L or W over 10 µm, and
        ``unit_mismatch``
-     - Partly covered. The size limit is covered by the netlist-writer test
-       in ``tests/test_netlist.py``. ``unit_mismatch`` is open until
-       ``array_mc`` is built.
+     - Partly covered. The size limit is covered by the netlist-writer tests.
+       The unit is now two 10 x 10 µm segments, and the cell design notes
+       work out its σ with the width term at about 0.36% per unit and 0.40%
+       with the reference. ``unit_mismatch`` is open until ``array_mc``.
    * - 7
      - L2 opens on the same rising edge that sends subcell 2 to DUMP. When the
        bit changes, the new value steers subcell 2 to OUTA until the DUMP
@@ -112,11 +113,10 @@ array, the benches or the digital stream is therefore still open.
        subcell's DUMP switch has turned on.
      - The wrong-output charge printed by ``array_tran`` at ss and ff, and the
        ``isi`` row
-     - Drawn. In ``rtz_c`` and ``rtz_b`` each latch is clocked from the cell's
-       own delay chain. A schematic transient at tt (``cell_vswh_load.sp``,
-       below) shows each latch output changing only after its subcell's DUMP
-       gate has risen. The measurement in ``array_tran`` at ss and ff and the
-       ``isi`` row are open.
+     - Covered for the cells, open for the array. Each latch is clocked from
+       the cell's own delay chain, and ``cell_tran`` reads at least 0.54 ns
+       from a DUMP gate rising to its latch moving, at every corner and both
+       supplies. The ``isi`` row of the array is open.
    * - 8
      - Charge windows that start at the CLK pin count the clock-to-switch
        delay d as intersymbol interference (isi = d / T). A perfect cell with
@@ -126,8 +126,10 @@ array, the benches or the digital stream is therefore still open.
        in the same run.
      - ``array_tran`` reading 0% on an ideal cell delayed by 1 ns, and well
        above the limit on a non-return-to-zero variant
-     - Open. It comes with ``array_tran`` and its two reference cells, the
-       ideal delayed cell and the non-return-to-zero variant.
+     - Covered for the cell bench. ``benches/cell_tran.py`` starts its windows
+       at the DUMP gates, and ``tests/test_cell_tran.py`` reads 0% on an ideal
+       cell delayed by 1 ns (0.61% with windows at CLK) and 32% on a
+       non-return-to-zero copy of ``rtz_c``. ``array_tran`` is open.
    * - 9
      - A B subcell sends 6 µA through a switch sized for a C subcell. The
        0.20 V drop takes the cascode drain below the source's drain at an
@@ -137,9 +139,10 @@ array, the benches or the digital stream is therefore still open.
      - B switches are four times as wide as C switches. The stack is checked
        per segment with the on-chip VCAS at ss and ff and at both supplies.
      - Compliance of the B cell in ``array_dc`` at ss
-     - Partly built. The netlist writer makes the B switches four times as
-       wide as the C switches. The compliance measurement at ss is open,
-       because neither the cell bench nor ``array_dc`` exists yet.
+     - Covered for the cells. The B switches are four times as wide, and
+       ``cell_dc`` reads at least 56 mV of VDS above VDSAT for the source and
+       the cascode at ss, at both supplies, with VCAS from the bias stand-in.
+       The switch itself is in triode at 0.5 V by design.
    * - 10
      - The measured subcell always takes its bit from a latch that is holding.
        A second ``.dc`` starts from fresh junction voltages and leaves the
@@ -152,8 +155,11 @@ array, the benches or the digital stream is therefore still open.
        printed as a magnitude.
      - Tests of the benches' checks on a log with a wrong latch state, and
        ``array_dc`` itself
-     - Open. It comes with the benches and the pytest cases that feed their
-       checks a log with a wrong latch state.
+     - Partly covered. A DC sweep that walks CLK loses the latch states,
+       because the phase generator folds at each edge, so ``cell_dc`` walks
+       the latches in a slow transient from states set by ``.ic``. Its post
+       script voids a run when a latch does not hold its 1 or a current has
+       not settled (``tests/test_cell_dc.py``). The array benches are open.
 
 Cases from a second review
 --------------------------
@@ -187,17 +193,21 @@ comes from these commands, run in this order from the repository root:
        96 dB for the reference noise that multiplies the signal, and 95 dB
        for both.
      - ``unit_noise.sp``, then ``unit_noise.py``
-     - One unit tile at 1.5 µA (VBN = 0.4709 V from a ``.dc`` search,
-       VCAS = 0.7 V, drain at 0.6 V) has gm/Id = 7.0 V⁻¹ for the stack and
-       4.4 V⁻¹ for the bottom segment, which is in triode at 46 mV. Its
-       output noise is 0.69 pA/√Hz at 1 kHz, 0.40 pA/√Hz at 10 kHz and
-       70.4 pA rms from 20 Hz to 20 kHz. Against the -1 dBFS signal of
-       59.6 µA rms, 72 independent units give 100.0 dB, a four-tile
-       reference (2.35e-5 rms of its current) gives 92.6 dB, and the two
-       together give 91.9 dB.
-     - Holds. Flicker noise takes about 3 dB off each estimate, and the
-       current-source noise alone keeps the in-band SNR 8 dB short of the
-       100 dB that ``snr_yield`` counts.
+     - One unit tile of the current sizes (two 10 x 10 µm segments under a
+       10 x 2 µm cascode) at 1.5 µA (VBN = 0.293 V from a ``.dc`` search,
+       VCAS = 0.48 V, drain at 0.6 V) has gm/Id = 12.9 V⁻¹ for the stack, as
+       ``cell_dc`` reads on the extracted cells. Its output noise is
+       0.85 pA/√Hz at 1 kHz, 0.52 pA/√Hz at 10 kHz and 88.9 pA rms from
+       20 Hz to 20 kHz. Against the -1 dBFS signal of 59.6 µA rms, 72
+       independent units give 98.0 dB, a four-tile reference (2.96e-5 rms
+       of its current) gives 90.6 dB, and the two together give 89.8 dB.
+       The first sizes (three 3.4 x 10 µm segments, gm/Id = 7.0) gave
+       100.0, 92.6 and 91.9 dB.
+     - Holds, and the wider unit makes it worse. Flicker noise and the
+       higher gm/Id take about 5 dB off each estimate, and the
+       current-source noise alone keeps the in-band SNR 10 dB short of the
+       100 dB that ``snr_yield`` counts. It stays open on the pending list
+       with the SNR rows.
    * - 2. The bias tile, whose VCAS branch is fed from IREF through a PMOS
        mirror, may start up with no current.
      - None
@@ -213,22 +223,22 @@ comes from these commands, run in this order from the repository root:
      - ``cell_vswh_load.sp``
      - With VDD = 1.08 V, VSWH = 1.0 V, the outputs at 0.6 V and the bits
        1, 0, 1, 1, the mean current out of VSWH over periods 2 to 6 is
-       0.072 µA for ``rtz_c`` and 0.206 µA for ``rtz_b``. That is 3.87 µA
-       for 16 ``rtz_b`` and 8 ``rtz_c``, or 0.63 pF at 1 V. A period takes
-       the same charge with bit 0 and bit 1 (11.8 and 11.7 fC in ``rtz_c``),
-       and each rising edge takes 317 fC from the array's VSWH.
-     - Holds, at 11% above the estimate. The VSWH branch of the bias tile
+       0.073 µA for ``rtz_c`` and 0.210 µA for ``rtz_b``. That is 3.94 µA
+       for 16 ``rtz_b`` and 8 ``rtz_c``, or 0.64 pF at 1 V. A period takes
+       the same charge with bit 0 and bit 1 (12.0 and 11.9 fC in ``rtz_c``),
+       and each rising edge takes 321 fC from the array's VSWH.
+     - Holds, at 12% above the estimate. The VSWH branch of the bias tile
        must source about 4 µA, and its decoupling must absorb the charge of
        each edge. The bias tile is not built, so the case stays open with it.
 
-Two limits of the noise figures are worth knowing. The 100.0 dB for the units
+Two limits of the noise figures are worth knowing. The 98.0 dB for the units
 counts each active unit's noise as if it reached the output unchanged. In the
 array every unit is steered by its own element bits, which move part of its
 flicker noise out of the band, so that term is a lower bound. The reference
 noise is common to all cells and is not moved, and IREF is an ideal source
-here, so the bias reference will add its own noise to the 92.6 dB. The
+here, so the bias reference will add its own noise to the 90.6 dB. The
 reference that the plan draws (four tiles, diode-connected at the cascode
-drain) was simulated in the same deck and gives the same 92.6 dB as four
+drain) was simulated in the same deck and gives the same 90.6 dB as four
 independent tiles.
 
 The VSWH transient also showed how the cells switch. Both cells follow the
@@ -244,7 +254,9 @@ phases now come from a pair of cross-coupled NAND gates (``PhaseGenerator``),
 whose rising output always leads the falling one, and the three gate paths
 after it are equal. In the rerun of ``cell_vswh_load.sp`` the highest of each
 subcell's three gates never falls below 0.93 V (``rtz_b``, subcell 1) across
-any edge, the lowest cascode drain is 0.447 V in ``rtz_c`` and 0.467 V in
-``rtz_b``, and the figures of case 3 above come from that rerun. The deck's
-gap measurements now find no dip below 0.5 V and end with ngspice's "out of
-interval" message.
+any edge, and the lowest cascode drain is 0.447 V in ``rtz_c`` and 0.467 V
+in ``rtz_b``. The figures of case 3 above come from a later run of the same
+deck on the current sizes, in which the highest gate stays above 0.92 V and
+the lowest cascode drain is 0.471 V (``rtz_c``) and 0.491 V (``rtz_b``). The
+deck's gap measurements find no dip below 0.5 V and end with ngspice's "out
+of interval" message.

@@ -77,14 +77,14 @@ NMOS logic and the PMOS logic.
      - Area (µm²)
    * - ``rtz_c``
      - 1
-     - 96
-     - 80.94 x 29.11
-     - 2377.4
+     - 94
+     - 59.32 x 35.70
+     - 2138.8
    * - ``rtz_b``
      - 4
-     - 120
-     - 80.94 x 53.37
-     - 4349.3
+     - 112
+     - 59.32 x 79.77
+     - 4767.4
 
 The device counts and sizes are printed by ``make cells``, and the areas are
 the ``area_um2`` figures of ``signoff run signoff/dacarray.toml``.
@@ -121,9 +121,6 @@ the ``area_um2`` figures of ``signoff run signoff/dacarray.toml``.
      - 1.2 V and ground; VSS also ties the substrate
 
 Each latch is clocked by a copy of CLK delayed by four inverters, so a latch
-opens only after its own subcell's DUMP switch has taken the current. In a
-schematic transient of ``rtz_c`` at tt (``benches/cell_vswh_load.sp``), the
-DUMP gate of subcell 1 rises 0.17 ns after the falling edge of CLK and the
-output of L1 moves 0.38 ns after it. For subcell 2 the figures are 0.23 ns and
-0.51 ns after the rising edge. The margins at the other corners and on the
-extracted cells come with the cell benches.
+opens only after its own subcell's DUMP switch has taken the current. The
+sizes and the margins that the cell benches read are in the cell design
+notes.

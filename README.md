@@ -6,9 +6,11 @@ current-cell array of a segmented, scrambled multibit sigma-delta audio DAC that
 1.2 V, with dual return-to-zero cells. Every layout is drawn by our own generators from the
 kit's SG13_dev PCells and comes with a SPICE netlist written from the same parameters.
 
-Today the two DAC cells are drawn: `rtz_c` (weight 1) and `rtz_b` (weight 4). The array, its
-benches and the digital side follow in later issues, and every item that is still open stands
-in `signoff/pending`.
+Today the two DAC cells are drawn: `rtz_c` (weight 1) and `rtz_b` (weight 4), with two cell
+benches (`benches/cell_dc.sp` and `benches/cell_tran.sp`) whose figures `signoff run` prints
+against targets of our own. The array, its benches and the digital side follow in later
+issues, and every item that is still open stands in `signoff/pending`. The design notes are in
+`doc/`: the generators, the cell design and the review table.
 
 ## Set-up on a fresh machine
 
