@@ -18,8 +18,18 @@ class Primitive:
     def cell_name(self):
         raise NotImplementedError
 
+    def parts(self):
+        """(prefix, primitive, net mapping) of each sub-primitive; none for a leaf."""
+        return []
+
     def devices(self):
-        raise NotImplementedError
+        """The flat devices of the parts, inner nets prefixed."""
+        devices = []
+        for prefix, part, mapping in self.parts():
+            devices += renamed(part.devices(), prefix, mapping)
+        if not devices:
+            raise NotImplementedError("%s has neither devices nor parts" % type(self).__name__)
+        return devices
 
     def bands(self):
         """Default layout: NMOS in one band, PMOS in the band above."""

@@ -90,12 +90,6 @@ class PhaseGenerator(Primitive):
             ("Q2", nand, {"A": "CLKB", "B": "ON2", "Y": "DMP2"}),
         ]
 
-    def devices(self):
-        devices = []
-        for prefix, part, mapping in self.parts():
-            devices += renamed(part.devices(), prefix, mapping)
-        return devices
-
 
 class SwitchDriver(Primitive):
     """Gate drive of one subcell's three switches, high level VSWH.
@@ -127,9 +121,3 @@ class SwitchDriver(Primitive):
             ("DB", drive, {"A": "NB", "Y": "SB", "VHI": "VSWH"}),
             ("DD", drive, {"A": "ND", "Y": "SD", "VHI": "VSWH"}),
         ]
-
-    def devices(self):
-        devices = []
-        for prefix, part, mapping in self.parts():
-            devices += renamed(part.devices(), prefix, mapping)
-        return devices

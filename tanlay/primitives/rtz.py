@@ -65,12 +65,6 @@ class RtzCell(Primitive):
             parts.append(("DR" + subcell, self.driver, mapping))
         return parts
 
-    def devices(self):
-        devices = []
-        for prefix, part, mapping in self.parts():
-            devices += renamed(part.devices(), prefix, mapping)
-        return devices
-
     def bands(self):
         """Tile rows of two tiles each, then the switches, then the logic."""
         bands = []
