@@ -4,9 +4,9 @@ PYTHON ?= $(VENV)/bin/python
 TANLAY ?= PYTHONPATH=$(CURDIR) $(PYTHON) -m tanlay.cli
 SOURCES := $(wildcard tanlay/*.py tanlay/*/*.py)
 
-.PHONY: all setup cells templates latchup signoff test unit clean
+.PHONY: all setup cells array templates latchup rules signoff test unit clean
 
-all: cells templates
+all: cells array templates
 
 setup: $(VENV)/.installed
 
@@ -24,6 +24,11 @@ build/rtz_c/rtz_c.gds: $(SOURCES) $(VENV)/.installed
 build/rtz_b/rtz_b.gds: $(SOURCES) $(VENV)/.installed
 	$(TANLAY) cell rtz --weight 4 --unit-w 10 --unit-l 20 --cascode --name rtz_b --out build/rtz_b
 
+array: build/dacarray/dacarray.gds
+
+build/dacarray/dacarray.gds: $(SOURCES) $(VENV)/.installed
+	$(TANLAY) array dac --segment B:16x4 --segment C:8x1 --place centroid --dummies 1 --ring ptap --out build/dacarray
+
 # the committed templates and grids cover the variants of both cells
 templates: build/tech/templates.yaml
 
@@ -31,10 +36,15 @@ build/tech/templates.yaml: $(SOURCES) $(VENV)/.installed
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m tanlay.tech.regenerate build/tech
 
 # signoff's DRC deck checks LU.b but not LU.a, so our own check stands in for LU.a
-latchup: cells
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m tanlay.check latchup build/rtz_c/rtz_c.gds build/rtz_b/rtz_b.gds
+latchup: cells array
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m tanlay.check latchup build/rtz_c/rtz_c.gds build/rtz_b/rtz_b.gds \
+		build/dacarray/dacarray.gds
 
-signoff: cells templates latchup
+# the array's own layout rules: a closed ptap ring and dummy tiles around every tile
+rules: array
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m tanlay.check rules build/dacarray/dacarray.gds
+
+signoff: cells array templates latchup rules
 	signoff run signoff/dacarray.toml
 
 unit: $(VENV)/.installed

@@ -1,10 +1,14 @@
 """Own layout checks that signoff does not make.
 
     python -m tanlay.check latchup GDS [GDS ...]
+    python -m tanlay.check rules GDS
 
 latchup: every P+ active in NWell lies within 20 um of an NWell tie inside the
 same NWell (the kit's LU.a). signoff's DRC runs the kit's deck, which checks
 LU.b but not LU.a, so this check stands in for it.
+
+rules: the array's own layout rules. A closed ptap ring encloses every device,
+and every active unit tile has dummy tiles beyond it on all four sides.
 """
 import os
 import sys
@@ -67,21 +71,92 @@ def nwell_latchup(path, limit_nm=tech.LATCHUP_MAX):
     return findings
 
 
+def _ring_findings(layout, top, name):
+    """A closed ptap ring drawn in the top cell around all of its instances."""
+    index_active = layout.find_layer(*tech.LAYERS["Activ"])
+    index_psd = layout.find_layer(*tech.LAYERS["pSD"])
+    if index_active is None or index_psd is None:
+        return ["%s: no ptap ring (no Activ or pSD in the top cell)" % name]
+    ring = kdb.Region(top.shapes(index_active)) & kdb.Region(top.shapes(index_psd))
+    ring.merge()
+    closed = [polygon for polygon in ring.each() if polygon.holes() > 0]
+    if not closed:
+        if ring.is_empty():
+            return ["%s: no ptap ring" % name]
+        return ["%s: the ptap ring is open" % name]
+    devices = kdb.Box()
+    for instance in top.each_inst():
+        devices += instance.bbox()
+    for polygon in closed:
+        hole = kdb.Polygon(list(polygon.each_point_hole(0)))
+        if hole.bbox().contains(devices.p1) and hole.bbox().contains(devices.p2):
+            return []
+    return ["%s: the ptap ring does not enclose every device" % name]
+
+
+def _dummy_findings(layout, top, name, unit_cell):
+    """Every active unit-source segment has dummy segments left, right, below and above it."""
+    from .gds import NAME_PROPERTY
+
+    tiles = []
+    for instance in top.each_inst():
+        if instance.cell.name != unit_cell:
+            continue
+        label = instance.property(NAME_PROPERTY)
+        if label is None:
+            raise CheckError("%s: a %s instance carries no name" % (name, unit_cell))
+        tiles.append((str(label), instance.bbox()))
+    if not tiles:
+        raise CheckError("%s has no %s instances to check" % (name, unit_cell))
+    findings = []
+    for label, box in tiles:
+        if label.startswith("DT"):
+            continue
+        row = [(other, other_box) for other, other_box in tiles if other_box.bottom == box.bottom]
+        column = [(other, other_box) for other, other_box in tiles
+                  if other_box.left < box.right and box.left < other_box.right]
+        sides = {
+            "left": [other for other, other_box in row if other_box.right <= box.left],
+            "right": [other for other, other_box in row if other_box.left >= box.right],
+            "below": [other for other, other_box in column if other_box.top <= box.bottom],
+            "above": [other for other, other_box in column if other_box.bottom >= box.top],
+        }
+        for side, others in sides.items():
+            if not any(other.startswith("DT") for other in others):
+                findings.append("%s: tile %s at (%.2f, %.2f) um has no dummy tile %s it" % (
+                    name, label, box.left * layout.dbu, box.bottom * layout.dbu,
+                    "to its " + side if side in ("left", "right") else side))
+    return findings
+
+
+def layout_rules(path, unit_cell=None):
+    """The array's own rules; returns a line per finding."""
+    if unit_cell is None:
+        from .primitives.analog import CascodeMirror
+
+        tile = CascodeMirror()
+        unit_cell = tech.variant_name("nmos", tile.unit_w, tile.segment_l)
+    layout, top = _read_top(path)
+    name = os.path.basename(path)
+    return _ring_findings(layout, top, name) + _dummy_findings(layout, top, name, unit_cell)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) < 2 or argv[0] != "latchup":
-        print("usage: python -m tanlay.check latchup GDS [GDS ...]", file=sys.stderr)
+    checks = {"latchup": nwell_latchup, "rules": layout_rules}
+    if len(argv) < 2 or argv[0] not in checks:
+        print("usage: python -m tanlay.check latchup|rules GDS [GDS ...]", file=sys.stderr)
         return 2
     findings = []
     for path in argv[1:]:
         try:
-            findings += nwell_latchup(path)
+            findings += checks[argv[0]](path)
         except CheckError as error:
             print("check: %s" % error, file=sys.stderr)
             return 2
     for line in findings:
         print(line)
-    print("latchup: %d finding(s) in %d layout(s)" % (len(findings), len(argv) - 1))
+    print("%s: %d finding(s) in %d layout(s)" % (argv[0], len(findings), len(argv) - 1))
     return 1 if findings else 0
 
 

@@ -3,12 +3,15 @@ import argparse
 import os
 import re
 import shutil
+import subprocess
 import sys
 import tempfile
 
-from . import gds, tech
+from . import check, gds, tech
 from .layout import LayoutError
 from .netlist import NetlistError
+from .array import DacArray
+from .placement import PlacementError
 from .primitives import PrimitiveError, RtzCell
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -114,6 +117,62 @@ def command_cell(args):
     return 0
 
 
+def command_array(args):
+    if args.kind != "dac":
+        raise UsageError("unknown array kind %r (known: dac)" % args.kind)
+    if args.kit != tech.KIT:
+        raise UsageError("unknown kit %r (known: %s)" % (args.kit, tech.KIT))
+    tech.pdk_root()
+    if not args.out:
+        raise UsageError("--out is needed")
+    if os.path.exists(args.out) and not os.path.isdir(args.out):
+        raise UsageError("--out %s is a file, not a folder" % args.out)
+    if args.place != "centroid":
+        raise UsageError("unknown placement %r (known: centroid)" % args.place)
+    if args.ring != "ptap":
+        raise UsageError("unknown ring %r (known: ptap)" % args.ring)
+    if not args.segment:
+        raise UsageError("at least one --segment NAME:COUNTxWEIGHT is needed")
+    dummies = whole(args.dummies, "--dummies")
+    if dummies < 0:
+        raise UsageError("--dummies must be 0 or more, not %d" % dummies)
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", args.name):
+        raise UsageError("--name %r must be letters, digits and underscores, not starting with a digit" % args.name)
+    array = DacArray(args.segment, dummies=dummies, name=args.name)
+    drawn = build_cell(array, args.out)
+    for line in array.placement.report():
+        print(line)
+    print("%s: %d devices, %.2f x %.2f um, in %s" % (
+        array.cell_name, drawn.devices, (drawn.ring.outer[2] - drawn.ring.outer[0]) / 1000.0,
+        (drawn.ring.outer[3] - drawn.ring.outer[1]) / 1000.0, args.out))
+    return 0
+
+
+def command_check(args):
+    folder = args.folder
+    if not os.path.isdir(folder):
+        raise UsageError("no folder %s" % folder)
+    configs = sorted(name for name in os.listdir(folder) if name.endswith(".toml"))
+    if len(configs) != 1:
+        raise UsageError("%s holds %d signoff configurations, not one" % (folder, len(configs)))
+    name = configs[0][:-len(".toml")]
+    gds_path = os.path.join(folder, name + ".gds")
+    try:
+        findings = check.layout_rules(gds_path)
+    except check.CheckError as error:
+        raise UsageError(str(error))
+    for line in findings:
+        print(line)
+    print("rules: %d finding(s) in %s" % (len(findings), gds_path))
+    if findings:
+        return 1
+    command = ["signoff", "run", os.path.join(folder, configs[0]), "--only", "drc,lvs"]
+    try:
+        return subprocess.run(command).returncode
+    except FileNotFoundError:
+        raise UsageError("signoff is not on the PATH")
+
+
 def parser():
     top = Parser(prog="tanlay", description="IHP SG13G2 layout primitives and DAC cells")
     commands = top.add_subparsers(dest="command")
@@ -129,6 +188,21 @@ def parser():
     cell.add_argument("--kit", default=tech.KIT, help="process kit (only %s)" % tech.KIT)
     cell.add_argument("--out", default=None, help="output folder")
     cell.set_defaults(run=command_cell)
+
+    array = commands.add_parser("array", help="the current-cell array: GDS, netlist and a signoff configuration")
+    array.add_argument("kind", help="array kind (dac)")
+    array.add_argument("--segment", action="append", default=[], help="NAME:COUNTxWEIGHT, for example B:16x4")
+    array.add_argument("--place", default="centroid", help="placement (centroid)")
+    array.add_argument("--dummies", default="1", help="rows and columns of dummy tiles around the tiles")
+    array.add_argument("--ring", default="ptap", help="guard ring (ptap)")
+    array.add_argument("--name", default="dacarray", help="cell name")
+    array.add_argument("--kit", default=tech.KIT, help="process kit (only %s)" % tech.KIT)
+    array.add_argument("--out", default=None, help="output folder")
+    array.set_defaults(run=command_array)
+
+    rules = commands.add_parser("check", help="the layout rule check of a built folder, then signoff's DRC and LVS")
+    rules.add_argument("folder", help="a folder written by tanlay array")
+    rules.set_defaults(run=command_check)
     return top
 
 
@@ -136,9 +210,10 @@ def main(argv=None):
     try:
         args = parser().parse_args(argv)
         if not getattr(args, "run", None):
-            raise UsageError("a command is needed: cell")
+            raise UsageError("a command is needed: cell, array or check")
         return args.run(args)
-    except (UsageError, tech.TechError, PrimitiveError, LayoutError, NetlistError, gds.GdsError) as error:
+    except (UsageError, tech.TechError, PrimitiveError, PlacementError, LayoutError, NetlistError,
+            gds.GdsError) as error:
         print("tanlay: error: %s" % error, file=sys.stderr)
         return 2
 

@@ -4,6 +4,10 @@ import klayout.db as kdb
 from . import tech
 
 
+# GDS property attribute that carries a device instance's name, read by the layout rule check
+NAME_PROPERTY = 1
+
+
 class GdsError(Exception):
     pass
 
@@ -40,7 +44,9 @@ def write(design, path, device_gds):
         if instance.transform != "R0":
             raise GdsError("instance %s is %s; only R0 is drawn" % (instance.name, instance.transform))
         x, y = (int(value) for value in instance.xy)
-        top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(kdb.Point(x, y))))
+        placed = top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(kdb.Point(x, y))))
+        if instance.name and not instance.cellname.startswith("tl_via"):
+            placed.set_property(NAME_PROPERTY, instance.name)
         used.add(cell.cell_index())
 
     # wires and boxes, extensions included

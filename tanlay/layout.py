@@ -26,7 +26,7 @@ GATE_VIA_ABOVE = 380
 HEAD = 300
 SD_TRACK0 = -760
 GATE_TRACK0 = 840
-BAND_CLEARANCE = 420
+BAND_CLEARANCE = 520
 EXTENSION = tech.grids()["routing"]["m2m3"]["extension"]
 MIN_WIRE = tech.METAL_AREA // tech.METAL_WIDTH + 1
 

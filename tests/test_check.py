@@ -74,3 +74,93 @@ def test_command_exit_codes(tmp_path, capsys):
     assert main(["latchup", clean]) == 0
     assert main(["latchup", clean, dirty]) == 1
     assert main(["latchup"]) == 2
+
+
+# the array's own layout rules
+
+from tanlay.check import layout_rules  # noqa: E402
+from tanlay.gds import NAME_PROPERTY  # noqa: E402
+
+UNIT = "unit_cell"
+
+
+def _array_gds(path, grid, ring="closed"):
+    """Unit cells on a grid of (row, column) -> name, 3 x 2 um each, and a ptap ring around them."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("TOP")
+    unit = layout.create_cell(UNIT)
+    unit.shapes(layout.layer(*tech.LAYERS["Activ"])).insert(kdb.Box(0, 0, 3000, 2000))
+    for (row, column), name in grid.items():
+        placed = top.insert(kdb.CellInstArray(unit.cell_index(), kdb.Trans(kdb.Point(4000 * column, 3000 * row))))
+        placed.set_property(NAME_PROPERTY, name)
+    rows = max(row for row, _ in grid) + 1
+    columns = max(column for _, column in grid) + 1
+    outer = kdb.Box(-2000, -2000, 4000 * columns + 1000, 3000 * rows + 1000)
+    inner = kdb.Box(-1000, -1000, 4000 * columns, 3000 * rows)
+    shape = kdb.Region(outer) - kdb.Region(inner)
+    if ring == "gap":
+        shape -= kdb.Region(kdb.Box(-2000, 500, -500, 1500))
+    if ring == "small":
+        shape = kdb.Region(kdb.Box(-2000, -2000, 5000, 5000)) - kdb.Region(kdb.Box(-1000, -1000, 4000, 4000))
+    if ring != "none":
+        for layer in ("Activ", "pSD"):
+            top.shapes(layout.layer(*tech.LAYERS[layer])).insert(shape)
+    layout.write(str(path))
+    return str(path)
+
+
+def _framed(rows, columns):
+    """Active tiles inside a frame of dummies one tile thick."""
+    grid = {}
+    for row in range(rows + 2):
+        for column in range(columns + 2):
+            edge = row in (0, rows + 1) or column in (0, columns + 1)
+            grid[(row, column)] = ("DT%d_%d" % (row, column)) if edge else ("B%d_T%d" % (row, column))
+    return grid
+
+
+def test_framed_array_is_clean(tmp_path):
+    assert layout_rules(_array_gds(tmp_path / "a.gds", _framed(2, 3)), UNIT) == []
+
+
+@pytest.mark.parametrize("ring, message", [("gap", "open"), ("none", "no ptap ring"), ("small", "enclose")])
+def test_ring_faults(tmp_path, ring, message):
+    findings = layout_rules(_array_gds(tmp_path / "a.gds", _framed(2, 3), ring=ring), UNIT)
+    assert len([line for line in findings if "ring" in line]) == 1
+    assert message in findings[0]
+
+
+@pytest.mark.parametrize("side, cells", [
+    ("below", [(0, column) for column in range(5)]),
+    ("above", [(3, column) for column in range(5)]),
+    ("to its left", [(row, 0) for row in range(4)]),
+    ("to its right", [(row, 4) for row in range(4)]),
+])
+def test_missing_dummy_row_or_column(tmp_path, side, cells):
+    grid = _framed(2, 3)
+    for cell in cells:
+        del grid[cell]
+    findings = layout_rules(_array_gds(tmp_path / "a.gds", grid), UNIT)
+    assert findings and all(side in line for line in findings if "tile" in line)
+
+
+def test_unnamed_or_absent_tiles_fail(tmp_path):
+    with pytest.raises(CheckError):
+        layout_rules(_array_gds(tmp_path / "a.gds", _framed(1, 1)), "other_cell")
+    layout = kdb.Layout()
+    top = layout.create_cell("TOP")
+    unit = layout.create_cell(UNIT)
+    top.insert(kdb.CellInstArray(unit.cell_index(), kdb.Trans()))
+    layout.write(str(tmp_path / "b.gds"))
+    with pytest.raises(CheckError, match="no name"):
+        layout_rules(str(tmp_path / "b.gds"), UNIT)
+
+
+def test_rules_on_missing_or_garbled_gds(tmp_path):
+    with pytest.raises(CheckError):
+        layout_rules(str(tmp_path / "missing.gds"), UNIT)
+    (tmp_path / "garbled.gds").write_bytes(b"not a stream\n")
+    with pytest.raises(CheckError):
+        layout_rules(str(tmp_path / "garbled.gds"), UNIT)
+    assert main(["rules", str(tmp_path / "missing.gds")]) == 2
