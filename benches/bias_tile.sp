@@ -1,0 +1,128 @@
+Bias tile: VBN, VCAS and VSWH from IREF, unit current, VSWH under the drivers' load, power-up and IREF step
+* Run from the repository root:
+*   PYTHONPATH=. .venv/bin/python benches/write_bias.py
+*   (cd build/benches && ngspice -b ../../benches/bias_tile.sp)
+* benches/bias_tile.py runs it at every corner and supply and checks the figures.
+
+.lib cornerMOSlv.lib mos_tt
+.param vdd=1.08
+.include bias_tile.spice
+.temp 27
+
+.param ramp=1u step=45u
+.param half=81.38n
+* 321 fC per clock edge at VSWH = 1 V, over 0.8 ns
+.param edge_charge=321f pulse_peak={edge_charge/0.8n}
+
+* the tile's supply and the external IREF source's, both ramped from zero
+VDD vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+VDDREF vddref 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+
+* IREF, pushed in by an external source that runs out of headroom near its
+* supply like a real one. The value source is in uA.
+VISET iset 0 dc 6 pwl(0 0 {ramp} 6 {step} 6 {step+10n} 6.3)
+BIREF vddref iref I = 1u * v(iset) * (1 - exp(-max(v(vddref) - v(iref), 0) / 30m))
+IAC vddref iref dc 0 ac 1
+* pin and route to the external source
+CPIN iref 0 0.5p
+
+XT iref vbn vcas vswh vdd 0 bias_tile
+
+* the array's 144 unit tiles, drains at the output common mode
+XAS0 an1 vbn 0 0 sg13_lv_nmos w=10u l=10u ng=1 m=144
+XAS1 asrc vbn an1 0 sg13_lv_nmos w=10u l=10u ng=1 m=144
+XAC adrain vcas asrc 0 sg13_lv_nmos w=10u l=2u ng=1 m=144
+VAD adrain 0 0.6
+
+* one unit tile, measured
+XUS0 un1 vbn 0 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
+XUS1 usrc vbn un1 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
+XUC udrain vcas usrc 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
+VUD udrain 0 0.6
+
+* rtz_c stack at OUTA = 0.5 V with its switch gate on VSWH
+XKS0 kn1 vbn 0 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
+XKS1 ksrc vbn kn1 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
+XKC ktail vcas ksrc 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
+XKW kout vswh ktail 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+VKO kout 0 0.5
+
+* Switch drivers: a charge of C x VSWH on both clock edges. With 321 fC on
+* each edge the mean is 3.94 uA at 1 V, as the cells draw it.
+VEDGE edge 0 dc 0 pulse(0 {pulse_peak} 0 0.2n 0.2n 0.6n {half})
+VLOAD vswh vload 0
+BLOAD vload 0 I = v(edge) * v(vload)
+
+.control
+set num_threads=1
+let period = 162.76e-9
+let step = 45e-6
+let final = 60e-6 - 1n
+
+* operating point, drivers idle
+op
+let vbn_v = v(vbn)
+let vcas_v = v(vcas)
+let unit_ua = -1e6 * i(vud)
+let unit_error_pct = 100 * (unit_ua / 1.5 - 1)
+let vswh_dc = v(vswh)
+let iref_v = v(iref)
+let idd_ua = -1e6 * i(vdd)
+let total_ua = idd_ua + 1e6 * @biref[i]
+print vbn_v vcas_v vswh_dc iref_v unit_ua unit_error_pct idd_ua total_ua
+set unit_op = $&unit_ua
+set vswh_op = $&vswh_dc
+
+* closed-loop response from IREF to the unit current, ideally 1/4
+ac dec 20 100 100meg
+let gain = mag(i(vud)) * 4
+meas ac gain_max max gain
+meas ac gain_low find gain at=100
+let peaking_db = db(gain_max / gain_low)
+print peaking_db
+
+* power-up with the drivers clocked, then a 5% step of IREF
+save all @n.xks1.nsg13_lv_nmos[vdss] @n.xkc.nsg13_lv_nmos[vdss] @n.xt.xmsh0.nsg13_lv_nmos[ids]
+tran 1n 60u 0 10n
+let unit = -1e6 * i(vud)
+let unit_error = abs(unit / $unit_op - 1)
+let before = step - 100n
+meas tran settle_s when unit_error=0.01 cross=last to=$&before
+meas tran unit_end_error find unit_error at=$&before
+let settle_us = 1e6 * settle_s
+
+* VSWH over periods 240 to 270, past the start-up
+let from = 240 * period
+let to = 270 * period
+meas tran vswh_mean avg v(vswh) from=$&from to=$&to
+meas tran vswh_min min v(vswh) from=$&from to=$&to
+meas tran vswh_max max v(vswh) from=$&from to=$&to
+meas tran load_mean avg i(vload) from=$&from to=$&to
+meas tran idd_mean avg i(vdd) from=$&from to=$&to
+* the regulator's shunt is two equal halves
+meas tran shunt_half avg @n.xt.xmsh0.nsg13_lv_nmos[ids] from=$&from to=$&to
+let shunt_ua = 2e6 * shunt_half
+let droop_mv = 1000 * ($vswh_op - vswh_min)
+let ripple_mv = 1000 * (vswh_max - vswh_min)
+let load_ua = 1e6 * load_mean
+let idd_loaded_ua = -1e6 * idd_mean
+let source_margin = v(ksrc) - v(kn1) - @n.xks1.nsg13_lv_nmos[vdss]
+let cascode_margin = v(ktail) - v(ksrc) - @n.xkc.nsg13_lv_nmos[vdss]
+meas tran source_margin_min min source_margin from=$&from to=$&to
+meas tran cascode_margin_min min cascode_margin from=$&from to=$&to
+let source_margin_mv = 1000 * source_margin_min
+let cascode_margin_mv = 1000 * cascode_margin_min
+
+* IREF step
+meas tran step_before find unit at=$&before
+meas tran step_after find unit at=$&final
+meas tran step_peak max unit from=$&step to=$&final
+let overshoot_pct = 100 * (step_peak - step_after) / (step_after - step_before)
+let step_gain = (step_after - step_before) / 0.075
+
+print settle_us unit_end_error vswh_mean vswh_min droop_mv ripple_mv load_ua shunt_ua idd_loaded_ua
+print source_margin_mv cascode_margin_mv
+print overshoot_pct step_gain
+.endc
+
+.end

@@ -1,0 +1,112 @@
+"""Bias tile of the current-cell array: VBN, VCAS and VSWH, all made from IREF."""
+from .analog import CascodeMirror
+from .base import Primitive, PrimitiveError, mos, renamed
+
+REFERENCE_TILES = 4
+REFERENCE_SOURCE = "R0_SRC"
+CAP_SIZE = 10000
+
+
+class BiasTile(Primitive):
+    """VBN, VCAS and VSWH for the array, with IREF as the only input.
+
+    Four unit tiles sink IREF, and a source follower from their cascode drain
+    drives VBN. A PMOS mirror fed by an uncascoded unit source supplies the
+    VCAS diode and the VSWH shunt regulator, which holds VSWH one sense-diode
+    drop above the reference tiles' cascode source.
+    """
+
+    ports = ("IREF", "VBN", "VCAS", "VSWH", "VDD", "VSS")
+
+    def __init__(self, tile=None, follower=(10000, 1000), follower_load=(10000, 5000),
+                 shift=(2500, 1000), zero_gate=(10000, 2000), zero=(1400, 2000), zero_caps=8,
+                 pmos=(10000, 2000), vcas_w=2200, vcas_caps=8, sense=(330, 10000),
+                 pair=(10000, 1000), pair_load=(1000, 1000), shunt=(1000, 1000), shunt_ratio=12,
+                 shunt_bias_w=2500, vswh_sources=8, vswh_caps=16, name="bias_tile"):
+        self.tile = tile or CascodeMirror()
+        if not self.tile.cascode:
+            raise PrimitiveError("the reference tiles need their cascode")
+        self.unit_source = CascodeMirror(self.tile.unit_w, self.tile.unit_l, self.tile.segments, cascode=False)
+        self.vcas_diode = CascodeMirror(vcas_w, self.tile.unit_l, self.tile.segments, cascode=False)
+        self.follower, self.follower_load = follower, follower_load
+        self.shift, self.zero_gate, self.zero = shift, zero_gate, zero
+        self.pmos, self.sense, self.pair, self.pair_load, self.shunt = pmos, sense, pair, pair_load, shunt
+        self.shunt_bias_w = shunt_bias_w
+        for label, count in (("zero_caps", zero_caps), ("vcas_caps", vcas_caps), ("vswh_caps", vswh_caps),
+                             ("vswh_sources", vswh_sources)):
+            if not isinstance(count, int) or count < 1:
+                raise PrimitiveError("%s must be a whole number of 1 or more" % label)
+        if not isinstance(shunt_ratio, int) or shunt_ratio < 2 or shunt_ratio % 2:
+            raise PrimitiveError("the shunt is drawn in two halves, so its ratio must be even")
+        self.zero_caps, self.vcas_caps, self.vswh_caps = zero_caps, vcas_caps, vswh_caps
+        self.shunt_ratio, self.vswh_sources = shunt_ratio, vswh_sources
+        self.name = name
+
+    @property
+    def cell_name(self):
+        return self.name
+
+    def parts(self):
+        parts = [("R%d" % index, self.tile, {"OUT": "IREF", "VBN": "VBN", "VCAS": "VCAS"})
+                 for index in range(REFERENCE_TILES)]
+        # Both legs run without a VCAS cascode, so the mirror starts while VCAS is still at 0
+        parts.append(("LEG", self.unit_source, {"OUT": "PG", "VBN": "VBN"}))
+        parts.append(("SINK", self.unit_source, {"OUT": "SN", "VBN": "VBN"}))
+        parts.append(("VC", self.vcas_diode, {"OUT": "VCAS", "VBN": "VCAS"}))
+        return parts
+
+    def devices(self):
+        devices = []
+        for prefix, part, mapping in self.parts():
+            devices += renamed(part.devices(), prefix, mapping)
+        return devices + self.loop() + self.mirror() + self.regulator() + self.capacitors()
+
+    def loop(self):
+        """Follower from the reference drain to VBN and the zero that keeps the loop stable."""
+        return [
+            mos("F", "nmos", *self.follower, "VDD", "IREF", "VBN"),
+            mos("FL", "nmos", *self.follower_load, "VBN", "VBN", "VSS"),
+            # ZS copies the follower's VGS, so ZQ sits at the IREF pin and Z sees
+            # ZG's drive whatever the corner and supply. With its gate on VDD, Z
+            # was nearly off at ss and 1.08 V and the loop rang.
+            mos("ZS", "nmos", *self.shift, "ZQ", "ZQ", "VBN"),
+            mos("ZG", "nmos", *self.zero_gate, "ZB", "ZB", "ZQ"),
+            mos("Z", "nmos", *self.zero, "IREF", "ZB", "ZC"),
+        ]
+
+    def mirror(self):
+        width, length = self.pmos
+        devices = [
+            mos("PD", "pmos", width, length, "PG", "PG", "VDD"),
+            mos("PC", "pmos", width, length, "VCAS", "PG", "VDD"),
+            mos("PZ", "pmos", width, length, "ZB", "PG", "VDD"),
+            mos("PT", "pmos", width, length, "TT", "PG", "VDD"),
+            # standing current of the shunt diode, so the pair balances at the nominal load
+            mos("PB", "pmos", self.shunt_bias_w, length, "SO", "PG", "VDD"),
+        ]
+        devices += [mos("PS%d" % index, "pmos", width, length, "VSWH", "PG", "VDD")
+                    for index in range(self.vswh_sources)]
+        return devices
+
+    def regulator(self):
+        """VSWH shunt regulator, its sense diode, PMOS pair and mirrored shunt."""
+        shunt_w, shunt_l = self.shunt
+        half = self.shunt_ratio * shunt_w // 2
+        return [
+            mos("SA", "nmos", *self.sense, "VSWH", "VSWH", "SN"),
+            mos("SP", "pmos", *self.pair, "SD", "SN", "TT"),
+            mos("SR", "pmos", *self.pair, "SO", REFERENCE_SOURCE, "TT"),
+            mos("SL", "nmos", *self.pair_load, "SD", "SD", "VSS"),
+            mos("SM", "nmos", *self.pair_load, "SO", "SD", "VSS"),
+            mos("SO", "nmos", shunt_w, shunt_l, "SO", "SO", "VSS"),
+            mos("SH0", "nmos", half, shunt_l, "VSWH", "SO", "VSS"),
+            mos("SH1", "nmos", half, shunt_l, "VSWH", "SO", "VSS"),
+        ]
+
+    def capacitors(self):
+        devices = []
+        for prefix, node, count in (("CZ", "ZC", self.zero_caps), ("CC", "VCAS", self.vcas_caps),
+                                    ("CS", "VSWH", self.vswh_caps)):
+            devices += [mos("%s%d" % (prefix, index), "nmos", CAP_SIZE, CAP_SIZE, "VSS", node, "VSS")
+                        for index in range(count)]
+        return devices

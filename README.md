@@ -6,11 +6,12 @@ current-cell array of a segmented, scrambled multibit sigma-delta audio DAC that
 1.2 V, with dual return-to-zero cells. Every layout is drawn by our own generators from the
 kit's SG13_dev PCells and comes with a SPICE netlist written from the same parameters.
 
-Today the two DAC cells are drawn: `rtz_c` (weight 1) and `rtz_b` (weight 4), with two cell
+Today the two DAC cells are drawn, `rtz_c` (weight 1) and `rtz_b` (weight 4), with two cell
 benches (`benches/cell_dc.sp` and `benches/cell_tran.sp`) whose figures `signoff run` prints
-against targets of our own. The array, its benches and the digital side follow in later
-issues, and every item that is still open stands in `signoff/pending`. The design notes are in
-`doc/`: the generators, the cell design and the review table.
+against targets of our own, and the array `dacarray` of 24 cells, still without its bias tile
+and outer rings. The array benches and the digital side follow in later issues, and every item
+that is still open stands in `signoff/pending`. The design notes are in `doc/`: the generators,
+the cell design, the array and the review table.
 
 ## Set-up on a fresh machine
 
@@ -32,7 +33,7 @@ Tests (unit tests, then the same sign-off run):
 `pyproject.toml`. CI runs `.ci/run`, which does the set-up, runs `make test` and prints the
 open items and its wall time.
 
-## Building a cell
+## Building a cell and the array
 
     tanlay cell rtz --weight 4 --unit-w 10 --unit-l 20 --cascode --name rtz_b --out build/rtz_b
 
@@ -41,6 +42,13 @@ a signoff configuration for that folder (`signoff run build/rtz_b/rtz_b.toml --o
 from the project's root). The unit source of `--unit-l` um is split into the fewest equal series
 segments of 10 um or less, or into `--segments N`. Sizes outside the kit's models (W or L over
 10 um, W under 0.3 um, L under 0.13 um, off the 10 nm grid) are refused.
+
+The array is built the same way:
+
+    tanlay array dac --segment B:16x4 --segment C:8x1 --place centroid --dummies 1 --ring ptap --out build/dacarray
+    tanlay check build/dacarray
+
+The second command runs our layout rule check, then `signoff run --only drc,lvs` on the folder.
 
 In Python:
 
@@ -55,7 +63,10 @@ In Python:
 | `tanlay/tech/` | rule values, the template generator run in `klayout -zz`, committed templates and grids |
 | `tanlay/layout.py` | the row-and-channel placer and router on laygo2 |
 | `tanlay/gds.py` | the GDS writer in `klayout.db` |
-| `tanlay/primitives/` | `CascodeMirror`, `SteeringPair`, `RetimingLatch`, `ClockDelay`, `SwitchDriver`, `RtzCell` |
+| `tanlay/primitives/` | `CascodeMirror`, `SteeringPair`, `RetimingLatch`, `ClockDelay`, `PhaseGenerator`, `SwitchDriver`, `RtzCell` |
+| `tanlay/placement.py`, `tanlay/array.py` | `CentroidArray` and the `dacarray` |
+| `tanlay/guardring.py`, `tanlay/check.py` | the ptap ring, and our own layout checks (LU.a, the array's rules) |
+| `benches/` | the cell benches, their post scripts and the study decks |
 | `signoff/` | `dacarray.toml`, the locked limits and the open items |
 | `tests/` | pytest tests, `cases/` (our inputs), `faults/` (planted bugs as patches) |
 | `doc/` | design notes and the review table |
