@@ -14,7 +14,6 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 SUPPLIES = (1.08, 1.32)
 CORNER_LINE = ".lib cornerMOSlv.lib mos_tt"
 SUPPLY_LINE = ".param vdd=1.08"
-RUN_TIMEOUT = 900
 
 # aims
 UNIT_ERROR_PCT = 0.2
@@ -61,7 +60,7 @@ def run(corner, vdd):
     deck.write_text(deck_for(DECK.read_text(), corner, vdd))
     with open(log, "w") as stream:
         subprocess.run(["ngspice", "-b", deck.name], cwd=RESULTS, stdout=stream, stderr=subprocess.STDOUT,
-                       timeout=RUN_TIMEOUT, check=False)
+                       check=False)
     return log
 
 

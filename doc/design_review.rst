@@ -231,6 +231,16 @@ comes from these commands, run in this order from the repository root:
        must source about 4 µA, and its decoupling must absorb the charge of
        each edge. The bias tile is not built, so the case stays open with it.
 
+Since this table was written, the bias tile has been designed on its written
+netlist and drawn into the array (see the array notes). It feeds its PMOS
+mirror from an uncascoded copy of the unit source, so it starts from zero: in
+``benches/bias_tile.py`` the unit current settles to 1% within 8.6 to 11.1 µs
+after VDD and IREF ramp from zero, at every corner and both supplies. Its
+VSWH shunt regulator was designed for the drivers' load of about 4 µA with
+25 mV of droop allowed, and droops by 17.2 to 19.3 mV. Cases 2 and 3 stay on
+the pending list until the same figures are read after extraction and the
+array's DC benches draw the drivers' load from VSWH.
+
 Two limits of the noise figures are worth knowing. The 98.0 dB for the units
 counts each active unit's noise as if it reached the output unchanged. In the
 array every unit is steered by its own element bits, which move part of its

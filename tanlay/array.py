@@ -5,10 +5,12 @@ from .guardring import GuardRing
 from .placement import CentroidArray, parse_segments
 from .primitives import RtzCell
 from .primitives.analog import CascodeMirror
-from .primitives.base import Primitive, PrimitiveError, renamed
+from .primitives.base import Device, Primitive, PrimitiveError, renamed
+from .primitives.bias import BiasTile
 from .primitives.gates import Inverter
 
-SHARED = ("CLK", "VBN", "VCAS", "VSWH", "OUTA", "OUTB", "DUMP", "VDD", "VSS")
+SHARED = ("CLK", "IREF", "OUTA", "OUTB", "DUMP", "VDD", "VSS")
+PMOS_FINGER = 2000
 DATA_NAMES = {"B": "DB", "C": "DC"}
 WEIGHTS = {"B": 4, "C": 1}
 RING_CLEARANCE = 1000
@@ -63,6 +65,7 @@ class DacArray(Primitive):
         self.tile = self.cell_types["C"].tile
         self.dummy_tile = DummyTile(self.tile)
         self.buffer = ClockBuffer()
+        self.bias = BiasTile(tile=self.tile)
 
         # cells by row, numbered per segment from the bottom left
         counters = {group: 0 for group in DATA_NAMES}
@@ -96,7 +99,23 @@ class DacArray(Primitive):
                 parts.append((instance[1:], cell, mapping))
         for index in range(self.dummy_count()):
             parts.append(("DT%d" % index, self.dummy_tile, {}))
+        parts.append(("BIAS", self.bias, {port: port for port in self.bias.ports}))
         return parts
+
+    def bias_bands(self):
+        """The bias tile in the middle of the array: its circuit, its MOS capacitors, its PMOS."""
+        devices = renamed(self.bias.devices(), "BIAS", {port: port for port in self.bias.ports})
+        capacitors = [device for device in devices
+                      if device.kind == "nmos" and device.d == device.s == device.b == "VSS" != device.g]
+        circuit = [device for device in devices if device.kind == "nmos" and device not in capacitors]
+        pmos = split_fingers([device for device in devices if device.kind == "pmos"])
+        half = (len(capacitors) + 1) // 2
+        bands = [engine.Band("nmos", circuit, "VSS")]
+        for chunk in (capacitors[:half], capacitors[half:]):
+            if chunk:
+                bands.append(engine.Band("nmos", chunk, "VSS"))
+        bands.append(engine.Band("pmos", pmos, "VDD"))
+        return bands
 
     def tile_columns(self, cells):
         """Tiles of a row of cells in each of its tile bands, as (prefix or None for a dummy) lists."""
@@ -184,6 +203,8 @@ class DacArray(Primitive):
             bands.append(engine.Band("nmos", switches, "VSS"))
             bands.append(engine.Band("nmos", nlogic, "VSS"))
             bands.append(engine.Band("pmos", plogic, "VDD"))
+            if number == len(self.rows) // 2 - 1:
+                bands += self.bias_bands()
         if dummy_index != self.dummy_count():
             raise PrimitiveError("drew %d dummy tiles, counted %d" % (dummy_index, self.dummy_count()))
         return bands
@@ -205,6 +226,28 @@ class DacArray(Primitive):
         ring.draw(drawn.design)
         drawn.ring = ring
         return drawn
+
+
+def split_fingers(devices, limit=PMOS_FINGER):
+    """Draws a PMOS wider than limit as equal parallel fingers, which LVS merges again.
+
+    A PMOS row taller than about 3 um makes the DRC deck grow nBuLay under its
+    NWell, which meets the ntaps' own nBuLay in slivers under 1 um (NBL.a).
+    """
+    result = []
+    for device in devices:
+        if device.w <= limit:
+            result.append(device)
+            continue
+        count = -(-device.w // limit)
+        width = -(-device.w // count // 10) * 10
+        if width * count != device.w:
+            raise PrimitiveError("%s of %d nm does not split into %d equal fingers on the 10 nm grid" % (
+                device.name, device.w, count))
+        for index in range(count):
+            result.append(Device("%s_F%d" % (device.name, index), device.kind, width, device.l,
+                                 device.d, device.g, device.s, device.b))
+    return result
 
 
 def round_up(value, grid=10):

@@ -11,6 +11,7 @@ rules: the array's own layout rules. A closed ptap ring encloses every device,
 and every active unit tile has dummy tiles beyond it on all four sides.
 """
 import os
+import re
 import sys
 
 import klayout.db as kdb
@@ -110,7 +111,8 @@ def _dummy_findings(layout, top, name, unit_cell):
         raise CheckError("%s has no %s instances to check" % (name, unit_cell))
     findings = []
     for label, box in tiles:
-        if label.startswith("DT"):
+        # the cells' own tiles only; the bias tile's devices of the same size are not unit tiles
+        if label.startswith("DT") or not re.match(r"[A-Z]+\d+_T\d+", label):
             continue
         row = [(other, other_box) for other, other_box in tiles if other_box.bottom == box.bottom]
         column = [(other, other_box) for other, other_box in tiles
@@ -123,9 +125,9 @@ def _dummy_findings(layout, top, name, unit_cell):
         }
         for side, others in sides.items():
             if not any(other.startswith("DT") for other in others):
-                findings.append("%s: tile %s at (%.2f, %.2f) um has no dummy tile %s it" % (
-                    name, label, box.left * layout.dbu, box.bottom * layout.dbu,
-                    "to its " + side if side in ("left", "right") else side))
+                where = "to its %s" % side if side in ("left", "right") else "%s it" % side
+                findings.append("%s: tile %s at (%.2f, %.2f) um has no dummy tile %s" % (
+                    name, label, box.left * layout.dbu, box.bottom * layout.dbu, where))
     return findings
 
 

@@ -69,7 +69,27 @@ def test_tile_rows_are_framed_by_dummy_rows(array):
 def test_device_count(array):
     count = sum(len(band.devices) for band in array.bands())
     cells = 16 * 112 + 8 * 94
-    assert count == cells + 4 * 4 + 3 * array.dummy_count()
+    # the bias tile's PMOS wider than 2 um are drawn as fingers of 2 um (1.25 um for the 2.5 um one)
+    bias = len(array.bias.devices()) - 15 + 14 * 5 + 2
+    assert count == cells + 4 * 4 + 3 * array.dummy_count() + bias
+
+
+def test_bias_tile_sits_in_the_middle(array):
+    bands = array.bands()
+    rows = [index for index, band in enumerate(bands) if any(device.name.startswith("BIAS") for device in band.devices)]
+    assert rows == list(range(rows[0], rows[0] + 4))
+    assert abs((rows[0] + rows[-1]) / 2 - (len(bands) - 1) / 2) < 2
+
+
+@pytest.mark.parametrize("width, fingers", [(2000, 1), (2020, 2), (10000, 5), (2500, 2)])
+def test_pmos_fingers(width, fingers):
+    from tanlay.array import split_fingers
+    from tanlay.primitives.base import Device
+
+    drawn = split_fingers([Device("P", "pmos", width, 1000, "D", "G", "S", "VDD")])
+    assert len(drawn) == fingers
+    assert sum(device.w for device in drawn) == width
+    assert all(device.w <= 2000 for device in drawn)
 
 
 @pytest.mark.parametrize("segments", [
@@ -155,3 +175,11 @@ def test_check_command_stops_at_a_rule_finding(tmp_path, capsys):
     (tmp_path / "lone.toml").write_text("")
     assert cli.main(["check", str(tmp_path)]) == 2
     assert "no nmos_w" in capsys.readouterr().err
+
+
+def test_pmos_that_splits_off_grid_fails():
+    from tanlay.array import split_fingers
+    from tanlay.primitives.base import Device
+
+    with pytest.raises(PrimitiveError):
+        split_fingers([Device("P", "pmos", 2010, 1000, "D", "G", "S", "VDD")])

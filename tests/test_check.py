@@ -164,3 +164,9 @@ def test_rules_on_missing_or_garbled_gds(tmp_path):
     with pytest.raises(CheckError):
         layout_rules(str(tmp_path / "garbled.gds"), UNIT)
     assert main(["rules", str(tmp_path / "missing.gds")]) == 2
+
+
+def test_other_devices_of_the_tile_size_are_not_tiles(tmp_path):
+    grid = _framed(1, 2)
+    grid[(3, 0)] = "BIAS_R0_S0"
+    assert layout_rules(_array_gds(tmp_path / "a.gds", grid), UNIT) == []

@@ -1,5 +1,6 @@
 """IHP SG13G2 rule values, layers and device templates for tanlay."""
 import os
+import shutil
 import subprocess
 import tempfile
 
@@ -88,15 +89,19 @@ def generate_templates(variants, out_dir):
         for kind, width, length in sorted(set(variants)):
             stream.write("%s %d %d\n" % (kind, width, length))
         listing = stream.name
-    env = dict(os.environ, KLAYOUT_PATH=klayout_path())
+    # The kit's PCell library writes preprocessed modules under a fixed name in
+    # the temp folder, so runs side by side clash unless each has its own.
+    private_tmp = tempfile.mkdtemp(prefix=".klayout-tmp-", dir=out_dir)
+    env = dict(os.environ, KLAYOUT_PATH=klayout_path(), TMPDIR=private_tmp)
     command = ["klayout", "-zz", "-r", os.path.join(TECH_DIR, "gen_templates.py"),
                "-rd", "variants=%s" % listing, "-rd", "out=%s" % out_dir]
     try:
-        result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=600)
+        result = subprocess.run(command, env=env, capture_output=True, text=True)
     except FileNotFoundError:
         raise TechError("klayout is not on PATH")
     finally:
         os.unlink(listing)
+        shutil.rmtree(private_tmp, ignore_errors=True)
     if result.returncode != 0:
         raise TechError("template generator failed: %s" % (result.stderr.strip() or result.stdout.strip()))
     write_grids(os.path.join(out_dir, "grids.yaml"))

@@ -8,8 +8,8 @@ kit's SG13_dev PCells and comes with a SPICE netlist written from the same param
 
 Today the two DAC cells are drawn, `rtz_c` (weight 1) and `rtz_b` (weight 4), with two cell
 benches (`benches/cell_dc.sp` and `benches/cell_tran.sp`) whose figures `signoff run` prints
-against targets of our own, and the array `dacarray` of 24 cells, still without its bias tile
-and outer rings. The array benches and the digital side follow in later issues, and every item
+against targets of our own, and the array `dacarray` of 24 cells with its bias tile, still without
+its outer rings. The array benches and the digital side follow in later issues, and every item
 that is still open stands in `signoff/pending`. The design notes are in `doc/`: the generators,
 the cell design, the array and the review table.
 
