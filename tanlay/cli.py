@@ -84,9 +84,8 @@ def build_cell(cell, out_dir):
     return drawn
 
 
-def command_cell(args):
-    if args.kind != "rtz":
-        raise UsageError("unknown cell kind %r (known: rtz)" % args.kind)
+def check_output(args):
+    """Kit, PDK, output folder and cell name, which every drawing command needs."""
     if args.kit != tech.KIT:
         raise UsageError("unknown kit %r (known: %s)" % (args.kit, tech.KIT))
     tech.pdk_root()
@@ -96,6 +95,12 @@ def command_cell(args):
         raise UsageError("--out %s is a file, not a folder" % args.out)
     if args.name is not None and not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", args.name):
         raise UsageError("--name %r must be letters, digits and underscores, not starting with a digit" % args.name)
+
+
+def command_cell(args):
+    if args.kind != "rtz":
+        raise UsageError("unknown cell kind %r (known: rtz)" % args.kind)
+    check_output(args)
     weight = whole(args.weight, "--weight")
     if weight < 1:
         raise UsageError("--weight must be 1 or more, not %d" % weight)
@@ -120,13 +125,7 @@ def command_cell(args):
 def command_array(args):
     if args.kind != "dac":
         raise UsageError("unknown array kind %r (known: dac)" % args.kind)
-    if args.kit != tech.KIT:
-        raise UsageError("unknown kit %r (known: %s)" % (args.kit, tech.KIT))
-    tech.pdk_root()
-    if not args.out:
-        raise UsageError("--out is needed")
-    if os.path.exists(args.out) and not os.path.isdir(args.out):
-        raise UsageError("--out %s is a file, not a folder" % args.out)
+    check_output(args)
     if args.place != "centroid":
         raise UsageError("unknown placement %r (known: centroid)" % args.place)
     if args.ring != "ptap":
@@ -136,8 +135,6 @@ def command_array(args):
     dummies = whole(args.dummies, "--dummies")
     if dummies < 0:
         raise UsageError("--dummies must be 0 or more, not %d" % dummies)
-    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", args.name):
-        raise UsageError("--name %r must be letters, digits and underscores, not starting with a digit" % args.name)
     array = DacArray(args.segment, dummies=dummies, name=args.name)
     drawn = build_cell(array, args.out)
     for line in array.placement.report():
