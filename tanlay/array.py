@@ -1,10 +1,8 @@
 """The current-cell array: RtzCells placed by CentroidArray and drawn flat by the band engine."""
 from . import layout as engine
-from . import netlist
 from .guardring import GuardRing
 from .placement import CentroidArray, parse_segments
 from .primitives import RtzCell
-from .primitives.analog import CascodeMirror
 from .primitives.base import Device, Primitive, PrimitiveError, renamed
 from .primitives.bias import BiasTile
 from .primitives.gates import Inverter
@@ -210,14 +208,7 @@ class DacArray(Primitive):
         return bands
 
     def subckts(self):
-        definitions = {}
-        lines = []
-        for prefix, part, mapping in self.parts():
-            definitions.update(part.subckts())
-            ports = getattr(part, "ports_used", part.ports)
-            lines.append("X%s %s %s" % (prefix, " ".join(mapping.get(port, port) for port in ports), part.cell_name))
-        definitions[self.cell_name] = netlist.subckt(self.cell_name, list(self.ports), lines)
-        return definitions
+        return self.hierarchical_subckts()
 
     def layout(self, templates):
         drawn = engine.draw(self.cell_name, self.bands(), list(self.ports), templates)

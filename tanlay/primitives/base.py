@@ -46,6 +46,17 @@ class Primitive:
         lines = [netlist.device_line(device) for device in self.devices()]
         return {self.cell_name: netlist.subckt(self.cell_name, list(self.ports), lines)}
 
+    def hierarchical_subckts(self):
+        """Subcircuits of the parts, then this one as an instance of each part."""
+        definitions = {}
+        lines = []
+        for prefix, part, mapping in self.parts():
+            definitions.update(part.subckts())
+            ports = getattr(part, "ports_used", part.ports)
+            lines.append("X%s %s %s" % (prefix, " ".join(mapping.get(port, port) for port in ports), part.cell_name))
+        definitions[self.cell_name] = netlist.subckt(self.cell_name, list(self.ports), lines)
+        return definitions
+
     def netlist(self):
         header = "* %s, written by tanlay from the same parameters as its layout\n" % self.cell_name
         return header + "\n".join(self.subckts().values())

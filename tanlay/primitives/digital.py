@@ -1,5 +1,4 @@
 """Retiming latches, clock delay and switch drivers of a dual return-to-zero cell."""
-from .. import netlist
 from .base import Primitive, mos, renamed
 from .gates import LOGIC_L, LOGIC_N, LOGIC_P, Inverter, Nand2
 

@@ -1,6 +1,5 @@
 """One dual return-to-zero DAC cell: two subcells, two retiming latches and their drivers."""
 from .. import layout as engine
-from .. import netlist
 from .analog import CascodeMirror, SteeringPair
 from .base import Primitive, PrimitiveError, renamed
 from .digital import ClockDelay, PhaseGenerator, RetimingLatch, SwitchDriver
@@ -101,12 +100,4 @@ class RtzCell(Primitive):
         return engine.draw(self.cell_name, self.bands(), list(self.ports), templates, probes=self.probes())
 
     def subckts(self):
-        definitions = {}
-        lines = []
-        for prefix, part, mapping in self.parts():
-            definitions.update(part.subckts())
-            ports = getattr(part, "ports_used", part.ports)
-            nets = [mapping.get(port, port) for port in ports]
-            lines.append("X%s %s %s" % (prefix, " ".join(nets), part.cell_name))
-        definitions[self.cell_name] = netlist.subckt(self.cell_name, list(self.ports), lines)
-        return definitions
+        return self.hierarchical_subckts()
