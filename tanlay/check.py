@@ -17,6 +17,8 @@ import sys
 import klayout.db as kdb
 
 from . import tech
+from .gds import NAME_PROPERTY
+from .primitives.analog import CascodeMirror
 
 
 class CheckError(Exception):
@@ -97,8 +99,6 @@ def _ring_findings(layout, top, name):
 
 def _dummy_findings(layout, top, name, unit_cell):
     """Every active unit-source segment has dummy segments left, right, below and above it."""
-    from .gds import NAME_PROPERTY
-
     tiles = []
     for instance in top.each_inst():
         if instance.cell.name != unit_cell:
@@ -134,8 +134,6 @@ def _dummy_findings(layout, top, name, unit_cell):
 def layout_rules(path, unit_cell=None):
     """The array's own rules; returns a line per finding."""
     if unit_cell is None:
-        from .primitives.analog import CascodeMirror
-
         tile = CascodeMirror()
         unit_cell = tech.variant_name("nmos", tile.unit_w, tile.segment_l)
     layout, top = _read_top(path)
