@@ -1,11 +1,14 @@
 """Runs benches/bias_tile.sp at every corner and supply and checks the figures it prints."""
 import argparse
-import math
+import os
 import pathlib
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+
+# the shared module sits beside this script, and the tests load the script by its path
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from readings import BenchError, read_readings  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "bias_tile.sp"
@@ -29,12 +32,6 @@ LOAD_RANGE_UA = (3.0, 4.5)
 NAMES = ("vbn_v", "vcas_v", "vswh_dc", "iref_v", "unit_ua", "unit_error_pct", "idd_ua", "total_ua",
          "peaking_db", "settle_us", "unit_end_error", "vswh_mean", "vswh_min", "droop_mv", "ripple_mv",
          "load_ua", "shunt_ua", "idd_loaded_ua", "source_margin_mv", "cascode_margin_mv", "overshoot_pct", "step_gain")
-
-READING = re.compile(r"^(\w+)\s*=\s*(\S+)")
-
-
-class BenchError(Exception):
-    pass
 
 
 def deck_for(text, corner, vdd):
@@ -65,24 +62,8 @@ def run(corner, vdd):
 
 
 def read_log(text):
-    """The readings of one run, the last of each name; a missing or garbled one fails."""
-    values = {}
-    for line in text.splitlines():
-        match = READING.match(line.strip())
-        if match:
-            values[match.group(1).lower()] = match.group(2)
-    readings = {}
-    for name in NAMES:
-        if name not in values:
-            raise BenchError("the log has no reading %s" % name)
-        try:
-            value = float(values[name])
-        except ValueError:
-            raise BenchError("reading %s is %r, not a number" % (name, values[name]))
-        if not math.isfinite(value):
-            raise BenchError("reading %s is not finite" % name)
-        readings[name] = value
-    return readings
+    """The readings of one run; a missing or garbled one fails."""
+    return read_readings(text, NAMES)
 
 
 def stack_margin(readings):

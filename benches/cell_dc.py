@@ -1,8 +1,10 @@
 """Figures of the quasi-static cell bench from the readings that benches/cell_dc.sp prints."""
-import math
 import os
-import re
 import sys
+
+# the shared module sits beside this script, and the tests load the script by its path
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from readings import BenchError, read_readings  # noqa: E402
 
 UNIT_CURRENT = 1.5e-6
 WEIGHTS = {"c": 1, "b": 4}
@@ -12,12 +14,6 @@ GM_STEP = 1e-3
 SETTLED = 2e-5
 SETTLED_GM = 2e-4
 DEVICES = ("source", "cascode", "switch")
-
-READING = re.compile(r"^(\w+)\s*=\s*(\S+)")
-
-
-class BenchError(Exception):
-    pass
 
 
 def needed_names():
@@ -32,24 +28,8 @@ def needed_names():
 
 
 def read_log(text):
-    """The readings of one run; a reading that is missing or not a number fails."""
-    values = {}
-    for line in text.splitlines():
-        match = READING.match(line.strip())
-        if match:
-            values[match.group(1).lower()] = match.group(2)
-    readings = {}
-    for name in needed_names():
-        if name not in values:
-            raise BenchError("the log has no reading %s" % name)
-        try:
-            value = float(values[name])
-        except ValueError:
-            raise BenchError("reading %s is %r, not a number" % (name, values[name]))
-        if not math.isfinite(value):
-            raise BenchError("reading %s is not finite" % name)
-        readings[name] = value
-    return readings
+    """The readings of one run; a missing or garbled one fails."""
+    return read_readings(text, needed_names())
 
 
 def figures(readings, vdd):
