@@ -16,13 +16,16 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --no-cache-dir --quiet -e ".[test]"
 	touch $@
 
-cells: build/rtz_c/rtz_c.gds build/rtz_b/rtz_b.gds
+cells: build/rtz_c/rtz_c.gds build/rtz_b/rtz_b.gds build/bias_tile/bias_tile.gds
 
 build/rtz_c/rtz_c.gds: $(SOURCES) $(VENV)/.installed
 	$(TANLAY) cell rtz --weight 1 --unit-w 10 --unit-l 20 --cascode --name rtz_c --out build/rtz_c
 
 build/rtz_b/rtz_b.gds: $(SOURCES) $(VENV)/.installed
 	$(TANLAY) cell rtz --weight 4 --unit-w 10 --unit-l 20 --cascode --name rtz_b --out build/rtz_b
+
+build/bias_tile/bias_tile.gds: $(SOURCES) $(VENV)/.installed
+	$(TANLAY) cell bias --unit-w 10 --unit-l 20 --cascode --name bias_tile --out build/bias_tile
 
 array: build/dacarray/dacarray.gds
 
@@ -38,7 +41,7 @@ build/tech/templates.yaml: $(SOURCES) $(VENV)/.installed
 # signoff's DRC deck checks LU.b but not LU.a, so our own check stands in for LU.a
 latchup: cells array
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m tanlay.check latchup build/rtz_c/rtz_c.gds build/rtz_b/rtz_b.gds \
-		build/dacarray/dacarray.gds
+		build/bias_tile/bias_tile.gds build/dacarray/dacarray.gds
 
 # the array's own layout rules: a closed ptap ring and dummy tiles around every tile
 rules: array

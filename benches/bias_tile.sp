@@ -1,13 +1,10 @@
 Bias tile: VBN, VCAS and VSWH from IREF, unit current, VSWH under the drivers' load, power-up and IREF step
-* Run from the repository root:
-*   PYTHONPATH=. .venv/bin/python benches/write_bias.py
-*   (cd build/benches && ngspice -b ../../benches/bias_tile.sp)
-* benches/bias_tile.py runs it at every corner and supply and checks the figures.
-
-.lib cornerMOSlv.lib mos_tt
-.param vdd=1.08
-.include bias_tile.spice
-.temp 27
+* Bench bias of signoff/dacarray.toml, with benches/bias_tile.py as its post
+* script. signoff supplies the models, the corner, {vdd} and the tile, drawn
+* and extracted by default or as written with --schematic:
+*   signoff sim signoff/dacarray.toml bias --corner ss --at vdd=1.08
+* The tile's devices are renumbered after extraction, so nothing below probes
+* a device inside XT.
 
 .param ramp=1u step=45u
 .param half=81.38n
@@ -28,6 +25,13 @@ CPIN iref 0 0.5p
 
 XT iref vbn vcas vswh vdd 0 bias_tile
 
+* Replica of the shunt's two 6 x 1 um halves. B sources copy its gate and
+* drain onto it, and it draws its current from the drain's copy, so i(bshd)
+* is the shunt current without a probe inside the tile.
+BSHG shg 0 V = v(xt.so)
+BSHD shd 0 V = v(vswh)
+XSH shd shg 0 0 sg13_lv_nmos w=6u l=1u ng=1 m=2
+
 * the array's 144 unit tiles, drains at the output common mode
 XAS0 an1 vbn 0 0 sg13_lv_nmos w=10u l=10u ng=1 m=144
 XAS1 asrc vbn an1 0 sg13_lv_nmos w=10u l=10u ng=1 m=144
@@ -39,6 +43,13 @@ XUS0 un1 vbn 0 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
 XUS1 usrc vbn un1 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
 XUC udrain vcas usrc 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
 VUD udrain 0 0.6
+
+* The unit current through a one-period RC filter, 1 V per uA. After
+* extraction each clock edge puts spikes of 2 to 3% and about 1 ns on the
+* unit current, and the filtered copy shows the loop's own response.
+BUAVG 0 uavg I = -i(vud)
+RUAVG uavg 0 1meg
+CUAVG uavg 0 {2*half/1meg}
 
 * rtz_c stack at OUTA = 0.5 V with its switch gate on VSWH
 XKS0 kn1 vbn 0 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
@@ -82,7 +93,7 @@ let peaking_db = db(gain_max / gain_low)
 print peaking_db
 
 * power-up with the drivers clocked, then a 5% step of IREF
-save all @n.xks1.nsg13_lv_nmos[vdss] @n.xkc.nsg13_lv_nmos[vdss] @n.xt.xmsh0.nsg13_lv_nmos[ids]
+save all @n.xks1.nsg13_lv_nmos[vdss] @n.xkc.nsg13_lv_nmos[vdss]
 tran 1n 60u 0 10n
 let unit = -1e6 * i(vud)
 let unit_error = abs(unit / $unit_op - 1)
@@ -99,9 +110,8 @@ meas tran vswh_min min v(vswh) from=$&from to=$&to
 meas tran vswh_max max v(vswh) from=$&from to=$&to
 meas tran load_mean avg i(vload) from=$&from to=$&to
 meas tran idd_mean avg i(vdd) from=$&from to=$&to
-* the regulator's shunt is two equal halves
-meas tran shunt_half avg @n.xt.xmsh0.nsg13_lv_nmos[ids] from=$&from to=$&to
-let shunt_ua = 2e6 * shunt_half
+meas tran shunt_mean avg i(bshd) from=$&from to=$&to
+let shunt_ua = -1e6 * shunt_mean
 let droop_mv = 1000 * ($vswh_op - vswh_min)
 let ripple_mv = 1000 * (vswh_max - vswh_min)
 let load_ua = 1e6 * load_mean
@@ -120,9 +130,18 @@ meas tran step_peak max unit from=$&step to=$&final
 let overshoot_pct = 100 * (step_peak - step_after) / (step_after - step_before)
 let step_gain = (step_after - step_before) / 0.075
 
+* the same two figures on the filtered unit current
+let loop_error = abs(v(uavg) / $unit_op - 1)
+meas tran loop_settle_s when loop_error=0.01 cross=last to=$&before
+meas tran loop_before find v(uavg) at=$&before
+meas tran loop_after find v(uavg) at=$&final
+meas tran loop_peak max v(uavg) from=$&step to=$&final
+let loop_settle_us = 1e6 * loop_settle_s
+let loop_overshoot_pct = 100 * (loop_peak - loop_after) / (loop_after - loop_before)
+
 print settle_us unit_end_error vswh_mean vswh_min droop_mv ripple_mv load_ua shunt_ua idd_loaded_ua
 print source_margin_mv cascode_margin_mv
-print overshoot_pct step_gain
+print overshoot_pct step_gain loop_settle_us loop_overshoot_pct
 .endc
 
 .end

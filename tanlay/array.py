@@ -1,17 +1,32 @@
 """The current-cell array: RtzCells placed by CentroidArray and drawn flat by the band engine."""
+import numpy as np
+from laygo2.object.physical import Rect, Text
+
 from . import layout as engine
+from . import tech
 from .guardring import GuardRing
 from .placement import CentroidArray, parse_segments
 from .primitives import RtzCell
-from .primitives.base import Device, Primitive, PrimitiveError, renamed
+from .primitives.base import Primitive, PrimitiveError, renamed
 from .primitives.bias import BiasTile
 from .primitives.gates import Inverter
 
 SHARED = ("CLK", "IREF", "OUTA", "OUTB", "DUMP", "VDD", "VSS")
-PMOS_FINGER = 2000
 DATA_NAMES = {"B": "DB", "C": "DC"}
 WEIGHTS = {"B": 4, "C": 1}
+
+# tiles to the inner ptap ring, and between the rings
 RING_CLEARANCE = 1000
+ISOLATION_CLEARANCE = 1000
+
+# outputs, bias and supply leave at the bottom edge, data and clock at the top
+OUTPUT_BUS = ("OUTA", "OUTB", "DUMP")
+BOTTOM_PINS = OUTPUT_BUS + ("IREF", "VDD")
+
+# VSS mesh: the engine's Metal5 and TopMetal1 straps, the TopMetal1 straps run down to the ptap rings
+DROP_PAD = 480
+DROP_TOP_PAD = 700
+DROP_CLEARANCE = 1000
 
 
 class DummyTile(Primitive):
@@ -101,19 +116,8 @@ class DacArray(Primitive):
         return parts
 
     def bias_bands(self):
-        """The bias tile in the middle of the array: its circuit, its MOS capacitors, its PMOS."""
-        devices = renamed(self.bias.devices(), "BIAS", {port: port for port in self.bias.ports})
-        capacitors = [device for device in devices
-                      if device.kind == "nmos" and device.d == device.s == device.b == "VSS" != device.g]
-        circuit = [device for device in devices if device.kind == "nmos" and device not in capacitors]
-        pmos = split_fingers([device for device in devices if device.kind == "pmos"])
-        half = (len(capacitors) + 1) // 2
-        bands = [engine.Band("nmos", circuit, "VSS")]
-        for chunk in (capacitors[:half], capacitors[half:]):
-            if chunk:
-                bands.append(engine.Band("nmos", chunk, "VSS"))
-        bands.append(engine.Band("pmos", pmos, "VDD"))
-        return bands
+        """The bias tile in the middle of the array, with the bands of the cell on its own."""
+        return self.bias.bands(prefix="BIAS")
 
     def tile_columns(self, cells):
         """Tiles of a row of cells in each of its tile bands, as (prefix or None for a dummy) lists."""
@@ -210,36 +214,84 @@ class DacArray(Primitive):
     def subckts(self):
         return self.hierarchical_subckts()
 
+    def rings(self, width, height):
+        """The inner ptap ring, the NWell ring over nBuLay and the outer ptap ring around a drawing."""
+        inner = GuardRing((-RING_CLEARANCE, -RING_CLEARANCE, round_up(width) + RING_CLEARANCE,
+                           round_up(height) + RING_CLEARANCE), clearance=0)
+        isolation = GuardRing(inner.outer, clearance=ISOLATION_CLEARANCE, kind="nwell")
+        outer = GuardRing(isolation.outer, clearance=ISOLATION_CLEARANCE)
+        return inner, isolation, outer
+
+    def edges(self):
+        edges = {net: "bottom" for net in BOTTOM_PINS}
+        edges.update({net: "top" for net in self.data_ports + ["CLK"]})
+        return edges
+
     def layout(self, templates):
-        drawn = engine.draw(self.cell_name, self.bands(), list(self.ports), templates)
-        ring = GuardRing((-RING_CLEARANCE, -RING_CLEARANCE, round_up(drawn.width) + RING_CLEARANCE,
-                          round_up(drawn.height) + RING_CLEARANCE), clearance=0)
-        ring.draw(drawn.design)
-        drawn.ring = ring
+        reach = -self.rings(GRID, GRID)[-1].outer[1]
+        labelled = [port for port in self.ports if port != "VSS"]
+        drawn = engine.draw(self.cell_name, self.bands(), labelled, templates, edges=self.edges(),
+                            edge_reach=reach, buses=[OUTPUT_BUS], straps=("VSS",))
+        design = drawn.design
+        inner, isolation, outer = self.rings(drawn.width, drawn.height)
+        for ring in (inner, isolation, outer):
+            ring.draw(design)
+        drawn.ring = outer
+        drawn.rings = (inner, isolation, outer)
+
+        # TopMetal1 straps over the Metal5 straps, from the bottom edge to the top band
+        bottom = ring_y(outer) - tech.TOP_VIA // 2 - tech.TOP_METAL_VIA_ENCLOSURE
+        drawn.top_straps = engine.top_straps(design, round_up(drawn.width), drawn.straps, bottom,
+                                             round_up(drawn.height))
+        bottom_spines = [x for net, (x, span) in drawn.spines.items() if span[0] < 0]
+        for x in drawn.top_straps:
+            reach = engine.TOP_STRAP_WIDTH // 2 - tech.TOP_METAL_VIA_ENCLOSURE - DROP_TOP_PAD
+            drop = free_spot(x, reach, bottom_spines)
+            for ring in (inner, outer):
+                drop_to_ring(design, drop, ring_y(ring), top=True)
+        centre = drawn.top_straps[len(drawn.top_straps) // 2]
+        design.append(Text(xy=np.array([centre, outer.outer[1] + engine.TOP_STRAP_WIDTH // 2]),
+                           layer=["TopMetal1", "text"], text="VSS"))
+
+        # the NWell ring on VDD through the VDD spine
+        drop_to_ring(design, drawn.spines["VDD"][0], ring_y(isolation), top=False)
         return drawn
 
 
-def split_fingers(devices, limit=PMOS_FINGER):
-    """Draws a PMOS wider than limit as equal parallel fingers, which LVS merges again.
-
-    A PMOS row taller than about 3 um makes the DRC deck grow nBuLay under its
-    NWell, which meets the ntaps' own nBuLay in slivers under 1 um (NBL.a).
-    """
-    result = []
-    for device in devices:
-        if device.w <= limit:
-            result.append(device)
-            continue
-        count = -(-device.w // limit)
-        width = -(-device.w // count // 10) * 10
-        if width * count != device.w:
-            raise PrimitiveError("%s of %d nm does not split into %d equal fingers on the 10 nm grid" % (
-                device.name, device.w, count))
-        for index in range(count):
-            result.append(Device("%s_F%d" % (device.name, index), device.kind, width, device.l,
-                                 device.d, device.g, device.s, device.b))
-    return result
+def box(design, layer, x0, y0, x1, y1):
+    design.append(Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"]))
 
 
-def round_up(value, grid=10):
+def cut(design, layer, x, y, size):
+    box(design, layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+
+def ring_y(ring):
+    """The middle of a ring's bottom side."""
+    return ring.centre[1]
+
+
+def free_spot(x, reach, spines):
+    """The point nearest x, within reach of it, at least DROP_CLEARANCE from every spine."""
+    for offset in sorted(range(-reach, reach + 1, GRID), key=abs):
+        if all(abs(x + offset - spine) >= DROP_CLEARANCE for spine in spines):
+            return x + offset
+    raise PrimitiveError("no room for a via stack near x = %d nm" % x)
+
+
+def drop_to_ring(design, x, y, top):
+    """A via stack down to a ring's Metal1, from TopMetal1 or from Metal4."""
+    if top:
+        cut(design, "TopVia1", x, y, tech.TOP_VIA)
+        cut(design, "Metal5", x, y, DROP_TOP_PAD)
+        cut(design, "Via4", x, y, tech.VIA)
+        cut(design, "Metal4", x, y, DROP_PAD)
+    for layer in ("Via3", "Metal3", "Via2", "Metal2", "Via1"):
+        cut(design, layer, x, y, tech.VIA if layer.startswith("Via") else DROP_PAD)
+
+
+GRID = 10
+
+
+def round_up(value, grid=GRID):
     return -(-value // grid) * grid

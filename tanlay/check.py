@@ -8,6 +8,8 @@ same NWell (the kit's LU.a). signoff's DRC runs the kit's deck, which checks
 LU.b but not LU.a, so this check stands in for it.
 
 rules: the array's own layout rules. A closed ptap ring encloses every device,
+a closed NWell ring with its tie encloses that ring, nBuLay covers the inside of
+the NWell ring and ends under it, a second ptap ring encloses the NWell ring,
 and every active unit tile has dummy tiles beyond it on all four sides.
 """
 import os
@@ -74,27 +76,76 @@ def nwell_latchup(path, limit_nm=tech.LATCHUP_MAX):
     return findings
 
 
+def _top_region(layout, top, name):
+    index = layout.find_layer(*tech.LAYERS[name])
+    region = kdb.Region() if index is None else kdb.Region(top.shapes(index))
+    region.merge()
+    return region
+
+
+def _closed(region):
+    """Closed rings of a region as (outer box, hole box), smallest first."""
+    rings = []
+    for polygon in region.each():
+        if polygon.holes() > 0:
+            hole = kdb.Polygon(list(polygon.each_point_hole(0))).bbox()
+            rings.append((polygon.bbox(), hole))
+    return sorted(rings, key=lambda ring: ring[0].area())
+
+
+def _inside(box, hole):
+    return hole.contains(box.p1) and hole.contains(box.p2)
+
+
 def _ring_findings(layout, top, name):
-    """A closed ptap ring drawn in the top cell around all of its instances."""
-    index_active = layout.find_layer(*tech.LAYERS["Activ"])
-    index_psd = layout.find_layer(*tech.LAYERS["pSD"])
-    if index_active is None or index_psd is None:
-        return ["%s: no ptap ring (no Activ or pSD in the top cell)" % name]
-    ring = kdb.Region(top.shapes(index_active)) & kdb.Region(top.shapes(index_psd))
-    ring.merge()
-    closed = [polygon for polygon in ring.each() if polygon.holes() > 0]
-    if not closed:
-        if ring.is_empty():
-            return ["%s: no ptap ring" % name]
-        return ["%s: the ptap ring is open" % name]
+    """The rings drawn in the top cell: a ptap ring around every device, an NWell ring
+    with its N+ tie around that, nBuLay that covers the inside of the NWell ring and
+    ends under it, and an outer ptap ring around the NWell ring."""
     devices = kdb.Box()
     for instance in top.each_inst():
         devices += instance.bbox()
-    for polygon in closed:
-        hole = kdb.Polygon(list(polygon.each_point_hole(0)))
-        if hole.bbox().contains(devices.p1) and hole.bbox().contains(devices.p2):
-            return []
-    return ["%s: the ptap ring does not enclose every device" % name]
+    active = _top_region(layout, top, "Activ")
+    psd = _top_region(layout, top, "pSD")
+    nwell = _top_region(layout, top, "NWell")
+    buried = _top_region(layout, top, "nBuLay")
+    findings = []
+
+    # NWell ring and its tie
+    wells = [ring for ring in _closed(nwell) if _inside(devices, ring[1])]
+    ties = [ring for ring in _closed((active - psd) & nwell) if _inside(devices, ring[1])]
+    well = wells[0] if wells else None
+    if well is None:
+        findings.append("%s: no closed NWell ring around the array" % name)
+    elif not ties:
+        findings.append("%s: the NWell ring has no closed N+ tie" % name)
+
+    # ptap ring around the tiles, inside the NWell ring
+    ptap = active & psd
+    ptap_rings = _closed(ptap)
+    inner = [ring for ring in ptap_rings
+             if _inside(devices, ring[1]) and (well is None or _inside(ring[0], well[1]))]
+    if not inner:
+        near = ptap if well is None else ptap & kdb.Region(well[1])
+        if near.is_empty():
+            findings.append("%s: no ptap ring around the tiles" % name)
+        elif not _closed(near):
+            findings.append("%s: the ptap ring around the tiles is open" % name)
+        else:
+            findings.append("%s: the ptap ring around the tiles does not enclose every device" % name)
+
+    # nBuLay under the inside of the NWell ring, ending under the ring
+    if buried.is_empty():
+        findings.append("%s: no nBuLay under the array" % name)
+    elif well is not None:
+        if not (kdb.Region(well[1]) - buried).is_empty():
+            findings.append("%s: nBuLay does not cover everything inside the NWell ring" % name)
+        if not (buried - kdb.Region(well[0])).is_empty():
+            findings.append("%s: nBuLay reaches past the NWell ring" % name)
+
+    # outer ptap ring
+    if well is not None and not [ring for ring in ptap_rings if _inside(well[0], ring[1])]:
+        findings.append("%s: no outer ptap ring around the NWell ring" % name)
+    return findings
 
 
 def _dummy_findings(layout, top, name, unit_cell):

@@ -12,9 +12,11 @@ from .layout import LayoutError
 from .netlist import NetlistError
 from .array import DacArray
 from .placement import PlacementError
-from .primitives import PrimitiveError, RtzCell
+from .primitives import CascodeMirror, PrimitiveError, RtzCell
+from .primitives.bias import BiasTile
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
+CELL_KINDS = ("rtz", "bias")
 
 
 class UsageError(Exception):
@@ -98,23 +100,24 @@ def check_output(args):
 
 
 def command_cell(args):
-    if args.kind != "rtz":
-        raise UsageError("unknown cell kind %r (known: rtz)" % args.kind)
+    if args.kind not in CELL_KINDS:
+        raise UsageError("unknown cell kind %r (known: %s)" % (args.kind, ", ".join(CELL_KINDS)))
     check_output(args)
-    weight = whole(args.weight, "--weight")
-    if weight < 1:
-        raise UsageError("--weight must be 1 or more, not %d" % weight)
     segments = None if args.segments is None else whole(args.segments, "--segments")
     if segments is not None and segments < 1:
         raise UsageError("--segments must be 1 or more, not %d" % segments)
-    cell = RtzCell(
-        weight=weight,
-        unit_w=microns_to_nm(args.unit_w, "--unit-w"),
-        unit_l=microns_to_nm(args.unit_l, "--unit-l"),
-        segments=segments,
-        cascode=args.cascode,
-        name=args.name or ("rtz_w%d" % weight),
-    )
+    unit = dict(unit_w=microns_to_nm(args.unit_w, "--unit-w"), unit_l=microns_to_nm(args.unit_l, "--unit-l"),
+                segments=segments, cascode=args.cascode)
+    if args.kind == "bias":
+        # the bias tile's reference tiles copy the unit tile of the cells it feeds
+        if args.weight is not None:
+            raise UsageError("--weight is for rtz cells, the bias tile has none")
+        cell = BiasTile(tile=CascodeMirror(**unit), name=args.name or "bias_tile")
+    else:
+        weight = whole("1" if args.weight is None else args.weight, "--weight")
+        if weight < 1:
+            raise UsageError("--weight must be 1 or more, not %d" % weight)
+        cell = RtzCell(weight=weight, name=args.name or ("rtz_w%d" % weight), **unit)
     cell.devices()
     drawn = build_cell(cell, args.out)
     print("%s: %d devices, %.2f x %.2f um, in %s" % (
@@ -174,14 +177,14 @@ def parser():
     top = Parser(prog="tanlay", description="IHP SG13G2 layout primitives and DAC cells")
     commands = top.add_subparsers(dest="command")
     cell = commands.add_parser("cell", help="one DAC cell: GDS, netlist and a signoff configuration")
-    cell.add_argument("kind", help="cell kind (rtz)")
-    cell.add_argument("--weight", default="1", help="unit tiles per subcell (default 1)")
+    cell.add_argument("kind", help="cell kind (rtz or bias)")
+    cell.add_argument("--weight", default=None, help="unit tiles per subcell, rtz only (default 1)")
     cell.add_argument("--unit-w", default="10", help="unit source width, um")
     cell.add_argument("--unit-l", default="20", help="unit source length, um, split into segments of 10 um or less")
     cell.add_argument("--segments", default=None, help="segments of the unit source (default: fewest of 10 um or less)")
     cell.add_argument("--cascode", dest="cascode", action="store_true", default=True, help="cascode each unit (default)")
     cell.add_argument("--no-cascode", dest="cascode", action="store_false", help="no cascode")
-    cell.add_argument("--name", default=None, help="cell name (default rtz_wN)")
+    cell.add_argument("--name", default=None, help="cell name (default rtz_wN or bias_tile)")
     cell.add_argument("--kit", default=tech.KIT, help="process kit (only %s)" % tech.KIT)
     cell.add_argument("--out", default=None, help="output folder")
     cell.set_defaults(run=command_cell)

@@ -1,4 +1,4 @@
-"""Guard rings: a ptap ring that ties the p-well or substrate, drawn as boxes into a laygo2 Design."""
+"""Guard rings drawn as boxes into a laygo2 Design: a ptap ring, and an NWell ring over an nBuLay box."""
 from dataclasses import dataclass
 
 import numpy as np
@@ -7,10 +7,17 @@ from laygo2.object.physical import Rect
 from . import tech
 
 ACTIVE_WIDTH = 780
+NTAP_WIDTH = 1000
 METAL_WIDTH = 600
 CONT_PITCH = 340
 PSD_ENCLOSURE = 30
 GRID = 10
+
+# NWell beyond the ntap on both sides, and how far inside the NWell's outer edge the nBuLay box ends
+NWELL_ENCLOSURE = 500
+NBULAY_INSET = 400
+
+KINDS = ("ptap", "nwell")
 
 
 class RingError(Exception):
@@ -19,15 +26,20 @@ class RingError(Exception):
 
 @dataclass
 class GuardRing:
-    """A closed ptap ring of width ACTIVE_WIDTH around a region, clearance nm outside it."""
+    """A closed tie ring around a region, clearance nm outside it.
+
+    A ptap ring is P+ active in pSD. An nwell ring is an N+ tie 1 um wide (the
+    kit's NBL.a) in an NWell ring, over an nBuLay box that covers the whole
+    region, so that the region becomes an isolated p-well.
+    """
 
     region: tuple
     clearance: int = 1000
     kind: str = "ptap"
 
     def __post_init__(self):
-        if self.kind != "ptap":
-            raise RingError("only the ptap ring is drawn so far, not %r" % self.kind)
+        if self.kind not in KINDS:
+            raise RingError("unknown ring kind %r (known: %s)" % (self.kind, ", ".join(KINDS)))
         x0, y0, x1, y1 = self.region
         if x1 <= x0 or y1 <= y0:
             raise RingError("empty region %s" % (self.region,))
@@ -37,23 +49,42 @@ class GuardRing:
             raise RingError("negative clearance")
 
     @property
+    def active_width(self):
+        return ACTIVE_WIDTH if self.kind == "ptap" else NTAP_WIDTH
+
+    @property
+    def well_enclosure(self):
+        return NWELL_ENCLOSURE if self.kind == "nwell" else 0
+
+    @property
     def inner(self):
+        """The inner edge of the ring's active."""
         x0, y0, x1, y1 = self.region
-        c = self.clearance
+        c = self.clearance + self.well_enclosure
         return (x0 - c, y0 - c, x1 + c, y1 + c)
 
     @property
     def outer(self):
+        """The outer edge of everything the ring draws."""
         x0, y0, x1, y1 = self.inner
-        a = ACTIVE_WIDTH
+        a = self.active_width + self.well_enclosure
         return (x0 - a, y0 - a, x1 + a, y1 + a)
 
-    def sides(self, grow=0, width=ACTIVE_WIDTH):
+    @property
+    def centre(self):
+        """The rectangle along the middle of the ring's active, where vias can land."""
+        x0, y0, x1, y1 = self.inner
+        half = self.active_width // 2
+        return (x0 - half, y0 - half, x1 + half, y1 + half)
+
+    def sides(self, grow=0, width=None):
         """The four sides as boxes, centred on the active ring, width wide."""
+        active = self.active_width
+        width = active if width is None else width
         ix0, iy0, ix1, iy1 = self.inner
-        inset = (ACTIVE_WIDTH - width) // 2
-        x0, y0 = ix0 - ACTIVE_WIDTH + inset - grow, iy0 - ACTIVE_WIDTH + inset - grow
-        x1, y1 = ix1 + ACTIVE_WIDTH - inset + grow, iy1 + ACTIVE_WIDTH - inset + grow
+        inset = (active - width) // 2
+        x0, y0 = ix0 - active + inset - grow, iy0 - active + inset - grow
+        x1, y1 = ix1 + active - inset + grow, iy1 + active - inset + grow
         w = width + 2 * grow
         return [
             (x0, y0, x1, y0 + w),
@@ -62,9 +93,17 @@ class GuardRing:
             (x1 - w, y0 + w, x1, y1 - w),
         ]
 
+    def buried(self):
+        """The nBuLay box of an nwell ring, or None."""
+        if self.kind != "nwell":
+            return None
+        x0, y0, x1, y1 = self.outer
+        return (x0 + NBULAY_INSET, y0 + NBULAY_INSET, x1 - NBULAY_INSET, y1 - NBULAY_INSET)
+
     def contacts(self):
         """Contact boxes along the middle of each side, one pitch apart, none doubled at corners."""
         half = tech.CONT // 2
+        active = self.active_width
         boxes = []
         bottom, top, left, right = self.sides(width=tech.CONT)
         for x0, y0, x1, y1 in (bottom, top):
@@ -74,7 +113,7 @@ class GuardRing:
                 x = start + index * CONT_PITCH
                 boxes.append((x - half, y0, x + half, y1))
         for x0, y0, x1, y1 in (left, right):
-            length = y1 - y0 - 2 * (ACTIVE_WIDTH - tech.CONT) // 2 - 2 * CONT_PITCH
+            length = y1 - y0 - 2 * (active - tech.CONT) // 2 - 2 * CONT_PITCH
             count = max(length // CONT_PITCH, 0) + 1
             start = ((y0 + y1) // 2 - (count - 1) * CONT_PITCH // 2) // GRID * GRID
             for index in range(count):
@@ -83,14 +122,19 @@ class GuardRing:
         return boxes
 
     def draw(self, design):
-        """Adds the ring's boxes to a laygo2 Design."""
+        """Adds the ring's boxes to a laygo2 Design and returns its outer edge."""
         def add(layer, box):
             design.append(Rect(xy=np.array([[box[0], box[1]], [box[2], box[3]]]), layer=[layer, "drawing"]))
 
         for box in self.sides():
             add("Activ", box)
-        for box in self.sides(grow=PSD_ENCLOSURE):
-            add("pSD", box)
+        if self.kind == "ptap":
+            for box in self.sides(grow=PSD_ENCLOSURE):
+                add("pSD", box)
+        else:
+            for box in self.sides(grow=self.well_enclosure):
+                add("NWell", box)
+            add("nBuLay", self.buried())
         for box in self.sides(width=METAL_WIDTH):
             add("Metal1", box)
         for box in self.contacts():

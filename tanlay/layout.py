@@ -41,6 +41,16 @@ WELL_MARGIN = 310
 
 TIE_VARIANT = {"nmos": ("ptap1", 780, 780), "pmos": ("ntap1", 1000, 1000)}
 
+# Metal5 straps over a strapped net's Metal3 tracks, joined to them by Via3 and Via4 stacks,
+# and TopMetal1 straps across them
+STRAP_PITCH = 5000
+STRAP_WIDTH = 1000
+STRAP_GAP = 600
+STACK_PAD = 760
+TOP_STRAP_WIDTH = 5000
+TOP_STRAP_PITCH = 30000
+EDGES = ("bottom", "top")
+
 
 class LayoutError(Exception):
     pass
@@ -95,6 +105,8 @@ class Drawn:
     tracks: dict = field(default_factory=dict)
     spines: dict = field(default_factory=dict)
     variants: set = field(default_factory=set)
+    straps: list = field(default_factory=list)
+    stacks: int = 0
 
 
 def variants_of(bands):
@@ -191,15 +203,47 @@ def _assign_tracks(segments):
     return assigned, len(track_ends)
 
 
-def draw(name, bands, ports, templates, label_layer="Metal3", probes=None):
+def top_straps(design, width, straps, bottom, top):
+    """TopMetal1 straps from bottom to top across the Metal5 straps, with a TopVia1 at each crossing.
+
+    Returns the straps' centres, the first and the last at the drawing's edges.
+    """
+    if not straps:
+        raise LayoutError("no Metal5 straps to cross")
+    count = max(width // TOP_STRAP_PITCH, 1) + 1
+    step = (width - TOP_STRAP_WIDTH) // (count - 1) // 10 * 10
+    centres = []
+    for index in range(count):
+        x = TOP_STRAP_WIDTH // 2 + index * step
+        _box(design, "TopMetal1", x - TOP_STRAP_WIDTH // 2, bottom, x + TOP_STRAP_WIDTH // 2, top)
+        for low, high in straps:
+            y = (low + high) // 2 // 10 * 10
+            half = tech.TOP_VIA // 2
+            _box(design, "TopVia1", x - half, y - half, x + half, y + half)
+        centres.append(x)
+    return centres
+
+
+def draw(name, bands, ports, templates, label_layer="Metal3", probes=None, edges=None, edge_reach=0,
+         buses=(), straps=()):
     """Places and routes the bands into a laygo2 Design named name.
 
     probes maps inner nets to the names that label them, so that benches can
     reach them after extraction where the cell is too symmetric for LVS to
-    name them.
+    name them. edges maps nets to "bottom" or "top": their Metal4 spines run
+    edge_reach past the band stack on that side and carry the port label at
+    the end. Each bus is a tuple of nets whose spines run side by side over
+    the same channels. The Metal3 tracks of the nets in straps rise to Metal5
+    straps across the whole width.
     """
     if not bands:
         raise LayoutError("%s has no bands" % name)
+    edges = dict(edges or {})
+    for net, side in edges.items():
+        if side not in EDGES:
+            raise LayoutError("edge of %s must be bottom or top, not %r" % (net, side))
+    if edges and edge_reach <= 0:
+        raise LayoutError("nets on an edge need an edge_reach above 0")
     design = Design(name=name, libname="tanlay")
     place_grid = PlacementGrid(
         name="fine", vgrid=OneDimGrid(name="x", scope=[0, UNIT], elements=[0]),
@@ -248,33 +292,53 @@ def draw(name, bands, ports, templates, label_layer="Metal3", probes=None):
             top = templates[variant]["active"][1][1]
             terminals.append(Terminal(device.g, x + (box[0][0] + box[1][0]) // 2, top + GATE_VIA_ABOVE, gate_channel))
 
-    # 3. spines for nets in more than one channel
+    # 3. spines for nets in more than one channel, on an edge or in a bus
     channels_of = {}
     xs_of = {}
     for terminal in terminals:
         channels_of.setdefault(terminal.net, set()).add(terminal.channel)
         xs_of.setdefault(terminal.net, []).append(terminal.x)
+    channel_count = 2 * len(bands)
+    bused = [net for bus in buses for net in bus]
+    for net in list(edges) + bused:
+        if net not in channels_of:
+            raise LayoutError("net %s has no terminal in %s" % (net, name))
+    if len(set(bused)) != len(bused):
+        raise LayoutError("a net is in more than one bus")
+
+    def span_of(nets):
+        low = min(min(channels_of[net]) for net in nets)
+        high = max(max(channels_of[net]) for net in nets)
+        if any(edges.get(net) == "bottom" for net in nets):
+            low = -1
+        if any(edges.get(net) == "top" for net in nets):
+            high = channel_count
+        return (low, high)
+
+    groups = [tuple(bus) for bus in buses]
+    groups += [(net,) for net, chans in channels_of.items()
+               if net not in bused and (len(chans) > 1 or net in edges)]
+    groups.sort(key=lambda nets: (-(span_of(nets)[1] - span_of(nets)[0]), nets))
     spines = {}
     placed = []
-    spread = sorted((net for net, chans in channels_of.items() if len(chans) > 1),
-                    key=lambda net: (-(max(channels_of[net]) - min(channels_of[net])), net))
-    for net in spread:
-        span = (min(channels_of[net]), max(channels_of[net]))
-        centre = int(np.median(xs_of[net])) // UNIT * UNIT
+    for nets in groups:
+        span = span_of(nets)
+        centre = int(np.median(sum((xs_of[net] for net in nets), []))) // UNIT * UNIT
+        centre -= (len(nets) - 1) * tech.TRACK_PITCH // 2 // UNIT * UNIT
         for step in range(0, 4000):
             offset = ((step + 1) // 2) * tech.TRACK_PITCH * (1 if step % 2 else -1)
-            candidate = centre + offset
-            if candidate < 0 or candidate > width:
+            candidates = [centre + offset + index * tech.TRACK_PITCH for index in range(len(nets))]
+            if candidates[0] < 0 or candidates[-1] > width:
                 continue
-            if not _spine_conflict(candidate, span, placed):
+            if not any(_spine_conflict(candidate, span, placed) for candidate in candidates):
                 break
         else:
-            raise LayoutError("no room for the Metal4 spine of %s" % net)
-        spines[net] = (candidate, span)
-        placed.append((candidate, span))
+            raise LayoutError("no room for the Metal4 spine of %s" % " ".join(nets))
+        for net, candidate in zip(nets, candidates):
+            spines[net] = (candidate, span)
+            placed.append((candidate, span))
 
     # 4. Metal3 segments and tracks per channel
-    channel_count = 2 * len(bands)
     segments = {channel: {} for channel in range(channel_count)}
     for terminal in terminals:
         low, high = segments[terminal.channel].get(terminal.net, (terminal.x, terminal.x))
@@ -358,15 +422,56 @@ def draw(name, bands, ports, templates, label_layer="Metal3", probes=None):
     for (channel, net), (left, right) in extents.items():
         y = track_y[(channel, net)]
         design.route(grid=grid23, mn=[_grid_point(left + EXTENSION, y), _grid_point(right - EXTENSION, y)])
+    edge_y = {"bottom": -edge_reach, "top": height_total + edge_reach}
     for net, (x, span) in spines.items():
         ys = sorted(track_y[(channel, net)] for channel in channels_of[net])
-        design.route(grid=grid34, mn=[_grid_point(x, ys[0]), _grid_point(x, ys[-1])])
+        ends = ys + ([edge_y[edges[net]]] if net in edges else [])
+        design.route(grid=grid34, mn=[_grid_point(x, min(ends)), _grid_point(x, max(ends))])
         for y in ys:
             design.via(grid=grid34, mn=_grid_point(x, y))
 
-    # 8. port and probe labels on the first track of each net
+    # 8. Via3 and Via4 stacks from the strapped tracks, and the Metal5 straps
+    strap_rows = []
+    stacks = 0
+    for (channel, net), (left, right) in sorted(extents.items()):
+        if net not in straps:
+            continue
+        y = track_y[(channel, net)]
+        # a spine that ends in the next channel still reaches within a pad's half height
+        blocked = [x for x, (low, high) in spines.values() if low - 1 <= channel <= high + 1]
+        free = lambda x: all(abs(x - other) >= tech.TRACK_PITCH for other in blocked)
+        low, high = left + EXTENSION, right - EXTENSION
+        first = -(-low // STRAP_PITCH) * STRAP_PITCH
+        places = [x for x in range(first, high + 1, STRAP_PITCH) if free(x)]
+        if not places:
+            # a track shorter than the pitch takes one stack as near its middle as it can
+            middle = (low + high) // 2 // UNIT * UNIT
+            nearest = sorted(range(low // UNIT * UNIT + UNIT, high + 1, UNIT), key=lambda x: abs(x - middle))
+            places = [x for x in nearest if free(x)][:1]
+        for x in places:
+            for cut in ("Via3", "Via4"):
+                _box(design, cut, x - tech.VIA // 2, y - tech.VIA // 2, x + tech.VIA // 2, y + tech.VIA // 2)
+            _box(design, "Metal4", x - tech.METAL_WIDTH // 2, y - STACK_PAD // 2,
+                 x + tech.METAL_WIDTH // 2, y + STACK_PAD // 2)
+            stacks += 1
+        if places:
+            strap_rows.append((y - STRAP_WIDTH // 2, y + STRAP_WIDTH // 2))
+    straps_drawn = []
+    for low, high in sorted(strap_rows):
+        if straps_drawn and low - straps_drawn[-1][1] < STRAP_GAP:
+            straps_drawn[-1] = (straps_drawn[-1][0], max(high, straps_drawn[-1][1]))
+        else:
+            straps_drawn.append((low, high))
+    for low, high in straps_drawn:
+        _box(design, "Metal5", 0, low, width, high)
+
+    # 9. port and probe labels, on the first track of each net or at the end of its edge spine
     labels = [(port, port) for port in ports] + sorted((probes or {}).items())
     for net_name, text in labels:
+        if net_name in edges:
+            x = spines[net_name][0]
+            design.append(Text(xy=np.array([x, edge_y[edges[net_name]]]), layer=["Metal4", "text"], text=text))
+            continue
         found = [(channel, net) for (channel, net) in extents if net == net_name]
         if not found:
             raise LayoutError("net %s has no terminal in %s" % (net_name, name))
@@ -379,6 +484,6 @@ def draw(name, bands, ports, templates, label_layer="Metal3", probes=None):
         design=design, width=width, height=height_total,
         devices=sum(len(band.devices) for band in bands),
         ties=sum(1 for items in rows for item in items if item[0] == "tie"),
-        bands=baselines, tracks=counts, spines=spines,
+        bands=baselines, tracks=counts, spines=spines, straps=straps_drawn, stacks=stacks,
         variants={(templates[v]["kind"], templates[v]["w"], templates[v]["l"]) for items in rows for _, v, _, _ in items},
     )

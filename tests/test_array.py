@@ -81,9 +81,14 @@ def test_bias_tile_sits_in_the_middle(array):
     assert abs((rows[0] + rows[-1]) / 2 - (len(bands) - 1) / 2) < 2
 
 
+def test_bias_bands_are_the_tile_on_its_own(array):
+    drawn = [band for band in array.bands() if any(device.name.startswith("BIAS_") for device in band.devices)]
+    assert drawn == array.bias.bands(prefix="BIAS")
+
+
 @pytest.mark.parametrize("width, fingers", [(2000, 1), (2020, 2), (10000, 5), (2500, 2)])
 def test_pmos_fingers(width, fingers):
-    from tanlay.array import split_fingers
+    from tanlay.primitives.bias import split_fingers
     from tanlay.primitives.base import Device
 
     drawn = split_fingers([Device("P", "pmos", width, 1000, "D", "G", "S", "VDD")])
@@ -178,7 +183,7 @@ def test_check_command_stops_at_a_rule_finding(tmp_path, capsys):
 
 
 def test_pmos_that_splits_off_grid_fails():
-    from tanlay.array import split_fingers
+    from tanlay.primitives.bias import split_fingers
     from tanlay.primitives.base import Device
 
     with pytest.raises(PrimitiveError):

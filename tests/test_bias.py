@@ -8,7 +8,7 @@ from tanlay import tech
 from tanlay.netlist import um
 from tanlay.primitives import CascodeMirror, PrimitiveError, RtzCell
 from tanlay.primitives.base import renamed
-from tanlay.primitives.bias import REFERENCE_SOURCE, BiasTile
+from tanlay.primitives.bias import PMOS_FINGER, REFERENCE_SOURCE, BiasTile
 
 BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
 spec = importlib.util.spec_from_file_location("bias_tile", BENCHES / "bias_tile.py")
@@ -124,12 +124,12 @@ def test_shunt_half_past_ten_um_fails():
 
 # the bench deck
 
+DECK = (BENCHES / "bias_tile.sp").read_text()
 DEVICE = re.compile(r"^(X\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_nmos\s+w=(\S+)\s+l=(\S+)\s+ng=1\s+m=(\d+)", re.M)
 
 
 def test_deck_tiles_match_the_unit():
-    found = {name.upper(): (width, length, m) for name, width, length, m
-             in DEVICE.findall((BENCHES / "bias_tile.sp").read_text())}
+    found = {name.upper(): (width, length, m) for name, width, length, m in DEVICE.findall(DECK)}
     tile = CascodeMirror()
     for prefix, count in (("U", "1"), ("A", "144"), ("K", "1")):
         for segment in range(tile.segments):
@@ -139,28 +139,23 @@ def test_deck_tiles_match_the_unit():
     assert found["XKW"][:2] == (um(switch.width), um(switch.length))
 
 
-def test_deck_probes_name_tile_devices():
-    text = (BENCHES / "bias_tile.sp").read_text()
-    names = {device.name for device in BiasTile().devices()}
-    for probe in re.findall(r"@n\.xt\.xm(\w+)\.", text):
-        assert probe.upper() in names
+def test_deck_shunt_replica_matches_the_halves():
+    found = {name.upper(): (width, length, m) for name, width, length, m in DEVICE.findall(DECK)}
+    halves = [device for device in BiasTile().devices() if device.name.startswith("SH")]
+    assert {(device.w, device.l, device.g) for device in halves} == {(halves[0].w, halves[0].l, "SO")}
+    assert found["XSH"] == (um(halves[0].w), um(halves[0].l), str(len(halves)))
+    assert "v(xt.so)" in DECK
 
 
-def test_deck_for_every_corner():
-    text = bench.DECK.read_text()
-    deck = bench.deck_for(text, "sf", 1.32)
-    assert ".lib cornerMOSlv.lib mos_sf\n" in deck and ".param vdd=1.32\n" in deck
-    assert "mos_tt" not in deck and "vdd=1.08" not in deck
+def test_deck_leaves_models_cell_and_supply_to_signoff():
+    assert re.search(r"(?m)^XT iref vbn vcas vswh vdd 0 bias_tile$", DECK)
+    assert re.search(r"(?m)^VDD vdd 0 dc \{vdd\} ", DECK)
+    assert not re.search(r"(?im)^\.(lib|include|temp|param vdd)\b", DECK)
 
 
-def test_deck_for_refuses_a_bad_deck_or_corner():
-    text = bench.DECK.read_text()
-    with pytest.raises(bench.BenchError, match="exactly once"):
-        bench.deck_for(text.replace(bench.CORNER_LINE, "* no corner"), "tt", 1.08)
-    with pytest.raises(bench.BenchError, match="exactly once"):
-        bench.deck_for(text + bench.SUPPLY_LINE + "\n", "tt", 1.08)
-    with pytest.raises(bench.BenchError, match="unknown corner"):
-        bench.deck_for(text, "snf", 1.08)
+def test_deck_probes_no_device_inside_the_tile():
+    probes = re.findall(r"@n\.(\w+)\.", DECK)
+    assert probes and all(probe in ("xks1", "xkc") for probe in probes)
 
 
 # the post script
@@ -176,6 +171,11 @@ def readings(**changes):
 
 def log_text(values):
     return "ngspice banner\n" + "\n".join("%s = %.6e" % (name, value) for name, value in values.items()) + "\n"
+
+
+def run_post(folder, values=None, text=None):
+    (folder / "run.log").write_text(text if text is not None else log_text(values))
+    return bench.main(str(folder))
 
 
 def test_clean_run_meets_every_aim():
@@ -236,37 +236,85 @@ def test_empty_log_fails():
         bench.read_log("")
 
 
-def test_parse_without_logs_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(bench, "RESULTS", tmp_path)
-    assert bench.main(["--parse"]) == 1
-    assert "no log" in capsys.readouterr().out
-
-
-def test_parse_of_clean_logs(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(bench, "RESULTS", tmp_path)
-    for corner in bench.CORNERS:
-        for vdd in bench.SUPPLIES:
-            (tmp_path / (bench.run_name(corner, vdd) + ".log")).write_text(log_text(readings()))
-    assert bench.main(["--parse"]) == 0
+def test_post_prints_the_figures_of_a_clean_run(tmp_path, capsys):
+    assert run_post(tmp_path, readings()) == 0
     out = capsys.readouterr().out
-    assert out.count("\n") == 11 and "miss" not in out
+    lines = out.splitlines()
+    assert len(lines) == len(bench.NAMES) + 1 and "miss" not in out
+    assert "stack_margin_mv = 70" in lines and "droop_mv = 18" in lines
 
 
-def test_one_missed_aim_fails_the_run(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(bench, "RESULTS", tmp_path)
-    for corner in bench.CORNERS:
-        for vdd in bench.SUPPLIES:
-            values = readings(droop_mv=31.0) if (corner, vdd) == ("ss", 1.08) else readings()
-            (tmp_path / (bench.run_name(corner, vdd) + ".log")).write_text(log_text(values))
-    assert bench.main(["--parse"]) == 1
-    assert "miss ss 1.08 V: VSWH droops 31.0 mV" in capsys.readouterr().out
+# A missed aim is printed for its row to judge, so the post script still succeeds.
+@pytest.mark.parametrize("name, outside, figure", [
+    ("unit_error_pct", 0.2001, "unit_error_pct = 0.2001"),
+    ("unit_error_pct", -0.2001, "unit_error_pct = -0.2001"),
+    ("overshoot_pct", 15.01, "overshoot_pct = 15.01"),
+    ("droop_mv", 25.01, "droop_mv = 25.01"),
+    ("cascode_margin_mv", 49.99, "stack_margin_mv = 49.99"),
+])
+def test_post_reports_a_log_just_past_each_aim(tmp_path, capsys, name, outside, figure):
+    assert run_post(tmp_path, readings(**{name: outside})) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert figure in lines
+    assert len([line for line in lines if line.startswith("miss: ")]) == 1
 
 
-def test_run_without_netlist_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(bench, "RESULTS", tmp_path)
-    assert bench.main([]) == 2
+def test_post_fails_on_a_missing_figure(tmp_path, capsys):
+    values = readings()
+    del values["overshoot_pct"]
+    assert run_post(tmp_path, values) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "no reading overshoot_pct" in captured.err
 
 
-def test_jobs_are_capped():
-    with pytest.raises(SystemExit):
-        bench.main(["--jobs", "4"])
+@pytest.mark.parametrize("line", ["droop_mv = failed", "droop_mv = 1.8e+01mV", "droop_mv ="])
+def test_post_fails_on_a_garbled_line(tmp_path, capsys, line):
+    text = log_text(readings()).replace("droop_mv = 1.800000e+01", line)
+    assert run_post(tmp_path, text=text) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_post_fails_on_a_broken_bench(tmp_path, capsys):
+    assert run_post(tmp_path, readings(load_ua=2.99)) == 1
+    assert "drivers' load" in capsys.readouterr().err
+
+
+def test_post_fails_without_a_log(tmp_path, capsys, monkeypatch):
+    assert bench.main(str(tmp_path)) == 1
+    assert "no simulator log" in capsys.readouterr().err
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text(log_text(readings()))
+    assert bench.main() == 0
+
+
+# the tile's own layout
+
+def test_bands_hold_every_device_with_the_pmos_as_fingers():
+    tile = BiasTile()
+    bands = tile.bands()
+    assert [band.kind for band in bands] == ["nmos", "nmos", "nmos", "pmos"]
+    assert all(device.w <= PMOS_FINGER for device in bands[-1].devices)
+    widths = {}
+    for band in bands:
+        for device in band.devices:
+            name = device.name.split("_F")[0]
+            widths[name] = widths.get(name, 0) + device.w
+    assert widths == {device.name: device.w for device in tile.devices()}
+
+
+def test_capacitor_bands_hold_only_capacitors():
+    for band in BiasTile().bands()[1:3]:
+        assert {(device.d, device.s) for device in band.devices} == {("VSS", "VSS")}
+        assert {device.g for device in band.devices} <= {"ZC", "VCAS", "VSWH"}
+
+
+def test_prefix_renames_inner_nets_only():
+    plain = BiasTile().bands()
+    named = BiasTile().bands(prefix="BIAS")
+    for ours, theirs in zip(plain, named):
+        for device, renamed_device in zip(ours.devices, theirs.devices):
+            assert renamed_device.name == "BIAS_" + device.name
+            for net, renamed_net in zip((device.d, device.g, device.s), (renamed_device.d, renamed_device.g,
+                                                                        renamed_device.s)):
+                expected = net if net in BiasTile.ports else "BIAS_" + net
+                assert renamed_net == expected

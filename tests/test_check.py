@@ -84,8 +84,14 @@ from tanlay.gds import NAME_PROPERTY  # noqa: E402
 UNIT = "unit_cell"
 
 
+def _frame(box, width):
+    """A closed rectangular ring of the given width just outside box."""
+    outer = kdb.Box(box.left - width, box.bottom - width, box.right + width, box.top + width)
+    return kdb.Region(outer) - kdb.Region(box)
+
+
 def _array_gds(path, grid, ring="closed"):
-    """Unit cells on a grid of (row, column) -> name, 3 x 2 um each, and a ptap ring around them."""
+    """Unit cells on a grid of (row, column) -> name, 3 x 2 um each, inside the array's three rings."""
     layout = kdb.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("TOP")
@@ -96,16 +102,42 @@ def _array_gds(path, grid, ring="closed"):
         placed.set_property(NAME_PROPERTY, name)
     rows = max(row for row, _ in grid) + 1
     columns = max(column for _, column in grid) + 1
-    outer = kdb.Box(-2000, -2000, 4000 * columns + 1000, 3000 * rows + 1000)
-    inner = kdb.Box(-1000, -1000, 4000 * columns, 3000 * rows)
-    shape = kdb.Region(outer) - kdb.Region(inner)
+    right, top_y = 4000 * columns, 3000 * rows
+    shapes = lambda layer: top.shapes(layout.layer(*tech.LAYERS[layer]))
+
+    # inner ptap ring
+    inner = _frame(kdb.Box(-1000, -1000, right, top_y), 1000)
     if ring == "gap":
-        shape -= kdb.Region(kdb.Box(-2000, 500, -500, 1500))
+        inner -= kdb.Region(kdb.Box(-2000, 500, -500, 1500))
     if ring == "small":
-        shape = kdb.Region(kdb.Box(-2000, -2000, 5000, 5000)) - kdb.Region(kdb.Box(-1000, -1000, 4000, 4000))
+        inner = _frame(kdb.Box(-1000, -1000, 4000, 4000), 1000)
     if ring != "none":
         for layer in ("Activ", "pSD"):
-            top.shapes(layout.layer(*tech.LAYERS[layer])).insert(shape)
+            shapes(layer).insert(inner)
+
+    # NWell ring with its tie, and nBuLay ending under it
+    well = _frame(kdb.Box(-4000, -4000, right + 3000, top_y + 3000), 2000)
+    if ring == "well_gap":
+        well -= kdb.Region(kdb.Box(-7000, 500, -3000, 1500))
+    tie = _frame(kdb.Box(-4500, -4500, right + 3500, top_y + 3500), 1000)
+    if ring != "no_well":
+        shapes("NWell").insert(well)
+        if ring != "no_tie":
+            shapes("Activ").insert(tie)
+    buried = {"closed": kdb.Box(-5600, -5600, right + 4600, top_y + 4600),
+              "buried_at_edge": kdb.Box(-6000, -5600, right + 4600, top_y + 4600),
+              "buried_just_past": kdb.Box(-6005, -5600, right + 4600, top_y + 4600),
+              "buried_just_short": kdb.Box(-3995, -5600, right + 4600, top_y + 4600),
+              "short_buried": kdb.Box(-3000, -3000, right + 4600, top_y + 4600),
+              "wide_buried": kdb.Box(-6500, -5600, right + 4600, top_y + 4600)}
+    if ring != "no_buried":
+        shapes("nBuLay").insert(buried.get(ring, buried["closed"]))
+
+    # outer ptap ring
+    if ring != "no_outer":
+        outer = _frame(kdb.Box(-7000, -7000, right + 6000, top_y + 6000), 1000)
+        for layer in ("Activ", "pSD"):
+            shapes(layer).insert(outer)
     layout.write(str(path))
     return str(path)
 
@@ -120,14 +152,28 @@ def _framed(rows, columns):
     return grid
 
 
-def test_framed_array_is_clean(tmp_path):
-    assert layout_rules(_array_gds(tmp_path / "a.gds", _framed(2, 3)), UNIT) == []
+@pytest.mark.parametrize("ring", ["closed", "buried_at_edge"])
+def test_framed_array_is_clean(tmp_path, ring):
+    assert layout_rules(_array_gds(tmp_path / "a.gds", _framed(2, 3), ring=ring), UNIT) == []
 
 
-@pytest.mark.parametrize("ring, message", [("gap", "open"), ("none", "no ptap ring"), ("small", "enclose")])
+@pytest.mark.parametrize("ring, message", [
+    ("gap", "ptap ring around the tiles is open"),
+    ("none", "no ptap ring"),
+    ("small", "does not enclose every device"),
+    ("no_well", "no closed NWell ring"),
+    ("well_gap", "no closed NWell ring"),
+    ("no_tie", "no closed N+ tie"),
+    ("no_buried", "no nBuLay"),
+    ("short_buried", "nBuLay does not cover"),
+    ("buried_just_short", "nBuLay does not cover"),
+    ("buried_just_past", "nBuLay reaches past"),
+    ("wide_buried", "nBuLay reaches past"),
+    ("no_outer", "no outer ptap ring"),
+])
 def test_ring_faults(tmp_path, ring, message):
     findings = layout_rules(_array_gds(tmp_path / "a.gds", _framed(2, 3), ring=ring), UNIT)
-    assert len([line for line in findings if "ring" in line]) == 1
+    assert len(findings) == 1
     assert message in findings[0]
 
 

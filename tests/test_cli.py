@@ -6,6 +6,7 @@ import pytest
 
 from tanlay import cli
 from tanlay.primitives import RtzCell
+from tanlay.primitives.bias import BiasTile
 
 RTZ_C = ["cell", "rtz", "--weight", "1", "--unit-w", "10", "--unit-l", "20", "--cascode", "--name", "rtz_c"]
 
@@ -117,3 +118,41 @@ def test_refuses_out_that_is_a_file(tmp_path, capsys):
     out.write_text("")
     assert refused(cli.main(["cell", "rtz", "--out", str(out)]), capsys)
     assert os.listdir(tmp_path) == ["out"] and out.read_text() == ""
+
+
+# the bias tile
+
+def test_build_bias_tile(tmp_path, capsys):
+    out = tmp_path / "bias_tile"
+    assert cli.main(["cell", "bias", "--name", "bias_tile", "--out", str(out)]) == 0
+    assert "bias_tile: 133 devices" in capsys.readouterr().out
+    assert sorted(os.listdir(out)) == ["bias_tile.gds", "bias_tile.spice", "bias_tile.toml", "tech"]
+
+    layout = kdb.Layout()
+    layout.read(str(out / "bias_tile.gds"))
+    top = layout.top_cell()
+    assert top.name == "bias_tile"
+    labels = {shape.text.string for layer in layout.layer_indexes() for shape in top.shapes(layer).each()
+              if shape.is_text()}
+    assert labels == set(BiasTile.ports)
+    assert (out / "bias_tile.spice").read_text() == BiasTile().netlist()
+
+
+def test_bias_tile_copies_the_unit_tile(stub_build, tmp_path):
+    assert cli.main(["cell", "bias", "--unit-w", "8", "--unit-l", "30", "--out", str(tmp_path / "out")]) == 0
+    bias = stub_build[0]
+    assert bias.cell_name == "bias_tile"
+    assert (bias.tile.unit_w, bias.tile.unit_l, bias.tile.segments) == (8000, 30000, 3)
+
+
+@pytest.mark.parametrize("argv", [
+    ["cell", "biass"],
+    ["cell", "bias", "--name", "bias/tile"],
+    ["cell", "bias", "--name", "1bias"],
+    ["cell", "bias", "--weight", "1"],
+    ["cell", "bias", "--no-cascode"],
+    ["cell", "bias", "--unit-l", "20.02", "--segments", "2"],
+], ids=" ".join)
+def test_bias_tile_refuses_bad_input(tmp_path, capsys, argv):
+    assert refused(cli.main(argv + ["--out", str(tmp_path / "out")]), capsys)
+    assert os.listdir(tmp_path) == []

@@ -64,3 +64,37 @@ def test_bad_regions_fail(area, clearance):
 def test_unknown_kind_fails():
     with pytest.raises(RingError):
         GuardRing((0, 0, 1000, 1000), kind="moat")
+
+
+# the NWell ring over nBuLay
+
+def test_nwell_ring_draws_its_well_tie_and_buried_layer():
+    ring = GuardRing((0, 0, 20000, 10000), clearance=1000, kind="nwell")
+    well = region(ring.sides(grow=ring.well_enclosure))
+    polygon = next(well.each())
+    assert well.count() == 1 and polygon.holes() == 1
+    assert polygon.bbox() == kdb.Box(*ring.outer)
+    # the NWell starts clearance outside the region, the tie 0.5 um further in and 1 um wide
+    hole = kdb.Polygon(list(polygon.each_point_hole(0))).bbox()
+    assert hole == kdb.Box(-1000, -1000, 21000, 11000)
+    assert ring.inner == (-1500, -1500, 21500, 11500)
+    assert ring.active_width == 1000
+    x0, y0, x1, y1 = ring.buried()
+    assert (x0, y0) == (ring.outer[0] + 400, ring.outer[1] + 400)
+    assert kdb.Box(*ring.buried()).contains(kdb.Point(-1500, -1500))
+
+
+def test_ptap_ring_has_no_buried_layer():
+    assert GuardRing((0, 0, 1000, 1000)).buried() is None
+
+
+def test_array_rings_nest_a_micrometre_apart():
+    from tanlay.array import DacArray
+    inner, isolation, outer = DacArray.rings(None, 100000, 80000)
+    well = next(region(isolation.sides(grow=isolation.well_enclosure)).each())
+    well_hole = kdb.Polygon(list(well.each_point_hole(0))).bbox()
+    assert well_hole.left - inner.outer[0] == -1000
+    assert outer.inner[0] - isolation.outer[0] == -1000
+    assert kdb.Box(*inner.outer).inside(well_hole)
+    assert kdb.Box(*isolation.outer).inside(kdb.Box(*outer.inner))
+    assert kdb.Box(*isolation.buried()).inside(kdb.Box(*isolation.outer))

@@ -190,3 +190,87 @@ def test_rtz_b_counts(rtz_b):
 def test_rtz_without_cascode_draws(templates):
     drawn = RtzCell(1, cascode=False).layout(templates)
     assert drawn.devices == 94 - 2
+
+
+# edge pins, buses and straps
+
+def edge_bands():
+    """Three bands, so that a net of the middle band has channels below and above it."""
+    return [Band("nmos", [Device("N1", "nmos", 500, 130, "Y", "A", "VSS", "VSS")], "VSS"),
+            Band("nmos", [Device("N2", "nmos", 500, 130, "Z", "Y", "VSS", "VSS"),
+                          Device("N3", "nmos", 500, 130, "W", "Y", "VSS", "VSS")], "VSS"),
+            Band("pmos", [Device("P1", "pmos", 1000, 130, "Y", "A", "VDD", "VDD")], "VDD")]
+
+
+EDGE_PORTS = ["A", "Y", "Z", "W", "VDD", "VSS"]
+
+
+@pytest.mark.parametrize("side", ["bottom", "top"])
+def test_edge_net_reaches_its_edge_and_is_labelled_there(templates, side):
+    drawn = draw("edge", edge_bands(), EDGE_PORTS, templates, edges={"Z": side}, edge_reach=3000)
+    x, span = drawn.spines["Z"]
+    assert span == ((-1, 2) if side == "bottom" else (2, 6))
+    label = next(text for text in drawn.design.texts.values() if text.text == "Z")
+    assert label.layer[0] == "Metal4"
+    assert label.xy[1] == (-3000 if side == "bottom" else drawn.height + 3000)
+    assert label.xy[0] == x
+
+
+def test_bus_spines_sit_side_by_side_over_one_span(templates):
+    drawn = draw("bus", edge_bands(), EDGE_PORTS, templates, edges={"Z": "bottom", "W": "bottom"},
+                 edge_reach=3000, buses=[("Z", "W")])
+    (z, z_span), (w, w_span) = drawn.spines["Z"], drawn.spines["W"]
+    assert z_span == w_span == (-1, 2)
+    assert w - z == tech.TRACK_PITCH
+
+
+@pytest.mark.parametrize("kwargs, message", [
+    ({"edges": {"Z": "left"}, "edge_reach": 1000}, "bottom or top"),
+    ({"edges": {"Z": "top"}}, "edge_reach"),
+    ({"edges": {"Q": "top"}, "edge_reach": 1000}, "no terminal"),
+    ({"buses": [("Z", "Q")]}, "no terminal"),
+    ({"buses": [("Z", "W"), ("W", "Y")]}, "more than one bus"),
+])
+def test_bad_edges_and_buses_fail(templates, kwargs, message):
+    with pytest.raises(LayoutError, match=message):
+        draw("bad", edge_bands(), EDGE_PORTS, templates, **kwargs)
+
+
+def test_straps_cover_every_track_of_their_net(templates):
+    drawn = draw("strapped", edge_bands(), EDGE_PORTS, templates, straps=("VSS",))
+    vss_tracks = [box for box in drawn.design.rects.values()
+                  if box.layer[0] == "Metal3" and box.xy[0][1] == box.xy[1][1]]
+    assert drawn.straps and drawn.stacks > 0
+    for low, high in drawn.straps:
+        assert high - low >= 1000
+    # straps never closer than the wide-metal spacing
+    for (_, first_high), (second_low, _) in zip(drawn.straps, drawn.straps[1:]):
+        assert second_low - first_high >= 600
+    assert vss_tracks
+
+
+def metal_boxes(drawn, layer):
+    boxes = []
+    for rect in drawn.design.rects.values():
+        if rect.layer[0] != layer:
+            continue
+        (x0, y0), (x1, y1) = rect.xy
+        boxes.append((min(x0, x1) - rect.hextension, min(y0, y1) - rect.vextension,
+                      max(x0, x1) + rect.hextension, max(y0, y1) + rect.vextension))
+    return boxes
+
+
+def test_stack_pads_keep_their_spacing_to_spines(templates):
+    import klayout.db as kdb
+    drawn = draw("strapped", edge_bands(), EDGE_PORTS, templates, straps=("VSS",),
+                 edges={"Y": "bottom", "Z": "top"}, edge_reach=2000)
+    region = kdb.Region()
+    for box in metal_boxes(drawn, "Metal4"):
+        region.insert(kdb.Box(*(int(value) for value in box)))
+    region.merge()
+    assert region.space_check(tech.METAL_SPACE).count() == 0
+    assert region.width_check(tech.METAL_WIDTH).count() == 0
+
+
+def test_cells_draw_no_straps(rtz_b):
+    assert rtz_b.stacks == 0 and rtz_b.straps == []

@@ -1,10 +1,16 @@
 """Bias tile of the current-cell array: VBN, VCAS and VSWH, all made from IREF."""
+import numpy as np
+from laygo2.object.physical import Text
+
+from .. import layout as engine
+from .. import tech
 from .analog import CascodeMirror
-from .base import Primitive, PrimitiveError, mos, renamed
+from .base import Device, Primitive, PrimitiveError, mos, renamed
 
 REFERENCE_TILES = 4
 REFERENCE_SOURCE = "R0_SRC"
 CAP_SIZE = 10000
+PMOS_FINGER = 2000
 
 
 class BiasTile(Primitive):
@@ -61,6 +67,40 @@ class BiasTile(Primitive):
             devices += renamed(part.devices(), prefix, mapping)
         return devices + self.loop() + self.mirror() + self.regulator() + self.capacitors()
 
+    def bands(self, prefix=None):
+        """The circuit's NMOS, the MOS capacitors in two bands, then the PMOS drawn as fingers.
+
+        The array draws the tile with these bands under the prefix BIAS, so
+        the cell on its own is the layout that the array holds.
+        """
+        devices = self.devices()
+        if prefix:
+            devices = renamed(devices, prefix, {port: port for port in self.ports})
+        capacitors = [device for device in devices
+                      if device.kind == "nmos" and device.d == device.s == device.b == "VSS" != device.g]
+        circuit = [device for device in devices if device.kind == "nmos" and device not in capacitors]
+        pmos = split_fingers([device for device in devices if device.kind == "pmos"])
+        half = (len(capacitors) + 1) // 2
+        bands = [engine.Band("nmos", circuit, "VSS")]
+        for chunk in (capacitors[:half], capacitors[half:]):
+            if chunk:
+                bands.append(engine.Band("nmos", chunk, "VSS"))
+        bands.append(engine.Band("pmos", pmos, "VDD"))
+        return bands
+
+    def layout(self, templates):
+        """The bands with VSS strapped on Metal5 and TopMetal1, as the array's mesh holds it."""
+        labelled = [port for port in self.ports if port != "VSS"]
+        drawn = engine.draw(self.cell_name, self.bands(), labelled, templates, straps=("VSS",))
+        reach = tech.TOP_VIA // 2 + tech.TOP_METAL_VIA_ENCLOSURE
+        centres = [(low + high) // 2 // 10 * 10 for low, high in drawn.straps]
+        bottom, top = min(centres) - reach, max(centres) + reach
+        drawn.top_straps = engine.top_straps(drawn.design, -(-drawn.width // 10) * 10, drawn.straps, bottom, top)
+        x = drawn.top_straps[len(drawn.top_straps) // 2]
+        drawn.design.append(Text(xy=np.array([x, bottom + engine.TOP_STRAP_WIDTH // 2]),
+                                 layer=["TopMetal1", "text"], text="VSS"))
+        return drawn
+
     def loop(self):
         """Follower from the reference drain to VBN and the zero that keeps the loop stable."""
         return [
@@ -110,3 +150,25 @@ class BiasTile(Primitive):
             devices += [mos("%s%d" % (prefix, index), "nmos", CAP_SIZE, CAP_SIZE, "VSS", node, "VSS")
                         for index in range(count)]
         return devices
+
+
+def split_fingers(devices, limit=PMOS_FINGER):
+    """Draws a PMOS wider than limit as equal parallel fingers, which LVS merges again.
+
+    A PMOS row taller than about 3 um makes the DRC deck grow nBuLay under its
+    NWell, which meets the ntaps' own nBuLay in slivers under 1 um (NBL.a).
+    """
+    result = []
+    for device in devices:
+        if device.w <= limit:
+            result.append(device)
+            continue
+        count = -(-device.w // limit)
+        width = -(-device.w // count // 10) * 10
+        if width * count != device.w:
+            raise PrimitiveError("%s of %d nm does not split into %d equal fingers on the 10 nm grid" % (
+                device.name, device.w, count))
+        for index in range(count):
+            result.append(Device("%s_F%d" % (device.name, index), device.kind, width, device.l,
+                                 device.d, device.g, device.s, device.b))
+    return result

@@ -16,6 +16,7 @@ LAYERS = {
     "Cont": (6, 0),
     "pSD": (14, 0),
     "NWell": (31, 0),
+    "nBuLay": (32, 0),
     "Metal1": (8, 0),
     "Via1": (19, 0),
     "Metal2": (10, 0),
@@ -23,10 +24,16 @@ LAYERS = {
     "Metal3": (30, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
     "Metal1.text": (8, 25),
     "Metal2.text": (10, 25),
     "Metal3.text": (30, 25),
     "Metal4.text": (50, 25),
+    "Metal5.text": (67, 25),
+    "TopMetal1.text": (126, 25),
 }
 
 # rule values in nm
@@ -42,6 +49,11 @@ METAL_SPACE = 210
 METAL_AREA = 144000
 TRACK_PITCH = 420
 GATE_POLY_EXT = 180
+TOP_VIA = 420
+TOP_VIA_ENCLOSURE = 100
+TOP_METAL_WIDTH = 1640
+TOP_METAL_VIA_ENCLOSURE = 420
+NWELL_TIE_ENCLOSURE = 240
 LATCHUP_MAX = 20000
 
 # device limits of the kit's models and PCells
