@@ -1,0 +1,206 @@
+"""VSS offset of every unit source against the reference source, on the extracted array.
+
+The devices that carry DC current run first on an ideal VSS, and their
+currents then drive the extracted VSS wiring alone, which is linear and so
+solves in one step.
+
+Run by signoff as a command bench on dacarray, or by hand:
+    .venv/bin/python benches/vss_mesh.py NETLIST HEADER FOLDER
+"""
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+# the shared modules sit beside this script, and the tests load the script by its path
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from extracted import NetlistError, base, current_path, read, stacks  # noqa: E402
+
+CELL = "dacarray"
+IREF = 6e-6
+REFERENCE_TILES = 4
+TAIL_VOLTAGE = 0.6
+# tiles of the cells: 16 cells of weight 4 and 8 of weight 1, two subcells each
+CELL_TILES = 2 * (16 * 4 + 8 * 1)
+# A tile current this far from IREF / 4 means a broken operating point, not a weak mesh.
+CURRENT_WINDOW = 0.2
+VALUE = re.compile(r"^(v|i)\((\w+)\)\s*=\s*(\S+)", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def classify(netlist, cell_tiles=CELL_TILES, reference_tiles=REFERENCE_TILES):
+    """The kept devices, the cell tiles as (first segment, cascode) and the reference tiles."""
+    kept = current_path(netlist)
+    tiles, references = [], []
+    for first, cascode, end in stacks(kept):
+        if cascode is None:
+            continue
+        if end == "iref":
+            references.append((first, cascode))
+        else:
+            tiles.append((first, cascode))
+    if len(references) != reference_tiles:
+        raise BenchError("found %d reference tiles on IREF, not %d" % (len(references), reference_tiles))
+    if len(tiles) != cell_tiles:
+        raise BenchError("found %d cascoded unit tiles in the cells, not %d" % (len(tiles), cell_tiles))
+    return kept, tiles, references
+
+
+def device_deck(netlist, header, vdd, **counts):
+    """The current path with VSS as one node and every cell cascode's drain held at the tail voltage.
+
+    Each source or drain on VSS gets its own 0 V source, so that the run gives
+    the current that each device sends into the VSS mesh.
+    """
+    kept, tiles, references = classify(netlist, **counts)
+    tails = {base(cascode.d) for _, cascode in tiles}
+    nets = {base(net) for device in kept for net in device.terminals()} | {"vdd", "iref"}
+    lines = ["Extracted %s: unit sources and the bias tile on an ideal VSS" % netlist.name,
+             ".include %s" % header]
+    taps = []
+    for device in kept:
+        words = device.line.split()
+        if base(device.d) == base(device.s) == "vss":
+            words[1] = words[3] = "VSS"
+        for position in (1, 3):
+            if base(words[position]) == "vss" and words[position] != "VSS":
+                taps.append(words[position])
+                words[position] = "tap%d" % (len(taps) - 1)
+        if base(words[4]) == "vss":
+            words[4] = "VSS"
+        lines.append(" ".join(words))
+    for index in range(len(taps)):
+        lines.append("VTAP%d tap%d VSS 0" % (index, index))
+
+    # wiring of the kept nets but VSS, and not of the tails, so that each tile's current is its own
+    for name, first, second, value in netlist.resistors:
+        if base(first) == base(second) and base(first) in nets and base(first) not in tails | {"vss"}:
+            lines.append("%s %s %s %.6g" % (name, first, second, value))
+
+    lines += ["VVSS VSS 0 0", "VVDD VDD 0 %g" % vdd, "IIREF VDD IREF %g" % IREF,
+              "VTAIL tail 0 %g" % TAIL_VOLTAGE]
+    for index, (_, cascode) in enumerate(tiles):
+        lines.append("VT%d %s tail 0" % (index, cascode.d))
+    lines += [".control", "set num_threads=1", "op"]
+    lines += ["print i(vtap%d)" % index for index in range(len(taps))]
+    lines += ["print i(vt%d)" % index for index in range(len(tiles))]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", taps, tiles, references
+
+
+def mesh_deck(netlist, injected, probes):
+    """The VSS wiring alone, each device's current injected where it lands."""
+    lines = ["Extracted %s: the VSS mesh with the devices' currents" % netlist.name]
+    for name, first, second, value in netlist.resistors:
+        if base(first) == base(second) == "vss":
+            lines.append("%s %s %s %.6g" % (name, first, second, value))
+    for index, (node, current) in enumerate(sorted(injected.items())):
+        lines.append("IDEV%d 0 %s %.9g" % (index, node, current))
+    lines += ["VVSS VSS 0 0", ".control", "set num_threads=1", "op"]
+    lines += ["print v(%s)" % node for node in probes]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def values(log):
+    found = {}
+    for line in log.splitlines():
+        match = VALUE.match(line.strip())
+        if match:
+            try:
+                value = float(match.group(3))
+            except ValueError:
+                raise BenchError("garbled value in the log: %s" % line.strip())
+            if not math.isfinite(value):
+                raise BenchError("a value in the log is not finite: %s" % line.strip())
+            found[(match.group(1).lower(), match.group(2).lower())] = value
+    return found
+
+
+def lookup(found, kind, name):
+    key = (kind, name.lower())
+    if key not in found:
+        raise BenchError("the log has no %s(%s)" % key)
+    return found[key]
+
+
+def injections(log, taps, tiles):
+    """Current into each VSS node from the device run; a tile far from IREF / 4 voids the run."""
+    found = values(log)
+    unit = IREF / REFERENCE_TILES
+    for index, (first, _) in enumerate(tiles):
+        current = -lookup(found, "i", "vt%d" % index)
+        if abs(current / unit - 1) > CURRENT_WINDOW:
+            raise BenchError("the tile of %s carries %.4g A, not within %.0f%% of %.4g A" % (
+                first.name, current, 100 * CURRENT_WINDOW, unit))
+    injected = {}
+    for index, node in enumerate(taps):
+        injected[node] = injected.get(node, 0.0) + lookup(found, "i", "vtap%d" % index)
+    return injected
+
+
+def figures(log, tiles, references, injected):
+    """vss_offset_uv, the worst source offset of a cell tile against a reference tile, and more."""
+    found = values(log)
+    reference = [lookup(found, "v", first.s) for first, _ in references]
+    sources = [lookup(found, "v", first.s) for first, _ in tiles]
+    return {
+        "vss_offset_uv": 1e6 * max(abs(source - ref) for source in sources for ref in reference),
+        "vss_reference_uv": 1e6 * max(reference),
+        "vss_highest_uv": 1e6 * max(sources),
+        "vss_current_ua": 1e6 * sum(injected.values()),
+    }
+
+
+def simulate(folder, name, text):
+    (folder / (name + ".sp")).write_text(text)
+    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / (name + ".log")).write_text(log)
+    if result.returncode != 0:
+        raise BenchError("ngspice exited with %d, see %s.log" % (result.returncode, name))
+    return log
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) == 3:
+        netlist_path, header, folder = argv
+    elif not argv:
+        try:
+            netlist_path = os.environ["SIGNOFF_NETLIST"]
+            header = os.environ["SIGNOFF_HEADER"]
+            folder = os.environ["SIGNOFF_DIR"]
+        except KeyError as missing:
+            print("vss_mesh: %s is not set" % missing, file=sys.stderr)
+            return 2
+    else:
+        print("usage: vss_mesh.py [NETLIST HEADER FOLDER]", file=sys.stderr)
+        return 2
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.08"))
+    folder = pathlib.Path(folder)
+    try:
+        netlist = read(pathlib.Path(netlist_path).read_text(), CELL)
+        kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+        init = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text().replace("$PDK/", "ihp-sg13g2/")
+        (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+        text, taps, tiles, references = device_deck(netlist, header, vdd)
+        injected = injections(simulate(folder, "vss_devices", text), taps, tiles)
+        probes = [first.s for first, _ in tiles + references]
+        log = simulate(folder, "vss_mesh", mesh_deck(netlist, injected, probes))
+        results = figures(log, tiles, references, injected)
+    except (OSError, KeyError, NetlistError, BenchError) as error:
+        print("vss_mesh: %s" % error, file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print("%s = %.6g" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
