@@ -6,7 +6,7 @@ Bias tile: VBN, VCAS and VSWH from IREF, unit current, VSWH under the drivers' l
 * The tile's devices are renumbered after extraction, so nothing below probes
 * a device inside XT.
 
-.param ramp=1u step=45u
+.param ramp=1u load=14u step=22u
 .param half=81.38n
 * 321 fC per clock edge at VSWH = 1 V, over 0.8 ns
 .param edge_charge=321f pulse_peak={edge_charge/0.8n}
@@ -59,16 +59,21 @@ XKW kout vswh ktail 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 VKO kout 0 0.5
 
 * Switch drivers: a charge of C x VSWH on both clock edges. With 321 fC on
-* each edge the mean is 3.94 uA at 1 V, as the cells draw it.
+* each edge the mean is 3.94 uA at 1 V, as the cells draw it. They start
+* after the power-up, which is then read without their edge spikes. A pulse
+* source with a delay gave only half its charge here, so the train runs from
+* zero and a second source switches it on.
 VEDGE edge 0 dc 0 pulse(0 {pulse_peak} 0 0.2n 0.2n 0.6n {half})
+VLOADON loadon 0 dc 0 pwl(0 0 {load} 0 {load+10n} 1)
 VLOAD vswh vload 0
-BLOAD vload 0 I = v(edge) * v(vload)
+BLOAD vload 0 I = v(edge) * v(loadon) * v(vload)
 
 .control
 set num_threads=1
 let period = 162.76e-9
-let step = 45e-6
-let final = 60e-6 - 1n
+let load = 14e-6
+let step = 22e-6
+let final = 32e-6 - 1n
 
 * operating point, drivers idle
 op
@@ -92,19 +97,20 @@ meas ac gain_low find gain at=100
 let peaking_db = db(gain_max / gain_low)
 print peaking_db
 
-* power-up with the drivers clocked, then a 5% step of IREF
+* power-up with the drivers idle, then the drivers clocked, then a 5% step of IREF
 save all @n.xks1.nsg13_lv_nmos[vdss] @n.xkc.nsg13_lv_nmos[vdss]
-tran 1n 60u 0 10n
+tran 1n 32u 0 50n
 let unit = -1e6 * i(vud)
 let unit_error = abs(unit / $unit_op - 1)
+let idle = load - 100n
 let before = step - 100n
-meas tran settle_s when unit_error=0.01 cross=last to=$&before
-meas tran unit_end_error find unit_error at=$&before
+meas tran settle_s when unit_error=0.01 cross=last to=$&idle
+meas tran unit_end_error find unit_error at=$&idle
 let settle_us = 1e6 * settle_s
 
-* VSWH over periods 240 to 270, past the start-up
-let from = 240 * period
-let to = 270 * period
+* VSWH over periods 104 to 134, from 3 us after the drivers start
+let from = 104 * period
+let to = 134 * period
 meas tran vswh_mean avg v(vswh) from=$&from to=$&to
 meas tran vswh_min min v(vswh) from=$&from to=$&to
 meas tran vswh_max max v(vswh) from=$&from to=$&to
@@ -112,7 +118,9 @@ meas tran load_mean avg i(vload) from=$&from to=$&to
 meas tran idd_mean avg i(vdd) from=$&from to=$&to
 meas tran shunt_mean avg i(bshd) from=$&from to=$&to
 let shunt_ua = -1e6 * shunt_mean
-let droop_mv = 1000 * ($vswh_op - vswh_min)
+* against VSWH just before the drivers start
+meas tran vswh_unloaded find v(vswh) at=$&idle
+let droop_mv = 1000 * (vswh_unloaded - vswh_min)
 let ripple_mv = 1000 * (vswh_max - vswh_min)
 let load_ua = 1e6 * load_mean
 let idd_loaded_ua = -1e6 * idd_mean
@@ -132,7 +140,7 @@ let step_gain = (step_after - step_before) / 0.075
 
 * the same two figures on the filtered unit current
 let loop_error = abs(v(uavg) / $unit_op - 1)
-meas tran loop_settle_s when loop_error=0.01 cross=last to=$&before
+meas tran loop_settle_s when loop_error=0.01 cross=last to=$&idle
 meas tran loop_before find v(uavg) at=$&before
 meas tran loop_after find v(uavg) at=$&final
 meas tran loop_peak max v(uavg) from=$&step to=$&final

@@ -17,6 +17,7 @@ import sys
 # the shared modules sit beside this script, and the tests load the script by its path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from extracted import NetlistError, base, current_path, read, stacks  # noqa: E402
+from write_netlists import spiceinit  # noqa: E402
 
 CELL = "dacarray"
 IREF = 6e-6
@@ -186,10 +187,8 @@ def main(argv=None):
     folder = pathlib.Path(folder)
     try:
         netlist = read(pathlib.Path(netlist_path).read_text(), CELL)
-        kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-        init = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text().replace("$PDK/", "ihp-sg13g2/")
-        (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-        text, taps, tiles, references = device_deck(netlist, header, vdd)
+        (folder / ".spiceinit").write_text(spiceinit())
+        text, taps, tiles, references = device_deck(netlist, os.path.abspath(header), vdd)
         injected = injections(simulate(folder, "vss_devices", text), taps, tiles)
         probes = [first.s for first, _ in tiles + references]
         log = simulate(folder, "vss_mesh", mesh_deck(netlist, injected, probes))

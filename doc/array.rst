@@ -31,55 +31,157 @@ row's tile bands have a band of dummy tiles below and above them, so that each
 active tile has a dummy tile beyond it on all four sides. A dummy tile is a
 unit tile with every terminal on VSS. Each row has its own clock buffer (two
 inverters) that drives the CLK of its six cells. The bias tile sits between
-the second and the third row of cells, and a ptap ring closes around
-everything. The bias tile's PMOS wider than 2 µm are drawn as parallel
-fingers of 2 µm or less, which LVS merges again, because a taller PMOS row
-makes the DRC deck grow nBuLay under its NWell, and that meets the ntaps' own
-nBuLay in slivers narrower than NBL.a allows.
+the second and the third row of cells. The bias tile's PMOS wider than 2 µm
+are drawn as parallel fingers of 2 µm or less, which LVS merges again,
+because a taller PMOS row makes the DRC deck grow nBuLay under its NWell, and
+that meets the ntaps' own nBuLay in slivers narrower than NBL.a allows.
 
 Drawing the array flat rather than from cell blocks lets the engine route
-every net in the same channels, and it passed DRC, LVS and extraction from
-the first build. The price is that the cells' own layouts are not reused, so
-the array is signed off on its own.
+every net in the same channels. The price is that the cells' own layouts are
+not reused, so the array is signed off on its own.
 
-.. list-table:: ``dacarray`` (``signoff run signoff/dacarray.toml``)
+Rings
+-----
+
+Three rings close around the bands, each 1 µm clear of the one inside it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - Drawn as
+     - Tied to
+   * - inner ptap ring
+     - P+ active 0.78 µm wide in pSD, 1 µm outside the bands
+     - VSS, through the isolated p-well and the TopMetal1 straps
+   * - NWell ring over nBuLay
+     - an N+ tie 1 µm wide in an NWell ring 2 µm wide, over an nBuLay box that
+       covers everything inside and ends 0.4 µm inside the ring's outer edge
+     - VDD, through a via stack from the VDD pin's Metal4 line
+   * - outer ptap ring
+     - as the inner ring
+     - VSS, through the TopMetal1 straps
+
+The NWell ring and the nBuLay under it make the inside an isolated p-well. The
+PMOS wells of the logic rows touch the nBuLay, so they and the ring are one
+VDD net, as Magic extracts them. The NWell ring is 2 µm wide, under the 3 µm
+at which the DRC deck grows nBuLay of its own under an NWell, so no slivers
+form at its edges. ``GuardRing(region, kind="nwell")`` draws the NWell ring
+and its nBuLay box, and ``DacArray.rings()`` nests the three.
+
+Pins
+----
+
+Every port but VSS is a Metal4 line that runs from its net's channels to an
+edge of the block and is labelled at its end. OUTA, OUTB, DUMP, IREF and VDD
+leave at the bottom edge, and DB0 to DB15, DC0 to DC7 and CLK at the top. The
+engine places OUTA, OUTB and DUMP as one bus, three lines at the 0.42 µm track
+pitch over the same channels, so that the three outputs see the same wiring.
+VSS is labelled on the middle TopMetal1 strap at the bottom edge.
+
+CLK is not yet fed from a matched spine. It runs as one Metal4 line from the
+top edge past the four clock buffers, so the buffer of the top row sees the
+shortest wire and that of the bottom row the longest. A hand estimate with
+0.44 Ω/µm and about 0.1 fF/µm for a 0.2 µm Metal4 line and four buffer
+inputs of about 2 fF gives an Elmore delay of about 7 ps to the far buffer
+over some 500 µm, so the rows see their clock up to about 6 ps apart. This
+is a fixed offset of each row's return-to-zero pulses, which moves no charge
+between periods, but the plan asks for matched lengths and the item stays
+open.
+
+VSS mesh
+--------
+
+Every unit source returns its current through VSS, so VSS is a mesh over the
+whole array. Each VSS track on Metal3 rises through Via3 and Via4 stacks, one
+every 5 µm where no Metal4 spine of the same or a neighbouring channel is
+near, to a Metal5 strap 1 µm wide across the whole width. Straps closer than
+0.6 µm merge. Fourteen TopMetal1 straps, 5 µm wide and 30.3 µm apart, cross the
+Metal5 straps with a TopVia1 at every crossing and run down over the rings,
+where via stacks tie them to the inner and the outer ptap ring.
+
+.. list-table:: VSS mesh (``signoff run /tmp/b1/trial.toml --only drc,lvs,pex,spec``, a configuration with ``dacarray`` and ``vss_mesh`` only)
    :header-rows: 1
 
    * - Figure
      - Value
-   * - Size, ring included
-     - 402.2 x 558.5 µm (224,640 µm²)
+   * - Via3 and Via4 stacks, Metal5 straps
+     - 3,849 and 55
+   * - Worst VSS offset of a cell's unit source against a reference source
+     - 38.0 (ss) to 38.7 µV (ff), against 100 µV
+   * - Reference source above the VSS pin, tt
+     - 141.7 µV
+   * - Current into VSS at the operating point, tt
+     - 242.9 µA
+
+``benches/vss_mesh.py`` is a command bench on ``dacarray`` that measures the
+offset on the extracted netlist at every corner. It keeps the devices whose
+gate is a bias net (the unit stacks, the cascodes and the bias tile), holds
+each cell cascode's drain at 0.6 V through its own source, and finds each
+device's current into VSS at the operating point with VSS as one node. These
+currents then drive the extracted VSS wiring alone (71,325 resistors), which
+is linear and solves in one step. The bench fails if it finds other than 144
+cell tiles and 4 reference tiles, or a tile current more than 20% from
+IREF / 4. The two steps took 6.3 s and 10.1 s at tt (565 devices with 5,576
+resistors, then the VSS wiring). As a second simulation of the same figure,
+one ngspice run of the whole kept netlist with its VSS wiring at tt read
+38.61 µV where the bench read 38.55 µV on the same netlist (the extraction of
+an earlier build with 3,917 stacks), and took 298 s.
+
+The offset is set by the VSS pin, a single point at the bottom edge in the
+extraction, towards which the current of every row flows along the TopMetal1
+straps. At tt the tiles of the top row sit at up to 138.6 µV and the
+reference sources at 139.7 to 141.7 µV, raised a little by the 21 µA of the
+bias tile's other branches, which return to VSS beside them, while the bottom-row tiles next to the pin sit at 103.2 µV.
+
+Figures
+-------
+
+.. list-table:: ``dacarray`` (``signoff run /tmp/b1/trial.toml --only drc,lvs,pex,spec``)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Size, rings included
+     - 411.8 x 568.1 µm (234,110 µm² in ``signoff``'s area figure)
    * - Devices
      - 3269, of which 192 x 3 are dummy-tile devices and 133 the bias tile's
        (its PMOS counted as fingers)
-   * - DRC, LVS and extraction of the three cells together
-     - 65 s, 52 s and 287 s of wall time (8 cores)
+   * - DRC, LVS and extraction of ``dacarray`` alone
+     - 87 s, 98 s and 488 s of wall time (8 cores)
+   * - Extracted netlist
+     - 3,269 devices, 83,739 resistors, 55,095 capacitors
 
-The area is 2.8 times the plan's estimate of 0.08 mm², because the engine
+The area is 2.9 times the plan's estimate of 0.08 mm², because the engine
 routes every terminal through channels beside its band and the unit is
 wider than planned (see the cell design notes).
 
 Checks of our own
 -----------------
 
-``make rules`` (``python -m tanlay.check rules``) reads the GDS and reports a
-missing or open ptap ring, a ring that does not enclose every device, and any
-active unit-source segment without a dummy segment to its left, to its right,
-below and above it. The device instances carry their names as a GDS property
-for this. ``tanlay check build/dacarray`` runs the same check and then
-``signoff run --only drc,lvs`` on the folder's configuration.
-``tests/faults/ring_deleted.patch`` leaves the ring out, and the rule check
-reports "no ptap ring".
+``make rules`` (``python -m tanlay.check rules``) reads the GDS and reports:
+
+* no closed NWell ring around the array, or one without a closed N+ tie;
+* no ptap ring around the tiles inside the NWell ring, or one that is open or
+  does not enclose every device;
+* no nBuLay, nBuLay that leaves part of the inside of the NWell ring
+  uncovered, or nBuLay that reaches past the ring;
+* no outer ptap ring around the NWell ring;
+* any active unit-source segment without a dummy segment to its left, to its
+  right, below and above it.
+
+The device instances carry their names as a GDS property for the last check.
+``tanlay check build/dacarray`` runs the same check and then ``signoff run
+--only drc,lvs`` on the folder's configuration.
+``tests/faults/ring_deleted.patch`` leaves the inner ptap ring out, and the
+rule check reports "no ptap ring around the tiles".
 
 What is missing
 ---------------
 
 These parts of the plan are not drawn yet and stand in ``signoff/pending``:
 
-* the NWell ring over nBuLay and the outer ptap ring;
-* a VSS mesh sized to keep every unit source within 100 µV of the reference
-  (VSS runs on the engine's 0.2 µm tracks today);
-* pins on the array's edges (the labels sit on the nets' first tracks inside).
+* CLK from a matched spine (see Pins).
 
 Bias tile
 ---------
@@ -98,61 +200,150 @@ reference tiles' cascode source, so VSWH follows the NMOS corner as the
 switches need and hardly follows VDD. VCAS and VSWH have 8 and 16 MOS
 capacitors of 10 x 10 µm.
 
-The tile was designed and measured on its written netlist, not yet after
-extraction. ``benches/bias_tile.py`` runs ``benches/bias_tile.sp`` at the
-five corners and both supplies. It loads VSWH with 321 fC at both clock
-edges (3.6 to 4.1 µA, as the switch drivers draw), ramps VDD and IREF from
-zero over 1 µs, and steps IREF by 5%:
+The tile is also drawn on its own, from exactly the bands that the array
+draws for it. ``BiasTile.bands()`` puts the circuit's NMOS in one band, the
+32 MOS capacitors in two and the PMOS, as fingers of 2 µm or less, in the top
+band, and ``DacArray.bias_bands()`` takes the same bands with the devices
+renamed under BIAS. On its own the tile straps its VSS tracks to Metal5 and
+TopMetal1 as the array's mesh does, and takes VSS on the middle TopMetal1
+strap. ``tanlay cell bias --unit-w 10 --unit-l 20 --name bias_tile --out
+build/bias_tile`` (part of ``make cells``) draws it, 241.2 x 48.1 µm, and
+``signoff/dacarray.toml`` signs it off as the cell ``bias_tile`` with
+``parasitics = "rc"``. On its own (``signoff run`` with ``--only
+drc,lvs,pex`` and a configuration that lists only ``bias_tile``) it gave:
 
-.. list-table:: Bias tile, written netlist, 27 °C (``benches/bias_tile.py``)
+.. list-table:: ``bias_tile`` sign-off, 8 cores
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Wall time
+   * - DRC
+     - no violation
+     - 16 s
+   * - LVS
+     - 76 devices (the fingers and capacitors merged) and 6 ports match
+     - 3 s
+   * - Extraction
+     - 2,517 resistors and 575 capacitors of wiring, 11,661 µm²
+     - 6 s
+
+The bench ``bias`` of ``signoff/dacarray.toml`` runs ``benches/bias_tile.sp``
+on the tile, with ``benches/bias_tile.py`` as its post script. It ramps VDD
+and IREF from zero over 1 µs with the drivers idle, starts the drivers' load
+on VSWH at 14 µs (321 fC at both clock edges, 3.6 to 4.1 µA as the switch
+drivers draw), reads VSWH over periods 104 to 134 and steps IREF by 5% at
+22 µs. The array's 144 unit tiles, one measured unit tile and an ``rtz_c``
+stack hang on the tile's outputs. Because signoff renumbers the devices of an
+extracted cell, the shunt current is read from a replica of the two shunt
+halves whose gate and drain copy the tile's SO net and VSWH. On the written
+netlist the replica agrees with the shunt's own drain current to seven
+digits (operating point, tt, 1.08 V). The post script prints the figures and
+a ``miss:`` line for each aim that a run misses, and it fails the run when
+the drivers' load or the response to the IREF step is out of range, because
+then the bench is broken. The aims are the stretch rows ``bias_*``, and the
+settling time is printed. The bench also reads the settling and the step on
+the unit current through an RC filter of one clock period (the loop rows
+below), because after extraction every clock edge puts a short spike on the
+unit current.
+
+The table holds both netlists at the five corners and both supplies, at
+27 °C, from ``signoff sim`` on a configuration that held only ``bias_tile``
+and this bench's rows, ``-j 5``, with ``--schematic`` for the written netlist.
+A run takes about 30 s on the written netlist and 2.7 minutes after
+extraction, with one ngspice thread. An earlier version of the bench held
+the drivers' load from power-up and ran 60 µs, which took 4.5 minutes a run
+after extraction. On the written netlist it gave the same figures within
+1.7 mV of droop and 0.1% of overshoot.
+
+.. list-table:: Bias tile, 27 °C, least and most of the ten runs
    :header-rows: 1
 
    * - Figure
-     - Least
-     - Most
+     - Written netlist
+     - Extracted
      - Aim
    * - VBN (V)
-     - 0.262 (ff)
-     - 0.324 (ss)
+     - 0.262 (ff) to 0.324 (ss)
+     - 0.263 (ff) to 0.324 (ss)
      -
    * - VCAS (V)
-     - 0.454 (ff, 1.08 V)
-     - 0.530 (ss, 1.32 V)
+     - 0.454 (ff, 1.08 V) to 0.530 (ss, 1.32 V)
+     - 0.455 (ff, 1.08 V) to 0.530 (ss, 1.32 V)
      -
    * - VSWH, unloaded (V)
-     - 0.948 (ff, 1.08 V)
-     - 1.065 (ss, 1.32 V)
+     - 0.948 (ff, 1.08 V) to 1.065 (ss, 1.32 V)
+     - 0.949 (ff, 1.08 V) to 1.066 (ss, 1.32 V)
      - about 1.0
    * - VSWH droop under the drivers' load (mV)
-     - 17.2
-     - 19.3
+     - 15.5 (ss, 1.08 V) to 18.2 (tt, 1.32 V)
+     - 40.7 (ss, 1.08 V) to 43.8 (ss, 1.32 V)
      - 25 or less
+   * - Shunt current under the drivers' load (µA)
+     - 2.00 (ss, 1.08 V) to 7.26
+     - 1.91 (ss, 1.08 V) to 7.41
+     -
    * - Unit current error against IREF / 4 (%)
-     - -0.092 (ff, 1.08 V)
-     - -0.032
+     - -0.092 (ff, 1.08 V) to -0.032
+     - +0.069 (ff, 1.08 V) to +0.127 (sf, 1.32 V)
      - within 0.2
    * - Source and cascode margin of an ``rtz_c`` stack on the live VSWH (mV)
-     - 69.2 (ss, 1.08 V)
-     - 85.0
+     - 69.7 (ss, 1.08 V) to 75.6
+     - 57.3 (ss, 1.08 V) to 63.8
      - 50 or more
    * - Settling of the unit current to 1% after power-up (µs)
-     - 8.6
-     - 11.1
+     - 8.6 to 11.1 (ss, 1.08 V)
+     - 8.7 to 11.0 (ss, 1.08 V)
      -
    * - Overshoot of a 5% IREF step (%)
-     - 1.3
-     - 5.9
+     - 1.3 to 5.9 (ff, 1.32 V)
+     - 12.0 to 15.7 (ff, 1.32 V)
      - 15 or less
+   * - Loop settling to 1%, filtered (µs)
+     - 8.8 to 11.3
+     - 8.9 to 11.2
+     -
+   * - Loop overshoot of a 5% IREF step, filtered (%)
+     - 0.0 to 5.3
+     - 0.0 to 5.5
+     -
    * - Own supply current, IREF not counted (µA)
-     - 16.8
-     - 23.9
+     - 16.8 to 23.9
+     - 16.6 to 23.9
      -
 
+After extraction the tile meets the unit-error and stack-margin aims and
+misses the droop aim in all ten runs and the overshoot aim in five. The loop
+itself is unchanged, because the filtered settling and overshoot agree with
+the written netlist. What differs comes from the resistance of the tile's own
+wiring, which we checked by hand on an earlier extraction at tt and 1.08 V,
+before VSS was strapped, with the resistors of one net set to 1 mΩ:
+
+- VSWH's sources and capacitors sit 80 to 150 Ω of wiring away from the
+  VSWH label, where the bench draws the 0.4 mA edge pulses, so most of the
+  droop is a drop across the tile's own wiring. With VSWH shorted the droop
+  was 20.2 mV.
+- The drivers' edge current returns to VSS through the tile, and the spikes
+  on the unit current come from it. The raw overshoot reads the spike of
+  the edge after the step, not the loop.
+- Before VSS was strapped, the tile took VSS at one labelled point 20 to
+  50 Ω of wiring from the reference tiles, which set the unit error to
+  about +0.2% and the raw settling to 44.8 µs. Strapping brought them to
+  the figures in the table.
+
+Inside the array the drivers draw VSWH along its spine rather than at one
+pin, so the droop figure does not yet say how the array will see the tile.
+The droop and the overshoot stay open until the tile is measured on the
+extracted array, or its VSWH is routed wider in the bias bands. We did not
+run mismatch, other temperatures or the tile inside the extracted array, and
+the bench keeps its own 0.5 pF for the IREF route beyond the tile.
+
 VSWH runs from 0.95 V at ff to 1.07 V at ss, not at the 1.0 V that the cell
-benches assume, and the stack keeps at least 69 mV on the live rail. The
-tile draws up to 30 µA with IREF, against the plan's estimate of 15 µA for
-these branches, mostly in the 12 µA that feeds the VSWH shunt. At ss and
-1.08 V the shunt keeps only 2.1 µA in hand, so a load half again as heavy
+benches assume, and the stack keeps at least 69 mV on the live rail on the
+written netlist (57 mV after extraction). The tile draws up to 30 µA with
+IREF, against the plan's estimate of 15 µA for these branches, mostly in the
+12 µA that feeds the VSWH shunt. At ss and 1.08 V the shunt keeps only
+2.0 µA in hand (1.9 µA after extraction), so a load half again as heavy
 would pull VSWH out of regulation there. The loop was designed for at most
 1 pF on the IREF pin and its wiring.
 
@@ -189,3 +380,14 @@ must be given to the operating point (``.ic`` in a short transient, as the
 cell bench does), and the bench should read an extraction with capacitance
 only, or a netlist trimmed to the current sources and switches that the
 Monte Carlo figures need.
+
+With the rings and the VSS mesh drawn, the extraction holds 83,739 resistors,
+71,325 of them on VSS. An operating point of the whole extracted array at
+tt with the bias tile in place (IREF from a 6 µA source, every other element
+bit set, one thread) had not converged after 7 CPU minutes and was stopped.
+The current path alone, as ``benches/vss_mesh.py`` keeps it (565 devices and
+the 5,576 resistors of their nets but VSS, VSS as one node, no switches and
+no logic), solved in 6.3 s at tt without mismatch, and the same path with
+its VSS wiring in 298 s. So the wiring of VSS, not the devices, is what
+a Monte Carlo run of the trimmed array must keep out of its nonlinear
+solution, for example by merging the VSS network to the tile sources first.

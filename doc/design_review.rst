@@ -6,10 +6,10 @@ was fixed for all of them before any design work started, and no requirement
 was eased on the way. The status column says which findings a test or run
 covers today and which are still open.
 
-Today the project is on its first issue, which builds the dual return-to-zero
-cells ``rtz_c`` and ``rtz_b`` with their layout generators, netlist writers and
-DRC, LVS and extraction sign-off by ``signoff``. Everything that needs the
-array, the benches or the digital stream is therefore still open.
+Today the dual return-to-zero cells ``rtz_c`` and ``rtz_b`` and the array
+``dacarray`` are drawn and signed off in DRC, LVS and extraction by
+``signoff``, and the cells have benches of their own. Everything that needs
+the specification's array benches or the digital stream is still open.
 
 .. list-table::
    :header-rows: 1
@@ -30,11 +30,11 @@ array, the benches or the digital stream is therefore still open.
      - Every unit tile, dummy tile and latch strip carries its own tap strips.
        They are placed symmetrically, so no centroid moves.
      - ``signoff`` DRC on ``rtz_c``, ``rtz_b`` and ``dacarray``
-     - Partly covered. ``signoff`` DRC on ``rtz_c`` and ``rtz_b`` runs now
-       and checks LU.b. The kit deck that it runs has no LU.a, so our own
-       check (``make latchup``) finds every P+ active in NWell farther than
-       20 µm from an NWell tie, and both cells pass it. DRC on ``dacarray`` is
-       open until the array is built.
+     - Covered. ``signoff`` DRC on ``rtz_c``, ``rtz_b`` and ``dacarray``
+       checks LU.b, and all three pass it, the array with its isolated p-well
+       inside the NWell ring over nBuLay. The kit deck that it runs has no
+       LU.a, so our own check (``make latchup``) finds every P+ active in
+       NWell farther than 20 µm from an NWell tie, and all three pass it.
    * - 2
      - On the plan's own figures CI needed 64.5 minutes on two cores. The
        per-run times came from a netlist smaller than the array, and the
@@ -45,9 +45,12 @@ array, the benches or the digital stream is therefore still open.
        periods. Every run has a time budget, the measured bench times are
        recorded, and CI logs its wall time.
      - The CI wall-time log, and bench timings on the extracted array at ss
-     - Open. The timings come with the first array issue, which times each
-       bench on the extracted array at ss, and the wall-time log comes with
-       the full CI run.
+     - Partly covered. CI prints its wall time on every run. The extracted
+       array's operating point and a DC sweep were timed (see the array
+       notes): the whole array is far over the budget, and the current path
+       alone solves in seconds once the VSS wiring is kept out of the
+       nonlinear solution. The benches of the specification are not written
+       yet, so their times are open.
    * - 3
      - A 1 kHz tone makes 10.67 cycles in 2^16 clocks and is not coherent. An
        ideal modulator then reads 43.5 dB through a Hann window, and no sample

@@ -8,9 +8,11 @@ kit's SG13_dev PCells and comes with a SPICE netlist written from the same param
 
 Today the two DAC cells are drawn, `rtz_c` (weight 1) and `rtz_b` (weight 4), with two cell
 benches (`benches/cell_dc.sp` and `benches/cell_tran.sp`) whose figures `signoff run` prints
-against targets of our own, and the array `dacarray` of 24 cells with its bias tile, still without
-its outer rings. The array benches and the digital side follow in later issues, and every item
-that is still open stands in `signoff/pending`. The design notes are in `doc/`: the generators,
+against targets of our own, and the array `dacarray` of 24 cells with its bias tile, its three
+guard rings (a ptap ring, an NWell ring over nBuLay and an outer ptap ring), a VSS mesh and its
+pins on the edges. The bench `benches/vss_mesh.py` measures the VSS offset of every unit source
+after extraction. The specification's array benches and the digital side follow in later issues,
+and every item that is still open stands in `signoff/pending`. The design notes are in `doc/`: the generators,
 the cell design, the array and the review table.
 
 ## Set-up on a fresh machine
@@ -43,6 +45,11 @@ from the project's root). The unit source of `--unit-l` um is split into the few
 segments of 10 um or less, or into `--segments N`. Sizes outside the kit's models (W or L over
 10 um, W under 0.3 um, L under 0.13 um, off the 10 nm grid) are refused.
 
+The array's bias tile can be drawn on its own, with the bands that it has in the array and
+reference tiles that copy the unit tile of `--unit-w` and `--unit-l`:
+
+    tanlay cell bias --unit-w 10 --unit-l 20 --name bias_tile --out build/bias_tile
+
 The array is built the same way:
 
     tanlay array dac --segment B:16x4 --segment C:8x1 --place centroid --dummies 1 --ring ptap --out build/dacarray
@@ -63,9 +70,9 @@ In Python:
 | `tanlay/tech/` | rule values, the template generator run in `klayout -zz`, committed templates and grids |
 | `tanlay/layout.py` | the row-and-channel placer and router on laygo2 |
 | `tanlay/gds.py` | the GDS writer in `klayout.db` |
-| `tanlay/primitives/` | `CascodeMirror`, `SteeringPair`, `RetimingLatch`, `ClockDelay`, `PhaseGenerator`, `SwitchDriver`, `RtzCell` |
+| `tanlay/primitives/` | `CascodeMirror`, `SteeringPair`, `RetimingLatch`, `ClockDelay`, `PhaseGenerator`, `SwitchDriver`, `RtzCell`, `BiasTile` |
 | `tanlay/placement.py`, `tanlay/array.py` | `CentroidArray` and the `dacarray` |
-| `tanlay/guardring.py`, `tanlay/check.py` | the ptap ring, and our own layout checks (LU.a, the array's rules) |
+| `tanlay/guardring.py`, `tanlay/check.py` | the ptap ring and the NWell ring over nBuLay, and our own layout checks (LU.a, the array's rules) |
 | `benches/` | the cell benches, their post scripts and the study decks |
 | `signoff/` | `dacarray.toml`, the locked limits and the open items |
 | `tests/` | pytest tests, `cases/` (our inputs), `faults/` (planted bugs as patches) |
