@@ -67,5 +67,8 @@ def write(design, path, device_gds):
     for cell in list(layout.top_cells()):
         if cell.cell_index() != top.cell_index():
             layout.delete_cell_rec(cell.cell_index())
-    layout.write(path)
+    # no header dates, so that the same input writes the same bytes
+    options = kdb.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(path, options)
     return top.bbox()
