@@ -4,10 +4,8 @@ import sys
 
 # the shared module sits beside this script, and the tests load the script by its path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from readings import BenchError, read_readings  # noqa: E402
+from readings import UNIT_CURRENT, WEIGHTS, BenchError, read_readings  # noqa: E402
 
-UNIT_CURRENT = 1.5e-6
-WEIGHTS = {"c": 1, "b": 4}
 LATCH_HIGH = 0.8
 CURRENT_WINDOW = 0.2
 GM_STEP = 1e-3

@@ -22,32 +22,11 @@ Dual return-to-zero cells rtz_c and rtz_b, quasi-static: subcell currents, stack
 .param vswh=1.0 iu=1.5u
 
 * supplies and bias stand-in
-* VBN is found so that four unit tiles with their drains at 0.6 V sink 4 Iu,
-* and VCAS is a source-like diode at 4.5 times the unit's current density.
 VDD vdd 0 {vdd}
 VSWH vswh 0 {vswh}
-VBNSET vbnset 0 0.3
-VGM vbn vbnset pwl(0 0 1600n 0 1610n 1m)
-XR0S0 rn0 vbnset 0 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
-XR0S1 rs0 vbnset rn0 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
-XR0C rd vcas rs0 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
-XR1S0 rn1 vbnset 0 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
-XR1S1 rs1 vbnset rn1 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
-XR1C rd vcas rs1 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
-XR2S0 rn2 vbnset 0 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
-XR2S1 rs2 vbnset rn2 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
-XR2C rd vcas rs2 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
-XR3S0 rn3 vbnset 0 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
-XR3S1 rs3 vbnset rn3 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
-XR3C rd vcas rs3 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
-VREFD rd 0 0.6
-XVC0 vcn vcas 0 0 sg13_lv_nmos w=2.2u l=10u ng=1 m=1
-XVC1 vcas vcas vcn 0 sg13_lv_nmos w=2.2u l=10u ng=1 m=1
-IVC 0 vcas {iu}
-* Without decoupling, every output step kicks VCAS through the cascodes by
-* about 1.5 mV, and it takes some 200 ns to recover. The bias tile must
-* decouple VCAS as well.
-CVCAS vcas 0 50p
+VBNSET vbnref 0 0.3
+VGM vbn vbnref pwl(0 0 1600n 0 1610n 1m)
+.include $ROOT/benches/bias_standin.sp
 
 * clock, bit and outputs
 VCLK clk 0 pwl(0 {vdd} 850n {vdd} 851n 0)
@@ -102,7 +81,7 @@ set num_threads=1
 
 * bias: VBN for 4 Iu in the reference tiles
 dc VBNSET 0.15 0.6 1m
-meas dc vbn_found find v(vbnset) when i(vrefd)=-6u
+meas dc vbn_found find v(vbnref) when i(vrefd)=-6u
 alter VBNSET dc=$&vbn_found
 
 * The readings must be as exact as a DC solution: 0.01% of compliance is 0.15 nA

@@ -5,9 +5,11 @@ import sys
 
 import numpy as np
 
+# the shared module sits beside this script, and the tests load the script by its path
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from readings import UNIT_CURRENT, WEIGHTS, BenchError  # noqa: E402
+
 WAVEFORMS = "cell_tran.txt"
-UNIT_CURRENT = 1.5e-6
-WEIGHTS = {"c": 1, "b": 4}
 VSWH = 1.0
 
 # one bit per period: the lead-in, then 1, 0, 1, 1 and the tail
@@ -33,10 +35,6 @@ CURRENT_RANGE = (0.5, 2.0)
 
 COLUMNS = ["clk"] + ["%s_%s" % (cell, name) for cell in WEIGHTS
                      for name in ("sd1", "sd2", "q1", "q2", "tail1", "tail2", "outa", "outb")]
-
-
-class BenchError(Exception):
-    pass
 
 
 def read_waveforms(path):

@@ -4,29 +4,11 @@ Dual return-to-zero cells rtz_c and rtz_b at 6.144 MHz: charge per period, wrong
 .param period=162.76n half=81.38n edge=0.2n start=10n
 
 * supplies and bias stand-in
-* VBN is found so that four unit tiles with their drains at 0.6 V sink 4 Iu,
-* and VCAS is a source-like diode at 4.5 times the unit's current density.
 VDD vdd 0 {vdd}
 VSWH vswh 0 {vswh}
-VBN vbn 0 0.3
-XR0S0 rn0 vbn 0 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
-XR0S1 rs0 vbn rn0 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
-XR0C rd vcas rs0 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
-XR1S0 rn1 vbn 0 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
-XR1S1 rs1 vbn rn1 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
-XR1C rd vcas rs1 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
-XR2S0 rn2 vbn 0 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
-XR2S1 rs2 vbn rn2 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
-XR2C rd vcas rs2 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
-XR3S0 rn3 vbn 0 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
-XR3S1 rs3 vbn rn3 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
-XR3C rd vcas rs3 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
-VREFD rd 0 0.6
-XVC0 vcn vcas 0 0 sg13_lv_nmos w=2.2u l=10u ng=1 m=1
-XVC1 vcas vcas vcn 0 sg13_lv_nmos w=2.2u l=10u ng=1 m=1
-IVC 0 vcas {iu}
-* decoupled like the bias tile's VCAS
-CVCAS vcas 0 50p
+VBNSET vbnref 0 0.3
+VBN vbn vbnref 0
+.include $ROOT/benches/bias_standin.sp
 
 * clock and bits
 * D changes on the falling edges, so each period from one rising edge to the
@@ -57,9 +39,9 @@ set num_threads=1
 option klu
 
 * bias: VBN for 4 Iu in the reference tiles
-dc VBN 0.15 0.6 1m
-meas dc vbn_found find v(vbn) when i(vrefd)=-6u
-alter VBN dc=$&vbn_found
+dc VBNSET 0.15 0.6 1m
+meas dc vbn_found find v(vbnref) when i(vrefd)=-6u
+alter VBNSET dc=$&vbn_found
 
 * Against reltol=1e-5 with a 0.1 ns step limit, isi_pct moves by less than
 * 0.001 points at these settings and by up to 0.06 at the default reltol.

@@ -4,6 +4,10 @@ import re
 
 READING = re.compile(r"^(\w+)\s*=\s*(\S+)")
 
+# the cells' unit current and the weight of each cell
+UNIT_CURRENT = 1.5e-6
+WEIGHTS = {"c": 1, "b": 4}
+
 
 class BenchError(Exception):
     pass

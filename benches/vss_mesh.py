@@ -17,6 +17,7 @@ import sys
 # the shared modules sit beside this script, and the tests load the script by its path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from extracted import NetlistError, base, current_path, read, stacks  # noqa: E402
+from readings import BenchError  # noqa: E402
 from write_netlists import spiceinit  # noqa: E402
 
 CELL = "dacarray"
@@ -28,10 +29,6 @@ CELL_TILES = 2 * (16 * 4 + 8 * 1)
 # A tile current this far from IREF / 4 means a broken operating point, not a weak mesh.
 CURRENT_WINDOW = 0.2
 VALUE = re.compile(r"^(v|i)\((\w+)\)\s*=\s*(\S+)", re.IGNORECASE)
-
-
-class BenchError(Exception):
-    pass
 
 
 def classify(netlist, cell_tiles=CELL_TILES, reference_tiles=REFERENCE_TILES):

@@ -86,8 +86,8 @@ shortest wire and that of the bottom row the longest. A hand estimate with
 inputs of about 2 fF gives an Elmore delay of about 7 ps to the far buffer
 over some 500 µm, so the rows see their clock up to about 6 ps apart. This
 is a fixed offset of each row's return-to-zero pulses, which moves no charge
-between periods, but the plan asks for matched lengths and the item stays
-open.
+between periods. A spine of matched length would remove it, and until it is
+drawn the item stays open.
 
 VSS mesh
 --------
@@ -152,9 +152,10 @@ Figures
    * - Extracted netlist
      - 3,269 devices, 83,739 resistors, 55,095 capacitors
 
-The area is 2.9 times the plan's estimate of 0.08 mm², because the engine
-routes every terminal through channels beside its band and the unit is
-wider than planned (see the cell design notes).
+The area is 2.9 times the first estimate of 0.08 mm², which assumed unit
+tiles of about 13 x 16 µm and B cells of about 50 x 50 µm. The engine routes
+every terminal through channels beside its band, and the unit grew to two
+10 x 10 µm segments (see the cell design notes).
 
 Checks of our own
 -----------------
@@ -179,7 +180,7 @@ rule check reports "no ptap ring around the tiles".
 What is missing
 ---------------
 
-These parts of the plan are not drawn yet and stand in ``signoff/pending``:
+These parts of the array are not drawn yet and stand in ``signoff/pending``:
 
 * CLK from a matched spine (see Pins).
 
@@ -341,7 +342,7 @@ the bench keeps its own 0.5 pF for the IREF route beyond the tile.
 VSWH runs from 0.95 V at ff to 1.07 V at ss, not at the 1.0 V that the cell
 benches assume, and the stack keeps at least 69 mV on the live rail on the
 written netlist (57 mV after extraction). The tile draws up to 30 µA with
-IREF, against the plan's estimate of 15 µA for these branches, mostly in the
+IREF, against a first estimate of 15 µA for these branches, mostly in the
 12 µA that feeds the VSWH shunt. At ss and 1.08 V the shunt keeps only
 2.0 µA in hand (1.9 µA after extraction), so a load half again as heavy
 would pull VSWH out of regulation there. The loop was designed for at most
@@ -350,7 +351,8 @@ would pull VSWH out of regulation there. The loop was designed for at most
 Simulation cost
 ---------------
 
-The plan budgets 8 s for one Monte Carlo run of ``array_mc``. We timed
+CI can afford about 8 s for one Monte Carlo run of ``array_mc``, because it
+runs 200 times for the row and 200 more for the swapper fault. We timed
 ``benches/array_timing.sp`` (one operating point and a 50-point DC sweep of
 OUTA, ss with mismatch, VDD 1.08 V, every other element bit set, one ngspice
 thread) on this machine, on the array as it was before the bias tile was

@@ -66,8 +66,8 @@ which showed up as a slow drift in the held currents of the first bench runs.
 Why these sizes
 ---------------
 
-The plan started from a source of three 3.4 x 10 µm segments at gm/Id of
-about 7, which matches well. Its saturation voltage is the problem. The
+We started from a source of three 3.4 x 10 µm segments at gm/Id of about 7,
+which matches well. Its saturation voltage is the problem. The
 model's VDSAT of such a stack is about 0.29 V at ss, and the cascode needs at
 least 0.1 V more for itself, so at OUTA = 0.5 V the two cannot both keep
 50 mV in hand at ss. We scanned the source width, the number of segments, the
@@ -82,7 +82,8 @@ All three devices can't be saturated at 0.5 V. The switch also needs at least
 0.15 V (switch) with margins is already more than the 0.5 V there is. Getting
 there would take a source at gm/Id of about 20, which needs some four times
 the gate area for the same matching. The switch is therefore in triode at
-0.5 V, as the plan's headroom budget has it, and saturates towards 0.7 V. Its
+0.5 V, where we budget 0.05 V of drop across it, and saturates towards
+0.7 V. Its
 row (``cell_switch_margin``) is printed as unmet.
 
 The price of the wider source is matching. With gm/Id = 13 and 200 µm² of
@@ -94,7 +95,8 @@ gate, the kit's coefficients give per unit tile
 
 or 0.36% in all. The four-tile reference adds half of that in quadrature to
 each unit's absolute current, which gives 0.40% against the 0.5% limit of
-``unit_mismatch``. That is above the 0.35% that the plan aimed for. If the
+``unit_mismatch``. That is above the 0.35% that we aim for, because a sigma
+estimated from 40 samples scatters by about 11%. If the
 Monte Carlo runs of the array read too close to the limit, the next step is
 two parallel stacks per unit (W/L of 1, 400 µm²), which a first schematic scan
 showed to need a VCAS diode of about 7 times the unit's density.

@@ -44,8 +44,20 @@ terminals. Port names are written on Metal3 in the top cell.
 Placement and routing are done in a laygo2 ``Design`` on a 5 nm placement grid
 and three routing grids (Metal1 to Metal2, Metal2 to Metal3, Metal3 to
 Metal4). laygo2 has no shape for the source and drain pads, the poly heads and
-the NWell, so ``layout.py`` adds them as plain rectangles (steps 6 and 8 of
-``draw``). ``gds.py`` streams the design with ``klayout.db`` and merges in the
+the NWell, so ``layout.py`` adds them as plain rectangles (step 6 of ``draw``,
+in ``_draw_devices`` and ``_draw_pads``), and the same goes for the via stacks
+and straps of step 8.
+
+``draw`` works in nine steps, each a function of its own that fills in a
+``Plan``: the rows, the terminals, the spines, the tracks and the band
+baselines, then the devices and their pads, the routes, the straps and the
+labels. Three options serve the array. ``edges`` runs a net's Metal4 spine
+past the band stack to the bottom or the top edge and labels the port there.
+``buses`` places the spines of a group of nets side by side at the track
+pitch over the same channels, as the array does for OUTA, OUTB and DUMP.
+``straps`` lifts every Metal3 track of a net through Via3 and Via4 stacks,
+one every 5 µm where no spine is near, to a Metal5 strap across the whole
+width, and ``top_straps`` crosses those with TopMetal1 straps 30 µm apart. ``gds.py`` streams the design with ``klayout.db`` and merges in the
 device cells.
 
 The style is generous with area. It was chosen because it is correct by

@@ -101,15 +101,18 @@ class DacArray(Primitive):
     def cell(self, group):
         return self.cell_types[group]
 
+    def cell_mapping(self, group, data, number):
+        """The nets of a cell's ports in row number: its own data bit and the row's clock."""
+        mapping = {port: port for port in self.cell(group).ports}
+        mapping.update(D=data, CLK="CLK%d" % number)
+        return mapping
+
     def parts(self):
         parts = []
         for number, cells in enumerate(self.rows):
             parts.append(("CB%d" % number, self.buffer, {"A": "CLK", "Y": "CLK%d" % number}))
             for instance, group, data in cells:
-                cell = self.cell(group)
-                mapping = {port: port for port in cell.ports}
-                mapping.update(D=data, CLK="CLK%d" % number)
-                parts.append((instance[1:], cell, mapping))
+                parts.append((instance[1:], self.cell(group), self.cell_mapping(group, data, number)))
         for index in range(self.dummy_count()):
             parts.append(("DT%d" % index, self.dummy_tile, {}))
         parts.append(("BIAS", self.bias, {port: port for port in self.bias.ports}))
@@ -156,12 +159,8 @@ class DacArray(Primitive):
         for number, cells in enumerate(self.rows):
             columns = self.tile_columns(cells)
             width = len(columns[0]) + 2 * self.dummies
-            by_cell = {}
-            for instance, group, data in cells:
-                cell = self.cell(group)
-                mapping = {port: port for port in cell.ports}
-                mapping.update(D=data, CLK="CLK%d" % number)
-                by_cell[instance] = (cell, mapping)
+            by_cell = {instance: (self.cell(group), self.cell_mapping(group, data, number))
+                       for instance, group, data in cells}
 
             # tile rows with a dummy row below and above and dummy columns at both ends
             for _ in range(self.dummies):
@@ -174,10 +173,8 @@ class DacArray(Primitive):
                         continue
                     instance, prefix = entry
                     cell, mapping = by_cell[instance]
-                    tile_mapping = dict(next(m for p, part, m in cell.parts() if p == prefix))
-                    inner = {net: mapping.get(net, "%s_%s" % (instance[1:], net)) for net in tile_mapping.values()}
-                    tile_mapping = {port: inner[net] for port, net in tile_mapping.items()}
-                    devices += renamed(cell.tile.devices(), "%s_%s" % (instance[1:], prefix), tile_mapping)
+                    tile_mapping = next(m for p, part, m in cell.parts() if p == prefix)
+                    devices += part_devices(instance, mapping, prefix, cell.tile, tile_mapping)
                 devices += sum((dummy() for _ in range(self.dummies)), [])
                 bands.append(engine.Band("nmos", devices, "VSS"))
             for _ in range(self.dummies):
@@ -190,13 +187,10 @@ class DacArray(Primitive):
             plogic += [device for device in buffer if device.kind == "pmos"]
             for instance, group, data in cells:
                 cell, mapping = by_cell[instance]
-                prefix = instance[1:]
                 for part_prefix, part, part_mapping in cell.parts():
                     if part is cell.tile:
                         continue
-                    inner = {net: mapping.get(net, "%s_%s" % (prefix, net)) for net in part_mapping.values()}
-                    devices = renamed(part.devices(), "%s_%s" % (prefix, part_prefix),
-                                      {port: inner[net] for port, net in part_mapping.items()})
+                    devices = part_devices(instance, mapping, part_prefix, part, part_mapping)
                     if part is cell.steering:
                         switches += devices
                     else:
@@ -256,6 +250,15 @@ class DacArray(Primitive):
         # the NWell ring on VDD through the VDD spine
         drop_to_ring(design, drawn.spines["VDD"][0], ring_y(isolation), top=False)
         return drawn
+
+
+def part_devices(instance, mapping, part_prefix, part, part_mapping):
+    """A part of a cell instance as flat devices: the cell's ports on their array nets, its inner
+    nets under the instance's name."""
+    prefix = instance[1:]
+    inner = {net: mapping.get(net, "%s_%s" % (prefix, net)) for net in part_mapping.values()}
+    return renamed(part.devices(), "%s_%s" % (prefix, part_prefix),
+                   {port: inner[net] for port, net in part_mapping.items()})
 
 
 def box(design, layer, x0, y0, x1, y1):

@@ -19,25 +19,27 @@ from . import tech
 UNIT = tech.GRID_STEP
 
 # vertical geometry of a band, nm from its row baseline
-PAD = 310
-PAD_Y = -295
-PAD_BOTTOM = -450
-GATE_VIA_ABOVE = 380
-HEAD = 300
-SD_TRACK0 = -760
-GATE_TRACK0 = 840
-BAND_CLEARANCE = 520
+VIA1_PAD = 310                                        # Metal1 square under a Via1, a step above M1.d (0.09 um2)
+SD_PAD_BOTTOM = -450                                  # source and drain pads hang below the active
+SD_PAD_Y = SD_PAD_BOTTOM + VIA1_PAD // 2
+GATE_HEAD = tech.CONT + 2 * tech.CONT_POLY_ENCLOSURE  # poly square around the gate contact
+GATE_VIA_ABOVE = 380                                  # gate contact centre above the active
+FIRST_SD_TRACK = -760                                 # Metal3 track nearest the band, below it
+FIRST_GATE_TRACK = 840                                # Metal3 track nearest the band, above the active
+# Metal2 stubs end 0.145 um past their tracks, so 0.52 um between neighbouring channels keeps
+# the stub ends of two bands 0.23 um apart, a Metal2 space (0.21 um) and a grid step or two
+CHANNEL_GAP = 520
 EXTENSION = tech.grids()["routing"]["m2m3"]["extension"]
 MIN_WIRE = tech.METAL_AREA // tech.METAL_WIDTH + 1
 
-# gaps between neighbouring items in a row, by their kinds
-GAP = {
+# gaps between the actives of neighbouring items in a row, by their kinds
+ACTIVE_GAP = {
     ("nmos", "nmos"): 420,
     ("pmos", "pmos"): 360,
 }
-TIE_GAP = 600
-TIE_EVERY = 15000
-WELL_MARGIN = 310
+TIE_ACTIVE_GAP = 600
+# no active farther than this from a tie of its row, 5 um inside LU.a and LU.b
+TIE_REACH = tech.LATCHUP_MAX - 5000
 
 TIE_VARIANT = {"nmos": ("ptap1", 780, 780), "pmos": ("ntap1", 1000, 1000)}
 
@@ -87,11 +89,50 @@ class Band:
 
 
 @dataclass
+class Placed:
+    """A device, or a well tie with no device, at x in its band's row."""
+    kind: str
+    variant: str
+    device: object
+    x: int
+
+
+@dataclass
 class Terminal:
     net: str
     x: int
     y: int
     channel: int
+
+
+@dataclass
+class Plan:
+    """What the steps of draw() work out, in order: rows, terminals, spines, tracks, baselines."""
+    name: str
+    bands: list
+    templates: dict
+    edges: dict
+    edge_reach: int
+    buses: tuple
+    rows: list = field(default_factory=list)
+    width: int = 0
+    terminals: list = field(default_factory=list)
+    channels_of: dict = field(default_factory=dict)
+    xs_of: dict = field(default_factory=dict)
+    spines: dict = field(default_factory=dict)
+    extents: dict = field(default_factory=dict)
+    tracks: dict = field(default_factory=dict)
+    counts: dict = field(default_factory=dict)
+    baselines: list = field(default_factory=list)
+    track_y: dict = field(default_factory=dict)
+    height: int = 0
+
+    @property
+    def channel_count(self):
+        return 2 * len(self.bands)
+
+    def edge_y(self, side):
+        return -self.edge_reach if side == "bottom" else self.height + self.edge_reach
 
 
 @dataclass
@@ -147,33 +188,32 @@ def _box(design, layer, x0, y0, x1, y1):
 
 
 def _place_row(band, templates):
-    """Places one band's devices left to right with ties, returns items and their x."""
-    tie_kind, tie_w, tie_l = TIE_VARIANT[band.kind]
-    tie = tech.variant_name(tie_kind, tie_w, tie_l)
+    """Places one band's devices left to right with ties, returns the placed items and the row's end."""
+    tie = tech.variant_name(*TIE_VARIANT[band.kind])
     items = []
     cursor = 0
     last_tie_right = None
 
+    def width_of(variant):
+        active = templates[variant]["active"]
+        return active[1][0] - active[0][0]
+
     def add(kind, variant, device):
         nonlocal cursor, last_tie_right
-        active = templates[variant]["active"]
-        width = active[1][0] - active[0][0]
         if items:
-            previous_kind = items[-1][0]
-            if "tie" in (kind, previous_kind):
-                cursor += TIE_GAP
+            if "tie" in (kind, items[-1].kind):
+                cursor += TIE_ACTIVE_GAP
             else:
-                cursor += GAP[(kind, previous_kind)]
-        items.append((kind, variant, device, cursor - active[0][0]))
-        cursor += width
+                cursor += ACTIVE_GAP[(kind, items[-1].kind)]
+        items.append(Placed(kind, variant, device, cursor - templates[variant]["active"][0][0]))
+        cursor += width_of(variant)
         if kind == "tie":
             last_tie_right = cursor
 
     add("tie", tie, None)
     for device in band.devices:
-        width = templates[device.variant]["active"][1][0] - templates[device.variant]["active"][0][0]
-        projected = cursor + GAP[(device.kind, device.kind)] + width
-        if items[-1][0] != "tie" and projected - last_tie_right > TIE_EVERY:
+        projected = cursor + ACTIVE_GAP[(device.kind, device.kind)] + width_of(device.variant)
+        if items[-1].kind != "tie" and projected - last_tie_right > TIE_REACH:
             add("tie", tie, None)
         add(device.kind, device.variant, device)
     add("tie", tie, None)
@@ -224,6 +264,274 @@ def top_straps(design, width, straps, bottom, top):
     return centres
 
 
+def _check(name, bands, templates, edges, edge_reach):
+    if not bands:
+        raise LayoutError("%s has no bands" % name)
+    for net, side in edges.items():
+        if side not in EDGES:
+            raise LayoutError("edge of %s must be bottom or top, not %r" % (net, side))
+    if edges and edge_reach <= 0:
+        raise LayoutError("nets on an edge need an edge_reach above 0")
+    for band in bands:
+        tie = tech.variant_name(*TIE_VARIANT[band.kind])
+        if tie not in templates:
+            raise LayoutError("no template for the %s band's tie %s" % (band.kind, tie))
+        for device in band.devices:
+            if device.variant not in templates:
+                raise LayoutError("no template for %s (%s)" % (device.variant, device.name))
+
+
+def _grids():
+    """The 5 nm placement grid and the Metal1-2, Metal2-3 and Metal3-4 routing grids."""
+    place_grid = PlacementGrid(
+        name="fine", vgrid=OneDimGrid(name="x", scope=[0, UNIT], elements=[0]),
+        hgrid=OneDimGrid(name="y", scope=[0, UNIT], elements=[0]))
+    routing = {}
+    for grid_name, entry in tech.grids()["routing"].items():
+        via = NativeInstanceTemplate(libname="tanlay", cellname=entry["via"],
+                                     bbox=np.array([[-tech.VIA // 2] * 2, [tech.VIA // 2] * 2]))
+        routing[grid_name] = _routing_grid(grid_name, entry, via)
+    return place_grid, routing["m1m2"], routing["m2m3"], routing["m3m4"]
+
+
+def _place_rows(plan):
+    """Step 1: every band's row, left to right."""
+    for band in plan.bands:
+        items, right = _place_row(band, plan.templates)
+        plan.rows.append(items)
+        plan.width = max(plan.width, right)
+
+
+def _find_terminals(plan):
+    """Step 2: every source, drain, gate and tie as a terminal in its channel, x only."""
+    for index, (band, items) in enumerate(zip(plan.bands, plan.rows)):
+        sd_channel, gate_channel = 2 * index, 2 * index + 1
+        for item in items:
+            pins = plan.templates[item.variant]["pins"]
+            centre = lambda pin: item.x + (pins[pin][0][0] + pins[pin][1][0]) // 2
+            if item.kind == "tie":
+                plan.terminals.append(Terminal(band.tie, centre("B"), SD_PAD_Y, sd_channel))
+                continue
+            for pin, net in (("S", item.device.s), ("D", item.device.d)):
+                plan.terminals.append(Terminal(net, centre(pin), SD_PAD_Y, sd_channel))
+            top = plan.templates[item.variant]["active"][1][1]
+            plan.terminals.append(Terminal(item.device.g, centre("G"), top + GATE_VIA_ABOVE, gate_channel))
+    for terminal in plan.terminals:
+        plan.channels_of.setdefault(terminal.net, set()).add(terminal.channel)
+        plan.xs_of.setdefault(terminal.net, []).append(terminal.x)
+
+
+def _span(plan, nets):
+    """The channels that the spine of nets crosses, -1 and the channel count standing for the edges."""
+    low = min(min(plan.channels_of[net]) for net in nets)
+    high = max(max(plan.channels_of[net]) for net in nets)
+    if any(plan.edges.get(net) == "bottom" for net in nets):
+        low = -1
+    if any(plan.edges.get(net) == "top" for net in nets):
+        high = plan.channel_count
+    return (low, high)
+
+
+def _place_spines(plan):
+    """Step 3: a Metal4 spine for each net in more than one channel, on an edge or in a bus."""
+    bused = [net for bus in plan.buses for net in bus]
+    for net in list(plan.edges) + bused:
+        if net not in plan.channels_of:
+            raise LayoutError("net %s has no terminal in %s" % (net, plan.name))
+    if len(set(bused)) != len(bused):
+        raise LayoutError("a net is in more than one bus")
+    groups = [tuple(bus) for bus in plan.buses]
+    groups += [(net,) for net, channels in plan.channels_of.items()
+               if net not in bused and (len(channels) > 1 or net in plan.edges)]
+    groups.sort(key=lambda nets: (-(_span(plan, nets)[1] - _span(plan, nets)[0]), nets))
+    placed = []
+    for nets in groups:
+        span = _span(plan, nets)
+        centre = int(np.median(sum((plan.xs_of[net] for net in nets), []))) // UNIT * UNIT
+        centre -= (len(nets) - 1) * tech.TRACK_PITCH // 2 // UNIT * UNIT
+        for step in range(0, 4000):
+            offset = ((step + 1) // 2) * tech.TRACK_PITCH * (1 if step % 2 else -1)
+            candidates = [centre + offset + index * tech.TRACK_PITCH for index in range(len(nets))]
+            if candidates[0] < 0 or candidates[-1] > plan.width:
+                continue
+            if not any(_spine_conflict(candidate, span, placed) for candidate in candidates):
+                break
+        else:
+            raise LayoutError("no room for the Metal4 spine of %s" % " ".join(nets))
+        for net, candidate in zip(nets, candidates):
+            plan.spines[net] = (candidate, span)
+            placed.append((candidate, span))
+
+
+def _pack_tracks(plan):
+    """Step 4: each net's Metal3 segment in each of its channels, packed onto tracks."""
+    segments = {channel: {} for channel in range(plan.channel_count)}
+    for terminal in plan.terminals:
+        low, high = segments[terminal.channel].get(terminal.net, (terminal.x, terminal.x))
+        segments[terminal.channel][terminal.net] = (min(low, terminal.x), max(high, terminal.x))
+    for net, (x, span) in plan.spines.items():
+        for channel in plan.channels_of[net]:
+            low, high = segments[channel][net]
+            segments[channel][net] = (min(low, x), max(high, x))
+    for channel, nets in segments.items():
+        spans = []
+        for net, (low, high) in nets.items():
+            left, right = low - EXTENSION, high + EXTENSION
+            if right - left < MIN_WIRE:
+                grow = (MIN_WIRE - (right - left) + 2 * UNIT - 1) // (2 * UNIT) * UNIT
+                left, right = left - grow, right + grow
+            plan.extents[(channel, net)] = (left, right)
+            spans.append((net, left, right))
+        plan.tracks[channel], plan.counts[channel] = _assign_tracks(spans)
+
+
+def _stack_bands(plan):
+    """Step 5: each band's baseline and the y of its tracks, bottom up."""
+    floor = 0
+    for index, items in enumerate(plan.rows):
+        sd_channel, gate_channel = 2 * index, 2 * index + 1
+        height = max(plan.templates[item.variant]["active"][1][1] for item in items)
+        base = floor - FIRST_SD_TRACK + tech.TRACK_PITCH * max(plan.counts[sd_channel] - 1, 0)
+        plan.baselines.append((base, height))
+        for net, track in plan.tracks[sd_channel].items():
+            plan.track_y[(sd_channel, net)] = base + FIRST_SD_TRACK - tech.TRACK_PITCH * track
+        for net, track in plan.tracks[gate_channel].items():
+            plan.track_y[(gate_channel, net)] = base + height + FIRST_GATE_TRACK + tech.TRACK_PITCH * track
+        top = base + height + FIRST_GATE_TRACK + tech.TRACK_PITCH * max(plan.counts[gate_channel] - 1, 0)
+        floor = top + CHANNEL_GAP
+    plan.height = floor - CHANNEL_GAP + EXTENSION
+
+
+def _draw_pads(design, grid12, item, pins, x_pin, base, top):
+    """Metal1 pads and Via1 of one item's terminals, and the poly head of a device's gate."""
+    if item.kind == "tie":
+        box = pins["B"]
+        centre = x_pin(box)
+        _box(design, "Metal1", centre - VIA1_PAD // 2, base + SD_PAD_BOTTOM, centre + VIA1_PAD // 2,
+             base + box[0][1] + VIA1_PAD // 2)
+        design.via(grid=grid12, mn=_grid_point(centre, base + SD_PAD_Y))
+        return
+    for pin in ("S", "D"):
+        box = pins[pin]
+        centre = x_pin(box)
+        _box(design, "Metal1", centre - VIA1_PAD // 2, base + SD_PAD_BOTTOM, centre + VIA1_PAD // 2,
+             base + SD_PAD_BOTTOM + VIA1_PAD)
+        _box(design, "Metal1", box[0][0] + item.x, base + SD_PAD_BOTTOM, box[1][0] + item.x,
+             base + box[0][1] + tech.M1_WIDTH)
+        design.via(grid=grid12, mn=_grid_point(centre, base + SD_PAD_Y))
+    centre = x_pin(pins["G"])
+    via_y = top + GATE_VIA_ABOVE
+    bridge = min(item.device.l, GATE_HEAD)
+    half, cut, pad = GATE_HEAD // 2, tech.CONT // 2, VIA1_PAD // 2
+    _box(design, "GatPoly", centre - bridge // 2, top, centre + bridge // 2, via_y)
+    _box(design, "GatPoly", centre - half, via_y - half, centre + half, via_y + half)
+    _box(design, "Cont", centre - cut, via_y - cut, centre + cut, via_y + cut)
+    _box(design, "Metal1", centre - pad, via_y - pad, centre + pad, via_y + pad)
+    design.via(grid=grid12, mn=_grid_point(centre, via_y))
+
+
+def _draw_devices(plan, design, place_grid, grid12):
+    """Step 6: device and tie instances, their pads and gate heads, and the PMOS rows' NWell."""
+    device_templates = {
+        variant: NativeInstanceTemplate(libname="devices", cellname=variant, bbox=np.array(entry["bbox"]))
+        for variant, entry in plan.templates.items()
+    }
+    for index, (band, items) in enumerate(zip(plan.bands, plan.rows)):
+        base, row_height = plan.baselines[index]
+        for item in items:
+            name = item.device.name if item.device else "tie_%d_%d" % (index, item.x)
+            design.place(inst=device_templates[item.variant].generate(name=name), grid=place_grid,
+                         mn=_grid_point(item.x, base))
+            top = base + plan.templates[item.variant]["active"][1][1]
+            x_pin = lambda box, x=item.x: x + (box[0][0] + box[1][0]) // 2
+            _draw_pads(design, grid12, item, plan.templates[item.variant]["pins"], x_pin, base, top)
+        if band.kind == "pmos":
+            margin = tech.NWELL_ACTIVE_ENCLOSURE
+            left = min(item.x + plan.templates[item.variant]["active"][0][0] for item in items) - margin
+            right = max(item.x + plan.templates[item.variant]["active"][1][0] for item in items) + margin
+            _box(design, "NWell", left, base - margin, right, base + row_height + margin)
+
+
+def _draw_routes(plan, design, grid23, grid34):
+    """Step 7: Metal2 stubs, Metal3 tracks and Metal4 spines, edge spines run to their edge."""
+    for terminal in plan.terminals:
+        y_pad = plan.baselines[terminal.channel // 2][0] + terminal.y
+        y_track = plan.track_y[(terminal.channel, terminal.net)]
+        design.route(grid=grid23, mn=[_grid_point(terminal.x, y_pad), _grid_point(terminal.x, y_track)])
+        design.via(grid=grid23, mn=_grid_point(terminal.x, y_track))
+    for (channel, net), (left, right) in plan.extents.items():
+        y = plan.track_y[(channel, net)]
+        design.route(grid=grid23, mn=[_grid_point(left + EXTENSION, y), _grid_point(right - EXTENSION, y)])
+    for net, (x, span) in plan.spines.items():
+        ys = sorted(plan.track_y[(channel, net)] for channel in plan.channels_of[net])
+        ends = ys + ([plan.edge_y(plan.edges[net])] if net in plan.edges else [])
+        design.route(grid=grid34, mn=[_grid_point(x, min(ends)), _grid_point(x, max(ends))])
+        for y in ys:
+            design.via(grid=grid34, mn=_grid_point(x, y))
+
+
+def _stack_places(plan, channel, left, right):
+    """Where Via3 and Via4 stacks can rise from a track, STRAP_PITCH apart, clear of the spines."""
+    # a spine that ends in the next channel still reaches within a pad's half height
+    blocked = [x for x, (low, high) in plan.spines.values() if low - 1 <= channel <= high + 1]
+    free = lambda x: all(abs(x - other) >= tech.TRACK_PITCH for other in blocked)
+    low, high = left + EXTENSION, right - EXTENSION
+    first = -(-low // STRAP_PITCH) * STRAP_PITCH
+    places = [x for x in range(first, high + 1, STRAP_PITCH) if free(x)]
+    if not places:
+        # a track shorter than the pitch takes one stack as near its middle as it can
+        middle = (low + high) // 2 // UNIT * UNIT
+        nearest = sorted(range(low // UNIT * UNIT + UNIT, high + 1, UNIT), key=lambda x: abs(x - middle))
+        places = [x for x in nearest if free(x)][:1]
+    return places
+
+
+def _draw_straps(plan, design, straps):
+    """Step 8: Via3 and Via4 stacks from the strapped tracks, and the Metal5 straps over them."""
+    rows = []
+    stacks = 0
+    for (channel, net), (left, right) in sorted(plan.extents.items()):
+        if net not in straps:
+            continue
+        y = plan.track_y[(channel, net)]
+        places = _stack_places(plan, channel, left, right)
+        for x in places:
+            for cut in ("Via3", "Via4"):
+                _box(design, cut, x - tech.VIA // 2, y - tech.VIA // 2, x + tech.VIA // 2, y + tech.VIA // 2)
+            _box(design, "Metal4", x - tech.METAL_WIDTH // 2, y - STACK_PAD // 2,
+                 x + tech.METAL_WIDTH // 2, y + STACK_PAD // 2)
+            stacks += 1
+        if places:
+            rows.append((y - STRAP_WIDTH // 2, y + STRAP_WIDTH // 2))
+    merged = []
+    for low, high in sorted(rows):
+        if merged and low - merged[-1][1] < STRAP_GAP:
+            merged[-1] = (merged[-1][0], max(high, merged[-1][1]))
+        else:
+            merged.append((low, high))
+    for low, high in merged:
+        _box(design, "Metal5", 0, low, plan.width, high)
+    return merged, stacks
+
+
+def _draw_labels(plan, design, ports, probes, label_layer):
+    """Step 9: port and probe labels, on each net's first track or at the end of its edge spine."""
+    labels = [(port, port) for port in ports] + sorted((probes or {}).items())
+    for net_name, text in labels:
+        if net_name in plan.edges:
+            x = plan.spines[net_name][0]
+            design.append(Text(xy=np.array([x, plan.edge_y(plan.edges[net_name])]), layer=["Metal4", "text"],
+                               text=text))
+            continue
+        found = [(channel, net) for (channel, net) in plan.extents if net == net_name]
+        if not found:
+            raise LayoutError("net %s has no terminal in %s" % (net_name, plan.name))
+        channel, net = min(found)
+        left, right = plan.extents[(channel, net)]
+        x = (left + right) // 2 // UNIT * UNIT
+        design.append(Text(xy=np.array([x, plan.track_y[(channel, net)]]), layer=[label_layer, "text"], text=text))
+
+
 def draw(name, bands, ports, templates, label_layer="Metal3", probes=None, edges=None, edge_reach=0,
          buses=(), straps=()):
     """Places and routes the bands into a laygo2 Design named name.
@@ -236,254 +544,28 @@ def draw(name, bands, ports, templates, label_layer="Metal3", probes=None, edges
     the same channels. The Metal3 tracks of the nets in straps rise to Metal5
     straps across the whole width.
     """
-    if not bands:
-        raise LayoutError("%s has no bands" % name)
     edges = dict(edges or {})
-    for net, side in edges.items():
-        if side not in EDGES:
-            raise LayoutError("edge of %s must be bottom or top, not %r" % (net, side))
-    if edges and edge_reach <= 0:
-        raise LayoutError("nets on an edge need an edge_reach above 0")
+    _check(name, bands, templates, edges, edge_reach)
+    plan = Plan(name, bands, templates, edges, edge_reach, tuple(buses))
+    _place_rows(plan)
+    _find_terminals(plan)
+    _place_spines(plan)
+    _pack_tracks(plan)
+    _stack_bands(plan)
+
     design = Design(name=name, libname="tanlay")
-    place_grid = PlacementGrid(
-        name="fine", vgrid=OneDimGrid(name="x", scope=[0, UNIT], elements=[0]),
-        hgrid=OneDimGrid(name="y", scope=[0, UNIT], elements=[0]))
-    table = tech.grids()
-    routing = {}
-    for grid_name, entry in table["routing"].items():
-        via = NativeInstanceTemplate(libname="tanlay", cellname=entry["via"],
-                                     bbox=np.array([[-tech.VIA // 2] * 2, [tech.VIA // 2] * 2]))
-        routing[grid_name] = _routing_grid(grid_name, entry, via)
-    grid12, grid23, grid34 = routing["m1m2"], routing["m2m3"], routing["m3m4"]
-    device_templates = {
-        variant: NativeInstanceTemplate(libname="devices", cellname=variant, bbox=np.array(entry["bbox"]))
-        for variant, entry in templates.items()
-    }
-    for band in bands:
-        tie = tech.variant_name(*TIE_VARIANT[band.kind])
-        if tie not in templates:
-            raise LayoutError("no template for the %s band's tie %s" % (band.kind, tie))
-        for device in band.devices:
-            if device.variant not in templates:
-                raise LayoutError("no template for %s (%s)" % (device.variant, device.name))
+    place_grid, grid12, grid23, grid34 = _grids()
+    _draw_devices(plan, design, place_grid, grid12)
+    _draw_routes(plan, design, grid23, grid34)
+    strap_rows, stacks = _draw_straps(plan, design, straps)
+    _draw_labels(plan, design, ports, probes, label_layer)
 
-    # 1. rows, left to right
-    rows = []
-    width = 0
-    for band in bands:
-        items, right = _place_row(band, templates)
-        rows.append(items)
-        width = max(width, right)
-
-    # 2. terminals, x only
-    terminals = []
-    for index, (band, items) in enumerate(zip(bands, rows)):
-        sd_channel, gate_channel = 2 * index, 2 * index + 1
-        for kind, variant, device, x in items:
-            pins = templates[variant]["pins"]
-            if kind == "tie":
-                box = pins["B"]
-                terminals.append(Terminal(band.tie, x + (box[0][0] + box[1][0]) // 2, PAD_Y, sd_channel))
-                continue
-            for pin, net in (("S", device.s), ("D", device.d)):
-                box = pins[pin]
-                terminals.append(Terminal(net, x + (box[0][0] + box[1][0]) // 2, PAD_Y, sd_channel))
-            box = pins["G"]
-            top = templates[variant]["active"][1][1]
-            terminals.append(Terminal(device.g, x + (box[0][0] + box[1][0]) // 2, top + GATE_VIA_ABOVE, gate_channel))
-
-    # 3. spines for nets in more than one channel, on an edge or in a bus
-    channels_of = {}
-    xs_of = {}
-    for terminal in terminals:
-        channels_of.setdefault(terminal.net, set()).add(terminal.channel)
-        xs_of.setdefault(terminal.net, []).append(terminal.x)
-    channel_count = 2 * len(bands)
-    bused = [net for bus in buses for net in bus]
-    for net in list(edges) + bused:
-        if net not in channels_of:
-            raise LayoutError("net %s has no terminal in %s" % (net, name))
-    if len(set(bused)) != len(bused):
-        raise LayoutError("a net is in more than one bus")
-
-    def span_of(nets):
-        low = min(min(channels_of[net]) for net in nets)
-        high = max(max(channels_of[net]) for net in nets)
-        if any(edges.get(net) == "bottom" for net in nets):
-            low = -1
-        if any(edges.get(net) == "top" for net in nets):
-            high = channel_count
-        return (low, high)
-
-    groups = [tuple(bus) for bus in buses]
-    groups += [(net,) for net, chans in channels_of.items()
-               if net not in bused and (len(chans) > 1 or net in edges)]
-    groups.sort(key=lambda nets: (-(span_of(nets)[1] - span_of(nets)[0]), nets))
-    spines = {}
-    placed = []
-    for nets in groups:
-        span = span_of(nets)
-        centre = int(np.median(sum((xs_of[net] for net in nets), []))) // UNIT * UNIT
-        centre -= (len(nets) - 1) * tech.TRACK_PITCH // 2 // UNIT * UNIT
-        for step in range(0, 4000):
-            offset = ((step + 1) // 2) * tech.TRACK_PITCH * (1 if step % 2 else -1)
-            candidates = [centre + offset + index * tech.TRACK_PITCH for index in range(len(nets))]
-            if candidates[0] < 0 or candidates[-1] > width:
-                continue
-            if not any(_spine_conflict(candidate, span, placed) for candidate in candidates):
-                break
-        else:
-            raise LayoutError("no room for the Metal4 spine of %s" % " ".join(nets))
-        for net, candidate in zip(nets, candidates):
-            spines[net] = (candidate, span)
-            placed.append((candidate, span))
-
-    # 4. Metal3 segments and tracks per channel
-    segments = {channel: {} for channel in range(channel_count)}
-    for terminal in terminals:
-        low, high = segments[terminal.channel].get(terminal.net, (terminal.x, terminal.x))
-        segments[terminal.channel][terminal.net] = (min(low, terminal.x), max(high, terminal.x))
-    for net, (x, span) in spines.items():
-        for channel in channels_of[net]:
-            low, high = segments[channel][net]
-            segments[channel][net] = (min(low, x), max(high, x))
-    extents = {}
-    tracks = {}
-    counts = {}
-    for channel, nets in segments.items():
-        spans = []
-        for net, (low, high) in nets.items():
-            left, right = low - EXTENSION, high + EXTENSION
-            if right - left < MIN_WIRE:
-                grow = (MIN_WIRE - (right - left) + 2 * UNIT - 1) // (2 * UNIT) * UNIT
-                left, right = left - grow, right + grow
-            extents[(channel, net)] = (left, right)
-            spans.append((net, left, right))
-        tracks[channel], counts[channel] = _assign_tracks(spans)
-
-    # 5. band heights and baselines, bottom up
-    baselines = []
-    track_y = {}
-    floor = 0
-    for index, (band, items) in enumerate(zip(bands, rows)):
-        sd_channel, gate_channel = 2 * index, 2 * index + 1
-        height = max(templates[variant]["active"][1][1] for _, variant, _, _ in items)
-        base = floor - SD_TRACK0 + tech.TRACK_PITCH * max(counts[sd_channel] - 1, 0)
-        baselines.append((base, height))
-        for net, track in tracks[sd_channel].items():
-            track_y[(sd_channel, net)] = base + SD_TRACK0 - tech.TRACK_PITCH * track
-        for net, track in tracks[gate_channel].items():
-            track_y[(gate_channel, net)] = base + height + GATE_TRACK0 + tech.TRACK_PITCH * track
-        top = base + height + GATE_TRACK0 + tech.TRACK_PITCH * max(counts[gate_channel] - 1, 0)
-        floor = top + BAND_CLEARANCE
-    height_total = floor - BAND_CLEARANCE + EXTENSION
-
-    # 6. devices, ties, pads and gate heads
-    for index, (band, items) in enumerate(zip(bands, rows)):
-        base, row_height = baselines[index]
-        for kind, variant, device, x in items:
-            instance = device_templates[variant].generate(name=(device.name if device else "tie_%d_%d" % (index, x)))
-            design.place(inst=instance, grid=place_grid, mn=_grid_point(x, base))
-            pins = templates[variant]["pins"]
-            if kind == "tie":
-                box = pins["B"]
-                centre = x + (box[0][0] + box[1][0]) // 2
-                _box(design, "Metal1", centre - PAD // 2, base + PAD_BOTTOM, centre + PAD // 2, base + box[0][1] + PAD // 2)
-                design.via(grid=grid12, mn=_grid_point(centre, base + PAD_Y))
-                continue
-            for pin in ("S", "D"):
-                box = pins[pin]
-                centre = x + (box[0][0] + box[1][0]) // 2
-                _box(design, "Metal1", centre - PAD // 2, base + PAD_BOTTOM, centre + PAD // 2, base + PAD_BOTTOM + PAD)
-                _box(design, "Metal1", box[0][0] + x, base + PAD_BOTTOM, box[1][0] + x, base + box[0][1] + tech.M1_WIDTH)
-                design.via(grid=grid12, mn=_grid_point(centre, base + PAD_Y))
-            box = pins["G"]
-            centre = x + (box[0][0] + box[1][0]) // 2
-            top = base + templates[variant]["active"][1][1]
-            via_y = top + GATE_VIA_ABOVE
-            bridge = min(device.l, HEAD)
-            _box(design, "GatPoly", centre - bridge // 2, top, centre + bridge // 2, via_y)
-            _box(design, "GatPoly", centre - HEAD // 2, via_y - HEAD // 2, centre + HEAD // 2, via_y + HEAD // 2)
-            _box(design, "Cont", centre - tech.CONT // 2, via_y - tech.CONT // 2, centre + tech.CONT // 2, via_y + tech.CONT // 2)
-            _box(design, "Metal1", centre - PAD // 2, via_y - PAD // 2, centre + PAD // 2, via_y + PAD // 2)
-            design.via(grid=grid12, mn=_grid_point(centre, via_y))
-        if band.kind == "pmos":
-            left = min(x + templates[variant]["active"][0][0] for _, variant, _, x in items) - WELL_MARGIN
-            right = max(x + templates[variant]["active"][1][0] for _, variant, _, x in items) + WELL_MARGIN
-            _box(design, "NWell", left, base - WELL_MARGIN, right, base + row_height + WELL_MARGIN)
-
-    # 7. stubs, tracks and spines
-    for terminal in terminals:
-        band = terminal.channel // 2
-        y_pad = baselines[band][0] + terminal.y
-        y_track = track_y[(terminal.channel, terminal.net)]
-        design.route(grid=grid23, mn=[_grid_point(terminal.x, y_pad), _grid_point(terminal.x, y_track)])
-        design.via(grid=grid23, mn=_grid_point(terminal.x, y_track))
-    for (channel, net), (left, right) in extents.items():
-        y = track_y[(channel, net)]
-        design.route(grid=grid23, mn=[_grid_point(left + EXTENSION, y), _grid_point(right - EXTENSION, y)])
-    edge_y = {"bottom": -edge_reach, "top": height_total + edge_reach}
-    for net, (x, span) in spines.items():
-        ys = sorted(track_y[(channel, net)] for channel in channels_of[net])
-        ends = ys + ([edge_y[edges[net]]] if net in edges else [])
-        design.route(grid=grid34, mn=[_grid_point(x, min(ends)), _grid_point(x, max(ends))])
-        for y in ys:
-            design.via(grid=grid34, mn=_grid_point(x, y))
-
-    # 8. Via3 and Via4 stacks from the strapped tracks, and the Metal5 straps
-    strap_rows = []
-    stacks = 0
-    for (channel, net), (left, right) in sorted(extents.items()):
-        if net not in straps:
-            continue
-        y = track_y[(channel, net)]
-        # a spine that ends in the next channel still reaches within a pad's half height
-        blocked = [x for x, (low, high) in spines.values() if low - 1 <= channel <= high + 1]
-        free = lambda x: all(abs(x - other) >= tech.TRACK_PITCH for other in blocked)
-        low, high = left + EXTENSION, right - EXTENSION
-        first = -(-low // STRAP_PITCH) * STRAP_PITCH
-        places = [x for x in range(first, high + 1, STRAP_PITCH) if free(x)]
-        if not places:
-            # a track shorter than the pitch takes one stack as near its middle as it can
-            middle = (low + high) // 2 // UNIT * UNIT
-            nearest = sorted(range(low // UNIT * UNIT + UNIT, high + 1, UNIT), key=lambda x: abs(x - middle))
-            places = [x for x in nearest if free(x)][:1]
-        for x in places:
-            for cut in ("Via3", "Via4"):
-                _box(design, cut, x - tech.VIA // 2, y - tech.VIA // 2, x + tech.VIA // 2, y + tech.VIA // 2)
-            _box(design, "Metal4", x - tech.METAL_WIDTH // 2, y - STACK_PAD // 2,
-                 x + tech.METAL_WIDTH // 2, y + STACK_PAD // 2)
-            stacks += 1
-        if places:
-            strap_rows.append((y - STRAP_WIDTH // 2, y + STRAP_WIDTH // 2))
-    straps_drawn = []
-    for low, high in sorted(strap_rows):
-        if straps_drawn and low - straps_drawn[-1][1] < STRAP_GAP:
-            straps_drawn[-1] = (straps_drawn[-1][0], max(high, straps_drawn[-1][1]))
-        else:
-            straps_drawn.append((low, high))
-    for low, high in straps_drawn:
-        _box(design, "Metal5", 0, low, width, high)
-
-    # 9. port and probe labels, on the first track of each net or at the end of its edge spine
-    labels = [(port, port) for port in ports] + sorted((probes or {}).items())
-    for net_name, text in labels:
-        if net_name in edges:
-            x = spines[net_name][0]
-            design.append(Text(xy=np.array([x, edge_y[edges[net_name]]]), layer=["Metal4", "text"], text=text))
-            continue
-        found = [(channel, net) for (channel, net) in extents if net == net_name]
-        if not found:
-            raise LayoutError("net %s has no terminal in %s" % (net_name, name))
-        channel, net = min(found)
-        left, right = extents[(channel, net)]
-        x = (left + right) // 2 // UNIT * UNIT
-        design.append(Text(xy=np.array([x, track_y[(channel, net)]]), layer=[label_layer, "text"], text=text))
-
+    placed = [item for items in plan.rows for item in items]
     return Drawn(
-        design=design, width=width, height=height_total,
+        design=design, width=plan.width, height=plan.height,
         devices=sum(len(band.devices) for band in bands),
-        ties=sum(1 for items in rows for item in items if item[0] == "tie"),
-        bands=baselines, tracks=counts, spines=spines, straps=straps_drawn, stacks=stacks,
-        variants={(templates[v]["kind"], templates[v]["w"], templates[v]["l"]) for items in rows for _, v, _, _ in items},
+        ties=sum(1 for item in placed if item.kind == "tie"),
+        bands=plan.baselines, tracks=plan.counts, spines=plan.spines, straps=strap_rows, stacks=stacks,
+        variants={(templates[item.variant]["kind"], templates[item.variant]["w"], templates[item.variant]["l"])
+                  for item in placed},
     )

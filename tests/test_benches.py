@@ -14,7 +14,7 @@ def devices(deck):
 
 def test_reference_tiles_match_the_unit():
     tile = CascodeMirror()
-    found = devices("cell_dc.sp")
+    found = devices("bias_standin.sp")
     for index in range(4):
         for segment in range(tile.segments):
             assert found["XR%dS%d" % (index, segment)] == (um(tile.unit_w), um(tile.segment_l))

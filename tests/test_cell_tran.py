@@ -136,15 +136,17 @@ def write(folder, waves):
 # the deck
 
 def bias_lines(deck):
-    text = (ROOT / "benches" / deck).read_text().replace("vbnset", "vbn")
+    text = (ROOT / "benches" / deck).read_text()
     return [line for line in text.splitlines() if line.split()[:1]
             and line.split()[0].upper().startswith(("XR", "XVC", "VREFD", "IVC", "CVCAS"))]
 
 
-def test_bias_stand_in_matches_the_dc_bench():
-    lines = bias_lines("cell_tran.sp")
-    assert len(lines) == 17
-    assert lines == bias_lines("cell_dc.sp")
+@pytest.mark.parametrize("deck", ["cell_dc.sp", "cell_tran.sp"])
+def test_both_cell_benches_include_the_one_bias_stand_in(deck):
+    text = (ROOT / "benches" / deck).read_text()
+    assert text.count(".include $ROOT/benches/bias_standin.sp\n") == 1
+    assert bias_lines(deck) == []
+    assert len(bias_lines("bias_standin.sp")) == 17
 
 
 # figures of the post script
@@ -394,7 +396,9 @@ wrdata cell_tran.txt clk c_sd1 c_sd2 c_q1 c_q2 c_tail1 c_tail2 c_outa c_outb b_s
 
 def ngspice(folder, deck):
     (folder / "run.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    # the cell bench includes the bias stand-in from $ROOT, which signoff sets to the project's root
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                         env=dict(os.environ, ROOT=str(ROOT)))
     log = run.stdout + run.stderr
     (folder / "run.log").write_text(log)
     assert run.returncode == 0, log[-2000:]

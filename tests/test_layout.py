@@ -3,7 +3,7 @@ from dataclasses import replace
 import pytest
 
 from tanlay import tech
-from tanlay.layout import GAP, Band, Device, LayoutError, _assign_tracks, _place_row, draw
+from tanlay.layout import ACTIVE_GAP, Band, Device, LayoutError, _assign_tracks, _place_row, draw
 from tanlay.primitives import RtzCell
 
 NARROW = Device("N", "nmos", 500, 130, "D", "G", "S", "VSS")
@@ -23,12 +23,12 @@ def active_span(templates, variant, x):
 
 def worst_tie_distance(items, templates):
     """Largest distance from any point of a device's active to its nearest tie."""
-    ties = [active_span(templates, variant, x) for kind, variant, _, x in items if kind == "tie"]
+    ties = [active_span(templates, item.variant, item.x) for item in items if item.kind == "tie"]
     worst = 0
-    for kind, variant, _, x in items:
-        if kind == "tie":
+    for item in items:
+        if item.kind == "tie":
             continue
-        left, right = active_span(templates, variant, x)
+        left, right = active_span(templates, item.variant, item.x)
         nearest = min(right - tie_right if tie_right <= left else tie_left - left for tie_left, tie_right in ties)
         worst = max(worst, nearest)
     return worst
@@ -94,8 +94,8 @@ def test_rows_within_latchup_in_both_orders(templates, pattern):
         devices = numbered(order)
         band = Band(devices[0].kind, devices, "VSS" if devices[0].kind == "nmos" else "VDD")
         items, _ = _place_row(band, templates)
-        assert items[0][0] == "tie" and items[-1][0] == "tie"
-        assert [item[2] for item in items if item[0] != "tie"] == devices
+        assert items[0].kind == "tie" and items[-1].kind == "tie"
+        assert [item.device for item in items if item.kind != "tie"] == devices
         assert worst_tie_distance(items, templates) <= tech.LATCHUP_MAX
 
 
@@ -107,9 +107,9 @@ def test_row_of_every_length_within_latchup(templates):
 
 def test_row_items_do_not_overlap(templates):
     items, _ = _place_row(Band("nmos", numbered([WIDE, NARROW] * 4), "VSS"), templates)
-    spans = [active_span(templates, variant, x) for _, variant, _, x in items]
+    spans = [active_span(templates, item.variant, item.x) for item in items]
     for (_, right), (left, _) in zip(spans, spans[1:]):
-        assert left - right >= GAP[("nmos", "nmos")]
+        assert left - right >= ACTIVE_GAP[("nmos", "nmos")]
 
 
 def test_band_refuses_other_kind():

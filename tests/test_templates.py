@@ -9,8 +9,9 @@ GENERATOR = os.path.join(tech.TECH_DIR, "gen_templates.py")
 TINY = [("nmos", 500, 130), ("pmos", 1000, 130), ("ptap1", 780, 780), ("ntap1", 1000, 1000)]
 
 
-def run_generator(variants, out):
-    command = ["klayout", "-zz", "-r", GENERATOR, "-rd", "variants=%s" % variants, "-rd", "out=%s" % out]
+def run_generator(variants, out, limits=None):
+    command = ["klayout", "-zz", "-r", GENERATOR, "-rd", "variants=%s" % variants, "-rd", "out=%s" % out,
+               "-rd", "limits=%s" % (tech.limits() if limits is None else limits)]
     return subprocess.run(command, env=dict(os.environ, KLAYOUT_PATH=tech.klayout_path()),
                           capture_output=True, text=True)
 
@@ -128,3 +129,11 @@ def test_load_refuses_scalar_entry(cases):
 def test_load_refuses_mos_without_gate(cases):
     with pytest.raises(tech.TechError):
         tech.load_templates(os.path.join(cases, "templates_no_gate.yaml"))
+
+
+@pytest.mark.parametrize("limits, message", [("", "garbled limits"), ("300,130,10000", "limits must be"),
+                                             ("300,130,ten,10", "garbled limits"), ("300,0,10000,10", "limits must be")])
+def test_missing_or_garbled_limits_fail(cases, tmp_path, limits, message):
+    result = run_generator(os.path.join(cases, "variants_bad_size.txt"), str(tmp_path), limits=limits)
+    assert result.returncode != 0
+    assert message in result.stderr

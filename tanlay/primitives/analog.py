@@ -1,7 +1,6 @@
 """Current-source tile and steering switches of a dual return-to-zero subcell."""
 import math
 
-from .. import layout as engine
 from .. import tech
 from .base import Primitive, PrimitiveError, mos
 
@@ -68,14 +67,6 @@ class CascodeMirror(Primitive):
         if self.cascode:
             devices.append(mos("C", "nmos", self.cascode_w, self.cascode_l, "OUT", "VCAS", "SRC"))
         return devices
-
-    def subckts(self):
-        from .. import netlist
-        lines = [netlist.device_line(device) for device in self.devices()]
-        return {self.cell_name: netlist.subckt(self.cell_name, list(self.ports_used), lines)}
-
-    def layout(self, templates):
-        return engine.draw(self.cell_name, self.bands(), list(self.ports_used), templates)
 
 
 class SteeringPair(Primitive):

@@ -18,6 +18,11 @@ class Primitive:
     def cell_name(self):
         raise NotImplementedError
 
+    @property
+    def ports_used(self):
+        """The ports that this variant has; some leave out a port that they do not use."""
+        return self.ports
+
     def parts(self):
         """(prefix, primitive, net mapping) of each sub-primitive; none for a leaf."""
         return []
@@ -44,7 +49,7 @@ class Primitive:
     def subckts(self):
         """Subcircuit definitions this one needs, in order, keyed by name."""
         lines = [netlist.device_line(device) for device in self.devices()]
-        return {self.cell_name: netlist.subckt(self.cell_name, list(self.ports), lines)}
+        return {self.cell_name: netlist.subckt(self.cell_name, list(self.ports_used), lines)}
 
     def hierarchical_subckts(self):
         """Subcircuits of the parts, then this one as an instance of each part."""
@@ -52,8 +57,8 @@ class Primitive:
         lines = []
         for prefix, part, mapping in self.parts():
             definitions.update(part.subckts())
-            ports = getattr(part, "ports_used", part.ports)
-            lines.append("X%s %s %s" % (prefix, " ".join(mapping.get(port, port) for port in ports), part.cell_name))
+            lines.append("X%s %s %s" % (prefix, " ".join(mapping.get(port, port) for port in part.ports_used),
+                                         part.cell_name))
         definitions[self.cell_name] = netlist.subckt(self.cell_name, list(self.ports), lines)
         return definitions
 
@@ -65,7 +70,7 @@ class Primitive:
         return engine.variants_of(self.bands())
 
     def layout(self, templates):
-        return engine.draw(self.cell_name, self.bands(), list(self.ports), templates)
+        return engine.draw(self.cell_name, self.bands(), list(self.ports_used), templates)
 
 
 def mos(name, kind, width, length, drain, gate, source, bulk=None):

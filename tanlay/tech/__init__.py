@@ -54,7 +54,17 @@ TOP_VIA_ENCLOSURE = 100
 TOP_METAL_WIDTH = 1640
 TOP_METAL_VIA_ENCLOSURE = 420
 NWELL_TIE_ENCLOSURE = 240
+NWELL_ACTIVE_ENCLOSURE = 310
 LATCHUP_MAX = 20000
+
+# placement and routing grids, and the pins that each kind of template must have
+GRID_STEP = 5
+ROUTING_GRIDS = {
+    "m1m2": {"vertical": "Metal2", "horizontal": "Metal1", "via": "tl_via1"},
+    "m2m3": {"vertical": "Metal2", "horizontal": "Metal3", "via": "tl_via2"},
+    "m3m4": {"vertical": "Metal4", "horizontal": "Metal3", "via": "tl_via3"},
+}
+PINS = {"nmos": ("S", "D", "G"), "pmos": ("S", "D", "G"), "ptap1": ("B",), "ntap1": ("B",)}
 
 # device limits of the kit's models and PCells
 MIN_LENGTH = 130
@@ -94,6 +104,11 @@ def check_size(width, length):
             raise TechError("%s = %g um is not on the 10 nm grid" % (label, value / 1000))
 
 
+def limits():
+    """The size limits as the template generator takes them."""
+    return "%d,%d,%d,%d" % (MIN_FINGER_WIDTH, MIN_LENGTH, MAX_SIZE, SIZE_GRID)
+
+
 def generate_templates(variants, out_dir):
     """Draws each (kind, w, l) variant in klayout -zz and returns the templates read back."""
     os.makedirs(out_dir, exist_ok=True)
@@ -106,7 +121,7 @@ def generate_templates(variants, out_dir):
     private_tmp = tempfile.mkdtemp(prefix=".klayout-tmp-", dir=out_dir)
     env = dict(os.environ, KLAYOUT_PATH=klayout_path(), TMPDIR=private_tmp)
     command = ["klayout", "-zz", "-r", os.path.join(TECH_DIR, "gen_templates.py"),
-               "-rd", "variants=%s" % listing, "-rd", "out=%s" % out_dir]
+               "-rd", "variants=%s" % listing, "-rd", "out=%s" % out_dir, "-rd", "limits=%s" % limits()]
     try:
         result = subprocess.run(command, env=env, capture_output=True, text=True)
     except FileNotFoundError:
@@ -118,14 +133,6 @@ def generate_templates(variants, out_dir):
         raise TechError("template generator failed: %s" % (result.stderr.strip() or result.stdout.strip()))
     write_grids(os.path.join(out_dir, "grids.yaml"))
     return load_templates(os.path.join(out_dir, "templates.yaml"))
-
-
-GRID_STEP = 5
-ROUTING_GRIDS = {
-    "m1m2": {"vertical": "Metal2", "horizontal": "Metal1", "via": "tl_via1"},
-    "m2m3": {"vertical": "Metal2", "horizontal": "Metal3", "via": "tl_via2"},
-    "m3m4": {"vertical": "Metal4", "horizontal": "Metal3", "via": "tl_via3"},
-}
 
 
 def grids():
@@ -169,5 +176,3 @@ def load_templates(path):
             raise TechError("template %s in %s needs the pins %s" % (name, path, " ".join(needed)))
     return data["devices"]
 
-
-PINS = {"nmos": ("S", "D", "G"), "pmos": ("S", "D", "G"), "ptap1": ("B",), "ntap1": ("B",)}
