@@ -4,7 +4,7 @@ The devices that carry DC current run first on an ideal VSS, and their
 currents then drive the extracted VSS wiring alone, which is linear and so
 solves in one step.
 
-Run by signoff as a command bench on dacarray, or by hand:
+Run by signoff as a command bench on dacarray, or from the shell:
     .venv/bin/python benches/vss_mesh.py NETLIST HEADER FOLDER
 """
 import math

@@ -317,7 +317,7 @@ After extraction the tile meets the unit-error and stack-margin aims and
 misses the droop aim in all ten runs and the overshoot aim in five. The loop
 itself is unchanged, because the filtered settling and overshoot agree with
 the written netlist. What differs comes from the resistance of the tile's own
-wiring, which we checked by hand on an earlier extraction at tt and 1.08 V,
+wiring, which we checked in separate runs of an earlier extraction at tt and 1.08 V,
 before VSS was strapped, with the resistors of one net set to 1 mΩ:
 
 - VSWH's sources and capacitors sit 80 to 150 Ω of wiring away from the

@@ -1,6 +1,6 @@
 """The current-cell array: RtzCells placed by CentroidArray and drawn flat by the band engine."""
 import numpy as np
-from laygo2.object.physical import Rect, Text
+from laygo2.object.physical import Text
 
 from . import layout as engine
 from . import tech
@@ -261,12 +261,8 @@ def part_devices(instance, mapping, part_prefix, part, part_mapping):
                    {port: inner[net] for port, net in part_mapping.items()})
 
 
-def box(design, layer, x0, y0, x1, y1):
-    design.append(Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"]))
-
-
 def cut(design, layer, x, y, size):
-    box(design, layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+    engine.box(design, layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
 
 
 def ring_y(ring):

@@ -183,7 +183,7 @@ def _grid_point(x, y):
     return [x // UNIT, y // UNIT]
 
 
-def _box(design, layer, x0, y0, x1, y1):
+def box(design, layer, x0, y0, x1, y1):
     design.append(Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"]))
 
 
@@ -255,11 +255,11 @@ def top_straps(design, width, straps, bottom, top):
     centres = []
     for index in range(count):
         x = TOP_STRAP_WIDTH // 2 + index * step
-        _box(design, "TopMetal1", x - TOP_STRAP_WIDTH // 2, bottom, x + TOP_STRAP_WIDTH // 2, top)
+        box(design, "TopMetal1", x - TOP_STRAP_WIDTH // 2, bottom, x + TOP_STRAP_WIDTH // 2, top)
         for low, high in straps:
             y = (low + high) // 2 // 10 * 10
             half = tech.TOP_VIA // 2
-            _box(design, "TopVia1", x - half, y - half, x + half, y + half)
+            box(design, "TopVia1", x - half, y - half, x + half, y + half)
         centres.append(x)
     return centres
 
@@ -405,28 +405,28 @@ def _stack_bands(plan):
 def _draw_pads(design, grid12, item, pins, x_pin, base, top):
     """Metal1 pads and Via1 of one item's terminals, and the poly head of a device's gate."""
     if item.kind == "tie":
-        box = pins["B"]
-        centre = x_pin(box)
-        _box(design, "Metal1", centre - VIA1_PAD // 2, base + SD_PAD_BOTTOM, centre + VIA1_PAD // 2,
-             base + box[0][1] + VIA1_PAD // 2)
+        pin_box = pins["B"]
+        centre = x_pin(pin_box)
+        box(design, "Metal1", centre - VIA1_PAD // 2, base + SD_PAD_BOTTOM, centre + VIA1_PAD // 2,
+            base + pin_box[0][1] + VIA1_PAD // 2)
         design.via(grid=grid12, mn=_grid_point(centre, base + SD_PAD_Y))
         return
     for pin in ("S", "D"):
-        box = pins[pin]
-        centre = x_pin(box)
-        _box(design, "Metal1", centre - VIA1_PAD // 2, base + SD_PAD_BOTTOM, centre + VIA1_PAD // 2,
-             base + SD_PAD_BOTTOM + VIA1_PAD)
-        _box(design, "Metal1", box[0][0] + item.x, base + SD_PAD_BOTTOM, box[1][0] + item.x,
-             base + box[0][1] + tech.M1_WIDTH)
+        pin_box = pins[pin]
+        centre = x_pin(pin_box)
+        box(design, "Metal1", centre - VIA1_PAD // 2, base + SD_PAD_BOTTOM, centre + VIA1_PAD // 2,
+            base + SD_PAD_BOTTOM + VIA1_PAD)
+        box(design, "Metal1", pin_box[0][0] + item.x, base + SD_PAD_BOTTOM, pin_box[1][0] + item.x,
+            base + pin_box[0][1] + tech.M1_WIDTH)
         design.via(grid=grid12, mn=_grid_point(centre, base + SD_PAD_Y))
     centre = x_pin(pins["G"])
     via_y = top + GATE_VIA_ABOVE
     bridge = min(item.device.l, GATE_HEAD)
     half, cut, pad = GATE_HEAD // 2, tech.CONT // 2, VIA1_PAD // 2
-    _box(design, "GatPoly", centre - bridge // 2, top, centre + bridge // 2, via_y)
-    _box(design, "GatPoly", centre - half, via_y - half, centre + half, via_y + half)
-    _box(design, "Cont", centre - cut, via_y - cut, centre + cut, via_y + cut)
-    _box(design, "Metal1", centre - pad, via_y - pad, centre + pad, via_y + pad)
+    box(design, "GatPoly", centre - bridge // 2, top, centre + bridge // 2, via_y)
+    box(design, "GatPoly", centre - half, via_y - half, centre + half, via_y + half)
+    box(design, "Cont", centre - cut, via_y - cut, centre + cut, via_y + cut)
+    box(design, "Metal1", centre - pad, via_y - pad, centre + pad, via_y + pad)
     design.via(grid=grid12, mn=_grid_point(centre, via_y))
 
 
@@ -449,7 +449,7 @@ def _draw_devices(plan, design, place_grid, grid12):
             margin = tech.NWELL_ACTIVE_ENCLOSURE
             left = min(item.x + plan.templates[item.variant]["active"][0][0] for item in items) - margin
             right = max(item.x + plan.templates[item.variant]["active"][1][0] for item in items) + margin
-            _box(design, "NWell", left, base - margin, right, base + row_height + margin)
+            box(design, "NWell", left, base - margin, right, base + row_height + margin)
 
 
 def _draw_routes(plan, design, grid23, grid34):
@@ -497,9 +497,9 @@ def _draw_straps(plan, design, straps):
         places = _stack_places(plan, channel, left, right)
         for x in places:
             for cut in ("Via3", "Via4"):
-                _box(design, cut, x - tech.VIA // 2, y - tech.VIA // 2, x + tech.VIA // 2, y + tech.VIA // 2)
-            _box(design, "Metal4", x - tech.METAL_WIDTH // 2, y - STACK_PAD // 2,
-                 x + tech.METAL_WIDTH // 2, y + STACK_PAD // 2)
+                box(design, cut, x - tech.VIA // 2, y - tech.VIA // 2, x + tech.VIA // 2, y + tech.VIA // 2)
+            box(design, "Metal4", x - tech.METAL_WIDTH // 2, y - STACK_PAD // 2,
+                x + tech.METAL_WIDTH // 2, y + STACK_PAD // 2)
             stacks += 1
         if places:
             rows.append((y - STRAP_WIDTH // 2, y + STRAP_WIDTH // 2))
@@ -510,7 +510,7 @@ def _draw_straps(plan, design, straps):
         else:
             merged.append((low, high))
     for low, high in merged:
-        _box(design, "Metal5", 0, low, plan.width, high)
+        box(design, "Metal5", 0, low, plan.width, high)
     return merged, stacks
 
 
