@@ -4,9 +4,9 @@ PYTHON ?= $(VENV)/bin/python
 TANLAY ?= PYTHONPATH=$(CURDIR) $(PYTHON) -m tanlay.cli
 SOURCES := $(wildcard tanlay/*.py tanlay/*/*.py)
 
-.PHONY: all setup cells array templates latchup rules signoff test unit clean
+.PHONY: all setup cells array templates stream latchup rules signoff test unit clean
 
-all: cells array templates
+all: cells array templates stream
 
 setup: $(VENV)/.installed
 
@@ -49,6 +49,15 @@ rules: array
 
 signoff: cells array templates latchup rules
 	signoff run signoff/dacarray.toml
+
+# element-bit stream of the -1 dBFS tone for the SNR bench, 4,096 settling clocks and 2^18 recorded
+stream: build/stream/element_bits.txt
+
+build/stream/element_bits.txt: $(wildcard rtl/*.v)
+	mkdir -p build/stream
+	iverilog -g2005 -Wall -s tb_digital -o build/stream/tb_digital.vvp $^
+	vvp -n build/stream/tb_digital.vvp +stream=$@.part +clocks=266240 +tone
+	mv $@.part $@
 
 unit: $(VENV)/.installed
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q

@@ -61,8 +61,10 @@ the specification's array benches or the digital stream is still open.
        noise is taken from bins 2 to 853.
      - The SNR script against the closed-form 133.3 dB of an ideal modulator,
        within 1 dB
-     - Open. It comes with the SNR script (``benches/snr.py``) and the
-       reference model.
+     - Covered. The model's SNR (``model.snr``) and ``benches/snr.py`` read
+       133.16 dB on the ideal -1 dBFS stream, 0.15 dB under the closed form,
+       from the model and from the Verilog stream of ``make stream``
+       (``tests/test_snr.py``), and a sine fit agrees with the signal power.
    * - 4
      - A stuck swapper was not certain to fail ``snr_yield``. In three
        independent models a stuck swapper in scrambler C still let 37 to 40 of
@@ -75,8 +77,13 @@ the specification's array benches or the digital stream is still open.
        scrambler C case, if one is written, is kept as a listed miss.
      - The ``[[fault]]`` entry for ``spec:snr_yield``, and the model run that
        comes before it
-     - Open. It comes with the swapper fault patch, the element-bit stream
-       from Icarus and the model run on each corner's measured mismatch.
+     - Partly covered. The patches ``swapper_stuck_b`` and
+       ``swapper_stuck_c`` exist and the Icarus comparison catches both.
+       At 0.3% unit mismatch the model leaves 11 of 40 samples passing with
+       the B swapper stuck and 39 of 40 with the C swapper stuck, which the
+       yield row misses (``python -m model.study stuck``). The ``[[fault]]``
+       entry and the run on each corner's measured mismatch wait for
+       ``array_mc``.
    * - 5
      - With the switch gates driven to VDD, the switch stays in triode at
        1.32 V and the cascode drain tracks OUTA. A schematic check put the

@@ -11,14 +11,16 @@ benches (`benches/cell_dc.sp` and `benches/cell_tran.sp`) whose figures `signoff
 against targets of our own, and the array `dacarray` of 24 cells with its bias tile, its three
 guard rings (a ptap ring, an NWell ring over nBuLay and an outer ptap ring), a VSS mesh and its
 pins on the edges. The bench `benches/vss_mesh.py` measures the VSS offset of every unit source
-after extraction. The specification's array benches and the digital side follow in later issues,
-and every item that is still open stands in `signoff/pending`. The design notes are in `doc/`: the generators,
-the cell design, the array and the review table.
+after extraction. The digital side is a Python reference model in `model/` and matching Verilog
+in `rtl/`, compared bit for bit in Icarus, with the SNR post script `benches/snr.py` and a study
+of the first reference's figures (`doc/study.rst`). The specification's array benches follow in
+later issues, and every item that is still open stands in `signoff/pending`. The design notes are
+in `doc/`: the generators, the cell design, the array, the study and the review table.
 
 ## Set-up on a fresh machine
 
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), KLayout,
-Magic, Netgen and ngspice on the PATH, Python 3.10 or newer, and the `signoff` command.
+Magic, Netgen, ngspice and Icarus Verilog on the PATH, Python 3.10 or newer, and the `signoff` command.
 `signoff` is the project's sign-off tool. It runs DRC, LVS, RC extraction, the specification's
 benches and the planted faults, and only a run whose last line reads `SIGNOFF PASS` is signed
 off. While items are open its last line reads `SIGNOFF OPEN`, which is not a sign-off.
@@ -73,7 +75,8 @@ In Python:
 | `tanlay/primitives/` | `CascodeMirror`, `SteeringPair`, `RetimingLatch`, `ClockDelay`, `PhaseGenerator`, `SwitchDriver`, `RtzCell`, `BiasTile` |
 | `tanlay/placement.py`, `tanlay/array.py` | `CentroidArray` and the `dacarray` |
 | `tanlay/guardring.py`, `tanlay/check.py` | the ptap ring and the NWell ring over nBuLay, and our own layout checks (LU.a, the array's rules) |
-| `benches/` | the cell benches, their post scripts and the study decks |
+| `model/`, `rtl/` | the reference model of the digital side and the study, and its Verilog with the Icarus testbench |
+| `benches/` | the cell benches, their post scripts, the VSS mesh bench, the SNR post script and the study decks |
 | `signoff/` | `dacarray.toml`, the locked limits and the open items |
 | `tests/` | pytest tests, `cases/` (our inputs), `faults/` (planted bugs as patches) |
 | `doc/` | design notes and the review table |
