@@ -7,7 +7,6 @@ Dual return-to-zero cells rtz_c and rtz_b at 6.144 MHz: charge per period, wrong
 VDD vdd 0 {vdd}
 VSWH vswh 0 {vswh}
 VBNSET vbnref 0 0.3
-VBN vbn vbnref 0
 .include $ROOT/benches/bias_standin.sp
 
 * clock and bits
@@ -28,8 +27,8 @@ VOUTAB outab 0 0.6
 VOUTBB outbb 0 0.6
 VDUMPB dumpb 0 0.6
 
-XC d clk vbn vcas vswh outac outbc dumpc vdd 0 rtz_c
-XB d clk vbn vcas vswh outab outbb dumpb vdd 0 rtz_b
+XC d clk vbnref vcas vswh outac outbc dumpc vdd 0 rtz_c
+XB d clk vbnref vcas vswh outab outbb dumpb vdd 0 rtz_b
 
 .control
 set num_threads=1
