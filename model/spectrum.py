@@ -55,22 +55,24 @@ def power_spectrum(y):
     return spectrum * 2 / (RECORD * np.sum(window ** 2))
 
 
-def noise_bins():
-    return np.array([k for k in BAND_BINS if k not in SIGNAL_BINS])
+def noise_bins(band=BAND_BINS):
+    return np.array([k for k in band if k not in SIGNAL_BINS])
 
 
-def snr(y, noise_density=0.0):
-    """SNR of the last record of y.
+def snr(y, noise_density=0.0, band=BAND_BINS):
+    """SNR of the last record of y, with the noise taken over band less the tone's bins.
 
     noise_density is a one-sided PSD in output units squared per hertz (a number, or
     an array over the bins 0..RECORD/2). Every noise bin gets its expected share, the
     density times the bin width fs/RECORD, so the result is repeatable.
     """
+    bins = noise_bins(band)
+    if not bins.size:
+        raise ValueError("no noise bins in the band")
     power = power_spectrum(y)
     added = np.broadcast_to(np.asarray(noise_density, dtype=float), power.shape) * (FS / RECORD)
     if np.any(added < 0) or not np.all(np.isfinite(added)):
         raise ValueError("the added noise density must be finite and not negative")
-    bins = noise_bins()
     signal = power[list(SIGNAL_BINS)].sum()
     noise = power[bins].sum() + added[bins].sum()
     return Snr(10 * math.log10(signal / noise), signal, noise)

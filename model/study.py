@@ -9,7 +9,7 @@ import numpy as np
 
 from . import digital, spectrum
 from .digital import B_LINES, C_LINES, run
-from .spectrum import closed_form_snr_db, output, power_spectrum, snr, tone
+from .spectrum import closed_form_snr_db, output, snr, tone
 
 COMMAND = "python -m model.study"
 PARTS = ("ideal", "mismatch", "gain", "stuck")
@@ -89,12 +89,7 @@ def unit_weights(sigma, seed):
 
 def band_snr_db(y, bins):
     """SNR of the last record of y over the given noise bins, the tone bins left out."""
-    power = power_spectrum(y)
-    noise_bins = [k for k in bins if k not in spectrum.SIGNAL_BINS]
-    if not noise_bins:
-        raise ValueError("no noise bins given")
-    signal = power[list(spectrum.SIGNAL_BINS)].sum()
-    return 10 * math.log10(signal / power[noise_bins].sum())
+    return snr(y, band=bins).snr_db
 
 
 class ElementStream:

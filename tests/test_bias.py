@@ -1,9 +1,9 @@
-import importlib.util
 import pathlib
 import re
 
 import pytest
 
+from bench_script import load
 from tanlay import tech
 from tanlay.netlist import um
 from tanlay.primitives import CascodeMirror, PrimitiveError, RtzCell
@@ -11,9 +11,7 @@ from tanlay.primitives.base import renamed
 from tanlay.primitives.bias import PMOS_FINGER, REFERENCE_SOURCE, BiasTile
 
 BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
-spec = importlib.util.spec_from_file_location("bias_tile", BENCHES / "bias_tile.py")
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+bench = load("bias_tile")
 
 LINE = re.compile(r"^(X\w+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) w=([0-9.]+)u l=([0-9.]+)u ng=1 m=1$")
 

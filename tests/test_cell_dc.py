@@ -1,13 +1,8 @@
-import pathlib
-
 import pytest
 
-import importlib.util
+from bench_script import load
 
-SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "benches" / "cell_dc.py"
-spec = importlib.util.spec_from_file_location("cell_dc", SCRIPT)
-cell_dc = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(cell_dc)
+cell_dc = load("cell_dc")
 
 VDD = 1.08
 

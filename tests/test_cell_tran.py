@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import pathlib
 import subprocess
@@ -6,10 +5,10 @@ import subprocess
 import numpy as np
 import pytest
 
+from bench_script import load
 from tanlay import RtzCell
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "benches" / "cell_tran.py"
 DECK = ROOT / "benches" / "cell_tran.sp"
 
 PERIOD = 162.76e-9
@@ -22,9 +21,7 @@ UNIT = 1.5e-6
 
 @pytest.fixture(scope="module")
 def bench():
-    spec = importlib.util.spec_from_file_location("cell_tran", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    module = load("cell_tran")
     return module
 
 

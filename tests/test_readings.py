@@ -1,12 +1,8 @@
-import importlib.util
-import pathlib
-
 import pytest
 
-SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "benches" / "readings.py"
-spec = importlib.util.spec_from_file_location("readings", SCRIPT)
-readings = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(readings)
+from bench_script import load
+
+readings = load("readings")
 
 
 def test_last_reading_of_each_name_wins():

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import pathlib
 import subprocess
@@ -8,6 +7,7 @@ import numpy as np
 import pytest
 
 import model
+from bench_script import load
 from model import FS, RECORD, SETTLE
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -23,9 +23,7 @@ NOISE_BINS = 847
 
 @pytest.fixture(scope="module")
 def snr_script():
-    spec = importlib.util.spec_from_file_location("snr_bench", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    module = load("snr", "snr_bench")
     return module
 
 

@@ -1,18 +1,14 @@
-import importlib.util
 import math
-import pathlib
 
 import numpy as np
 import pytest
 
-SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "benches" / "unit_noise.py"
+from bench_script import load
 
 
 @pytest.fixture
 def unit_noise(tmp_path, monkeypatch):
-    spec = importlib.util.spec_from_file_location("unit_noise", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    module = load("unit_noise")
     monkeypatch.setattr(module, "RESULTS", tmp_path)
     return module
 

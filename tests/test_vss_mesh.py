@@ -1,18 +1,8 @@
-import importlib.util
 import os
-import pathlib
 
 import pytest
 
-BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, BENCHES / (name + ".py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
+from bench_script import load
 
 vss_mesh = load("vss_mesh")
 extracted = load("extracted")
