@@ -3,6 +3,8 @@ VENV ?= .venv
 PYTHON ?= $(VENV)/bin/python
 TANLAY ?= PYTHONPATH=$(CURDIR) $(PYTHON) -m tanlay.cli
 SOURCES := $(wildcard tanlay/*.py tanlay/*/*.py)
+# the unit tile: rppd W,L,BENDS under a source of four fingers, and the cascode
+UNIT := --unit-w 40 --unit-l 8 --fingers 4 --resistor 1,12,27 --cascode
 
 .PHONY: all setup cells array templates stream latchup rules signoff test unit clean
 
@@ -19,13 +21,13 @@ $(VENV)/.installed: pyproject.toml
 cells: build/rtz_c/rtz_c.gds build/rtz_b/rtz_b.gds build/bias_tile/bias_tile.gds
 
 build/rtz_c/rtz_c.gds: $(SOURCES) $(VENV)/.installed
-	$(TANLAY) cell rtz --weight 1 --unit-w 10 --unit-l 20 --cascode --name rtz_c --out build/rtz_c
+	$(TANLAY) cell rtz --weight 1 $(UNIT) --name rtz_c --out build/rtz_c
 
 build/rtz_b/rtz_b.gds: $(SOURCES) $(VENV)/.installed
-	$(TANLAY) cell rtz --weight 4 --unit-w 10 --unit-l 20 --cascode --name rtz_b --out build/rtz_b
+	$(TANLAY) cell rtz --weight 4 $(UNIT) --name rtz_b --out build/rtz_b
 
 build/bias_tile/bias_tile.gds: $(SOURCES) $(VENV)/.installed
-	$(TANLAY) cell bias --unit-w 10 --unit-l 20 --cascode --name bias_tile --out build/bias_tile
+	$(TANLAY) cell bias $(UNIT) --name bias_tile --out build/bias_tile
 
 array: build/dacarray/dacarray.gds
 

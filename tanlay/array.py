@@ -7,6 +7,7 @@ from . import tech
 from .guardring import GuardRing
 from .placement import CentroidArray, parse_segments
 from .primitives import RtzCell
+from .primitives.analog import tile_bands
 from .primitives.base import Primitive, PrimitiveError, renamed
 from .primitives.bias import BiasTile
 from .primitives.gates import Inverter
@@ -164,7 +165,7 @@ class DacArray(Primitive):
 
             # tile rows with a dummy row below and above and dummy columns at both ends
             for _ in range(self.dummies):
-                bands.append(engine.Band("nmos", sum((dummy() for _ in range(width)), []), "VSS"))
+                bands += tile_bands(sum((dummy() for _ in range(width)), []))
             for entries in columns:
                 devices = sum((dummy() for _ in range(self.dummies)), [])
                 for entry in entries:
@@ -176,9 +177,9 @@ class DacArray(Primitive):
                     tile_mapping = next(m for p, part, m in cell.parts() if p == prefix)
                     devices += part_devices(instance, mapping, prefix, cell.tile, tile_mapping)
                 devices += sum((dummy() for _ in range(self.dummies)), [])
-                bands.append(engine.Band("nmos", devices, "VSS"))
+                bands += tile_bands(devices)
             for _ in range(self.dummies):
-                bands.append(engine.Band("nmos", sum((dummy() for _ in range(width)), []), "VSS"))
+                bands += tile_bands(sum((dummy() for _ in range(width)), []))
 
             # switches, then the logic of every cell, with the row's clock buffer first
             switches, nlogic, plogic = [], [], []

@@ -185,8 +185,7 @@ def _dummy_findings(layout, top, name, unit_cell):
 def layout_rules(path, unit_cell=None):
     """The array's own rules; returns a line per finding."""
     if unit_cell is None:
-        tile = CascodeMirror()
-        unit_cell = tech.variant_name("nmos", tile.unit_w, tile.segment_l)
+        unit_cell = CascodeMirror().source_variant
     layout, top = _read_top(path)
     name = os.path.basename(path)
     return _ring_findings(layout, top, name) + _dummy_findings(layout, top, name, unit_cell)

@@ -13,6 +13,7 @@ from .netlist import NetlistError
 from .array import DacArray
 from .placement import PlacementError
 from .primitives import CascodeMirror, PrimitiveError, RtzCell
+from .primitives.analog import UNIT_FINGERS, UNIT_L, UNIT_RESISTOR, UNIT_W
 from .primitives.bias import BiasTile
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -46,6 +47,21 @@ def whole(text, option):
         return int(text)
     except (TypeError, ValueError):
         raise UsageError("%s needs a whole number, not %r" % (option, text))
+
+
+def um_text(nm):
+    return "%g" % (nm / 1000)
+
+
+def resistor_option(text):
+    """--resistor W,L,BENDS in um, um and a count, or none."""
+    if text is None or text == "none":
+        return None
+    fields = text.split(",")
+    if len(fields) != 3:
+        raise UsageError("--resistor needs W,L,BENDS (um, um, odd count), not %r" % text)
+    return (microns_to_nm(fields[0], "--resistor W"), microns_to_nm(fields[1], "--resistor L"),
+            whole(fields[2], "--resistor BENDS"))
 
 
 def signoff_config(name, out_dir):
@@ -106,8 +122,9 @@ def command_cell(args):
     segments = None if args.segments is None else whole(args.segments, "--segments")
     if segments is not None and segments < 1:
         raise UsageError("--segments must be 1 or more, not %d" % segments)
+    fingers = whole(args.fingers, "--fingers")
     unit = dict(unit_w=microns_to_nm(args.unit_w, "--unit-w"), unit_l=microns_to_nm(args.unit_l, "--unit-l"),
-                segments=segments, cascode=args.cascode)
+                segments=segments, cascode=args.cascode, fingers=fingers, resistor=resistor_option(args.resistor))
     if args.kind == "bias":
         # the bias tile's reference tiles copy the unit tile of the cells it feeds
         if args.weight is not None:
@@ -179,9 +196,14 @@ def parser():
     cell = commands.add_parser("cell", help="one DAC cell: GDS, netlist and a signoff configuration")
     cell.add_argument("kind", help="cell kind (rtz or bias)")
     cell.add_argument("--weight", default=None, help="unit tiles per subcell, rtz only (default 1)")
-    cell.add_argument("--unit-w", default="10", help="unit source width, um")
-    cell.add_argument("--unit-l", default="20", help="unit source length, um, split into segments of 10 um or less")
+    cell.add_argument("--unit-w", default=um_text(UNIT_W), help="unit source width, um, all fingers")
+    cell.add_argument("--unit-l", default=um_text(UNIT_L),
+                      help="unit source length, um, split into segments of 10 um or less")
     cell.add_argument("--segments", default=None, help="segments of the unit source (default: fewest of 10 um or less)")
+    cell.add_argument("--fingers", default=str(UNIT_FINGERS), help="fingers of each source segment")
+    cell.add_argument("--resistor", default=",".join(um_text(value) for value in UNIT_RESISTOR[:2]) + ",%d"
+                      % UNIT_RESISTOR[2],
+                      help="rppd under the source as W,L,BENDS (L of one of BENDS + 1 segments, um); none for none")
     cell.add_argument("--cascode", dest="cascode", action="store_true", default=True, help="cascode each unit (default)")
     cell.add_argument("--no-cascode", dest="cascode", action="store_false", help="no cascode")
     cell.add_argument("--name", default=None, help="cell name (default rtz_wN or bias_tile)")

@@ -33,15 +33,23 @@ EXTENSION = tech.grids()["routing"]["m2m3"]["extension"]
 MIN_WIRE = tech.METAL_AREA // tech.METAL_WIDTH + 1
 
 # gaps between the actives of neighbouring items in a row, by their kinds
+# (rppd: its pSD, SalBlock and EXTBlock reach 0.2 um past the body)
 ACTIVE_GAP = {
     ("nmos", "nmos"): 420,
     ("pmos", "pmos"): 360,
+    ("rppd", "rppd"): 600,
+    ("nmos", "rppd"): 600,
+    ("rppd", "nmos"): 600,
 }
+# kinds that a band of each kind may hold
+BAND_KINDS = {"nmos": ("nmos", "rppd"), "pmos": ("pmos",)}
 TIE_ACTIVE_GAP = 600
 # no active farther than this from a tie of its row, 5 um inside LU.a and LU.b
 TIE_REACH = tech.LATCHUP_MAX - 5000
 
-TIE_VARIANT = {"nmos": ("ptap1", 780, 780), "pmos": ("ntap1", 1000, 1000)}
+TIE_VARIANT = {"nmos": ("ptap1", 780, 780, 1), "pmos": ("ntap1", 1000, 1000, 1)}
+# pins that land in the channel below a row; the rest (gates) land above it
+LOWER_PINS = {"S": "s", "D": "d", "PLUS": "d", "MINUS": "s"}
 
 # Metal5 straps over a strapped net's Metal3 tracks, joined to them by Via3 and Via4 stacks,
 # and TopMetal1 straps across them
@@ -68,10 +76,22 @@ class Device:
     g: str
     s: str
     b: str
+    count: int = 1
 
     @property
     def variant(self):
-        return tech.variant_name(self.kind, self.w, self.l)
+        return tech.variant_name(self.kind, self.w, self.l, self.count)
+
+    @property
+    def key(self):
+        """(kind, w, l, count): fingers of a MOS, bends of an rppd."""
+        return (self.kind, self.w, self.l, self.count)
+
+    def check(self):
+        if self.kind == "rppd":
+            tech.check_resistor(self.w, self.l, self.count)
+        else:
+            tech.check_fingers(self.w, self.l, self.count)
 
 
 @dataclass
@@ -84,7 +104,7 @@ class Band:
         if self.kind not in TIE_VARIANT:
             raise LayoutError("band kind must be nmos or pmos, not %r" % self.kind)
         for device in self.devices:
-            if device.kind != self.kind:
+            if device.kind not in BAND_KINDS[self.kind]:
                 raise LayoutError("%s is %s in a %s band" % (device.name, device.kind, self.kind))
 
 
@@ -156,8 +176,8 @@ def variants_of(bands):
     for band in bands:
         needed.add(TIE_VARIANT[band.kind])
         for device in band.devices:
-            tech.check_size(device.w, device.l)
-            needed.add((device.kind, device.w, device.l))
+            device.check()
+            needed.add(device.key)
     return needed
 
 
@@ -213,7 +233,8 @@ def _place_row(band, templates):
     add("tie", tie, None)
     for device in band.devices:
         projected = cursor + ACTIVE_GAP[(device.kind, device.kind)] + width_of(device.variant)
-        if items[-1].kind != "tie" and projected - last_tie_right > TIE_REACH:
+        # a resistor has no active, so latch-up does not ask for a tie near it
+        if device.kind != "rppd" and items[-1].kind != "tie" and projected - last_tie_right > TIE_REACH:
             add("tie", tie, None)
         add(device.kind, device.variant, device)
     add("tie", tie, None)
@@ -277,6 +298,7 @@ def _check(name, bands, templates, edges, edge_reach):
         if tie not in templates:
             raise LayoutError("no template for the %s band's tie %s" % (band.kind, tie))
         for device in band.devices:
+            device.check()
             if device.variant not in templates:
                 raise LayoutError("no template for %s (%s)" % (device.variant, device.name))
 
@@ -308,14 +330,19 @@ def _find_terminals(plan):
         sd_channel, gate_channel = 2 * index, 2 * index + 1
         for item in items:
             pins = plan.templates[item.variant]["pins"]
-            centre = lambda pin: item.x + (pins[pin][0][0] + pins[pin][1][0]) // 2
+            centre = lambda pin_box: item.x + (pin_box[0][0] + pin_box[1][0]) // 2
             if item.kind == "tie":
-                plan.terminals.append(Terminal(band.tie, centre("B"), SD_PAD_Y, sd_channel))
+                plan.terminals.append(Terminal(band.tie, centre(pins["B"][0]), SD_PAD_Y, sd_channel))
                 continue
-            for pin, net in (("S", item.device.s), ("D", item.device.d)):
-                plan.terminals.append(Terminal(net, centre(pin), SD_PAD_Y, sd_channel))
             top = plan.templates[item.variant]["active"][1][1]
-            plan.terminals.append(Terminal(item.device.g, centre("G"), top + GATE_VIA_ABOVE, gate_channel))
+            for pin, boxes in pins.items():
+                for pin_box in boxes:
+                    if pin in LOWER_PINS:
+                        net = getattr(item.device, LOWER_PINS[pin])
+                        plan.terminals.append(Terminal(net, centre(pin_box), SD_PAD_Y, sd_channel))
+                    else:
+                        plan.terminals.append(Terminal(item.device.g, centre(pin_box), top + GATE_VIA_ABOVE,
+                                                       gate_channel))
     for terminal in plan.terminals:
         plan.channels_of.setdefault(terminal.net, set()).add(terminal.channel)
         plan.xs_of.setdefault(terminal.net, []).append(terminal.x)
@@ -405,29 +432,30 @@ def _stack_bands(plan):
 def _draw_pads(design, grid12, item, pins, x_pin, base, top):
     """Metal1 pads and Via1 of one item's terminals, and the poly head of a device's gate."""
     if item.kind == "tie":
-        pin_box = pins["B"]
+        pin_box = pins["B"][0]
         centre = x_pin(pin_box)
         box(design, "Metal1", centre - VIA1_PAD // 2, base + SD_PAD_BOTTOM, centre + VIA1_PAD // 2,
             base + pin_box[0][1] + VIA1_PAD // 2)
         design.via(grid=grid12, mn=_grid_point(centre, base + SD_PAD_Y))
         return
-    for pin in ("S", "D"):
-        pin_box = pins[pin]
+    for pin in [pin for pin in pins if pin in LOWER_PINS]:
+        for pin_box in pins[pin]:
+            centre = x_pin(pin_box)
+            box(design, "Metal1", centre - VIA1_PAD // 2, base + SD_PAD_BOTTOM, centre + VIA1_PAD // 2,
+                base + SD_PAD_BOTTOM + VIA1_PAD)
+            box(design, "Metal1", pin_box[0][0] + item.x, base + SD_PAD_BOTTOM, pin_box[1][0] + item.x,
+                max(base + pin_box[0][1] + tech.M1_WIDTH, base + SD_PAD_BOTTOM + VIA1_PAD))
+            design.via(grid=grid12, mn=_grid_point(centre, base + SD_PAD_Y))
+    for pin_box in pins.get("G", []):
         centre = x_pin(pin_box)
-        box(design, "Metal1", centre - VIA1_PAD // 2, base + SD_PAD_BOTTOM, centre + VIA1_PAD // 2,
-            base + SD_PAD_BOTTOM + VIA1_PAD)
-        box(design, "Metal1", pin_box[0][0] + item.x, base + SD_PAD_BOTTOM, pin_box[1][0] + item.x,
-            base + pin_box[0][1] + tech.M1_WIDTH)
-        design.via(grid=grid12, mn=_grid_point(centre, base + SD_PAD_Y))
-    centre = x_pin(pins["G"])
-    via_y = top + GATE_VIA_ABOVE
-    bridge = min(item.device.l, GATE_HEAD)
-    half, cut, pad = GATE_HEAD // 2, tech.CONT // 2, VIA1_PAD // 2
-    box(design, "GatPoly", centre - bridge // 2, top, centre + bridge // 2, via_y)
-    box(design, "GatPoly", centre - half, via_y - half, centre + half, via_y + half)
-    box(design, "Cont", centre - cut, via_y - cut, centre + cut, via_y + cut)
-    box(design, "Metal1", centre - pad, via_y - pad, centre + pad, via_y + pad)
-    design.via(grid=grid12, mn=_grid_point(centre, via_y))
+        via_y = top + GATE_VIA_ABOVE
+        bridge = min(item.device.l, GATE_HEAD)
+        half, cut, pad = GATE_HEAD // 2, tech.CONT // 2, VIA1_PAD // 2
+        box(design, "GatPoly", centre - bridge // 2, top, centre + bridge // 2, via_y)
+        box(design, "GatPoly", centre - half, via_y - half, centre + half, via_y + half)
+        box(design, "Cont", centre - cut, via_y - cut, centre + cut, via_y + cut)
+        box(design, "Metal1", centre - pad, via_y - pad, centre + pad, via_y + pad)
+        design.via(grid=grid12, mn=_grid_point(centre, via_y))
 
 
 def _draw_devices(plan, design, place_grid, grid12):
@@ -566,6 +594,6 @@ def draw(name, bands, ports, templates, label_layer="Metal3", probes=None, edges
         devices=sum(len(band.devices) for band in bands),
         ties=sum(1 for item in placed if item.kind == "tie"),
         bands=plan.baselines, tracks=plan.counts, spines=plan.spines, straps=strap_rows, stacks=stacks,
-        variants={(templates[item.variant]["kind"], templates[item.variant]["w"], templates[item.variant]["l"])
-                  for item in placed},
+        variants={item.device.key if item.device else TIE_VARIANT[band.kind]
+                  for band, items in zip(bands, plan.rows) for item in items},
     )

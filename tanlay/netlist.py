@@ -14,12 +14,21 @@ def um(value_nm):
 
 
 def device_line(device):
-    """One MOS instance line; refuses sizes the kit's models do not cover."""
+    """One instance line; refuses sizes the kit's models and PCells do not cover.
+
+    An rppd gets the PCell's l, the length of one of its b + 1 segments, which
+    is what the kit's model and Magic's extraction both take.
+    """
+    if device.kind == "rppd":
+        tech.check_resistor(device.w, device.l, device.count)
+        return "XR%s %s %s %s rppd w=%s l=%s b=%d m=1" % (
+            device.name, device.d, device.s, device.b, um(device.w), um(device.l), device.count)
     if device.kind not in MODELS:
         raise NetlistError("%s: unknown device kind %r" % (device.name, device.kind))
-    tech.check_size(device.w, device.l)
-    return "XM%s %s %s %s %s %s w=%s l=%s ng=1 m=1" % (
-        device.name, device.d, device.g, device.s, device.b, MODELS[device.kind], um(device.w), um(device.l))
+    tech.check_fingers(device.w, device.l, device.count)
+    return "XM%s %s %s %s %s %s w=%s l=%s ng=%d m=1" % (
+        device.name, device.d, device.g, device.s, device.b, MODELS[device.kind], um(device.w), um(device.l),
+        device.count)
 
 
 def subckt(name, ports, body_lines):

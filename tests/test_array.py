@@ -42,7 +42,9 @@ def test_dummy_tiles_sit_on_vss(array):
     text = array.netlist()
     body = text.split(".subckt %s " % array.dummy_tile.cell_name, 1)[1].split(".ends", 1)[0]
     for line in body.splitlines()[1:]:
-        assert line.split()[1:5] == ["VSS"] * 4
+        # a resistor has three terminals, a MOS four
+        terminals = 3 if line.startswith("XR") else 4
+        assert line.split()[1:terminals + 1] == ["VSS"] * terminals
 
 
 def test_every_tile_row_starts_and_ends_with_dummies(array):
@@ -77,7 +79,8 @@ def test_device_count(array):
 def test_bias_tile_sits_in_the_middle(array):
     bands = array.bands()
     rows = [index for index, band in enumerate(bands) if any(device.name.startswith("BIAS") for device in band.devices)]
-    assert rows == list(range(rows[0], rows[0] + 4))
+    # the resistors, the rest of the NMOS circuit, two capacitor bands and the PMOS
+    assert rows == list(range(rows[0], rows[0] + 5))
     assert abs((rows[0] + rows[-1]) / 2 - (len(bands) - 1) / 2) < 2
 
 

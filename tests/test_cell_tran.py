@@ -455,10 +455,10 @@ def non_return_to_zero():
 def test_non_return_to_zero_cell_reads_isi(bench, tmp_path):
     (tmp_path / ".spiceinit").write_text(spiceinit())
     (tmp_path / "cells.spice").write_text(non_return_to_zero())
-    models = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+    models = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
     body = DECK.read_text().split("\n", 1)[1]
-    deck = "rtz_c without return to zero\n.lib %s mos_tt\n.param vdd=%g\n.include cells.spice\n%s" % (
-        models, VDD, body)
+    deck = "rtz_c without return to zero\n.lib %s mos_tt\n.lib %s res_typ\n.param vdd=%g\n.include cells.spice\n%s" % (
+        models / "cornerMOSlv.lib", models / "cornerRES.lib", VDD, body)
     ngspice(tmp_path, deck)
     figures = bench.figures(bench.read_waveforms(tmp_path / "cell_tran.txt"))
     assert figures["c_isi_pct"] > 1.0

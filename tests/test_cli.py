@@ -8,7 +8,8 @@ from tanlay import cli
 from tanlay.primitives import RtzCell
 from tanlay.primitives.bias import BiasTile
 
-RTZ_C = ["cell", "rtz", "--weight", "1", "--unit-w", "10", "--unit-l", "20", "--cascode", "--name", "rtz_c"]
+RTZ_C = ["cell", "rtz", "--weight", "1", "--unit-w", "40", "--unit-l", "8", "--fingers", "4", "--resistor", "1,12,27",
+         "--cascode", "--name", "rtz_c"]
 
 
 def refused(code, capsys):
@@ -63,6 +64,10 @@ def test_build_rtz_c(tmp_path, capsys):
     (["--unit-l", "20", "--segments", "2"], lambda cell: (cell.tile.segments, cell.tile.segment_l) == (2, 10000)),
     (["--unit-w", "10"], lambda cell: cell.tile.unit_w == 10000),
     (["--unit-l", "10.01"], lambda cell: cell.tile.segment_l <= 10000),
+    (["--resistor", "0.5,0.5,1"], lambda cell: cell.tile.resistor == (500, 500, 1)),
+    (["--resistor", "none"], lambda cell: cell.tile.resistor is None),
+    (["--unit-w", "10", "--fingers", "1"], lambda cell: (cell.tile.unit_w, cell.tile.fingers) == (10000, 1)),
+    (["--unit-w", "40", "--fingers", "4"], lambda cell: cell.tile.source_variant == "nmos_w40000_l8000_ng4"),
 ])
 def test_accepts_just_inside(stub_build, tmp_path, extra, check):
     assert cli.main(["cell", "rtz", "--out", str(tmp_path / "out")] + extra) == 0
@@ -81,6 +86,14 @@ def test_accepts_just_inside(stub_build, tmp_path, extra, check):
     ["--unit-w", "10.01"],
     ["--unit-w", "nan"],
     ["--kit", "nokit"],
+    ["--resistor", "0.49,12,27"],
+    ["--resistor", "1,12,26"],
+    ["--resistor", "1,12"],
+    ["--resistor", "a,b,c"],
+    ["--fingers", "0"],
+    ["--fingers", "3"],
+    ["--fingers", "x"],
+    ["--unit-w", "40.04", "--fingers", "4"],
 ], ids=" ".join)
 def test_refuses_bad_value(tmp_path, capsys, extra):
     out = tmp_path / "out"

@@ -7,7 +7,7 @@ from tanlay.layout import ACTIVE_GAP, Band, Device, LayoutError, _assign_tracks,
 from tanlay.primitives import RtzCell
 
 NARROW = Device("N", "nmos", 500, 130, "D", "G", "S", "VSS")
-WIDE = Device("W", "nmos", 10000, 10000, "D", "G", "S", "VSS")
+WIDE = Device("W", "nmos", 40000, 8000, "D", "G", "S", "VSS", 4)
 LOGIC_P = Device("P", "pmos", 1000, 130, "D", "G", "S", "VDD")
 DELAY_P = Device("Q", "pmos", 1000, 2000, "D", "G", "S", "VDD")
 
@@ -22,15 +22,21 @@ def active_span(templates, variant, x):
 
 
 def worst_tie_distance(items, templates):
-    """Largest distance from any point of a device's active to its nearest tie."""
-    ties = [active_span(templates, item.variant, item.x) for item in items if item.kind == "tie"]
+    """Largest distance from any point of a MOS's active to its nearest tie; a resistor has no active."""
+    ties = sorted(active_span(templates, item.variant, item.x) for item in items if item.kind == "tie")
+
+    def nearest(x):
+        return min(max(0, tie_left - x, x - tie_right) for tie_left, tie_right in ties)
+
     worst = 0
     for item in items:
-        if item.kind == "tie":
+        if item.kind in ("tie", "rppd"):
             continue
         left, right = active_span(templates, item.variant, item.x)
-        nearest = min(right - tie_right if tie_right <= left else tie_left - left for tie_left, tie_right in ties)
-        worst = max(worst, nearest)
+        # the farthest point is an end of the active or halfway between two ties
+        points = [left, right] + [(first[1] + second[0]) / 2 for first, second in zip(ties, ties[1:])
+                                  if left <= (first[1] + second[0]) / 2 <= right]
+        worst = max(worst, max(nearest(x) for x in points))
     return worst
 
 
@@ -184,7 +190,8 @@ def test_spines_never_conflict(rtz_b):
 
 def test_rtz_b_counts(rtz_b):
     assert rtz_b.devices == 112
-    assert rtz_b.spines["VBN"][1] == (1, 7)
+    # gate channels of the four MOS tile bands, each above its resistor band
+    assert rtz_b.spines["VBN"][1] == (3, 15)
 
 
 def test_rtz_without_cascode_draws(templates):

@@ -15,12 +15,15 @@ def size_nm(text):
 
 
 def mos_lines(text):
-    """(name, w, l) in nm of every MOS line."""
+    """(name, w of one finger, l) in nm of every MOS line."""
     found = []
     for line in text.splitlines():
         if line.startswith("XM"):
             fields = dict(field.split("=", 1) for field in line.split() if "=" in field)
-            found.append((line.split()[0], size_nm(fields["w"]), size_nm(fields["l"])))
+            fingers = int(fields["ng"])
+            width = size_nm(fields["w"])
+            assert width % fingers == 0, line
+            found.append((line.split()[0], width // fingers, size_nm(fields["l"])))
     return found
 
 
@@ -46,7 +49,7 @@ def flat_count(text, name):
     def count(cell):
         total = 0
         for fields in bodies[cell]:
-            total += 1 if fields[0].startswith("XM") else count(fields[-1])
+            total += 1 if fields[0].startswith(("XM", "XR")) else count(fields[-1])
         return total
 
     return count(name)
@@ -77,7 +80,7 @@ def test_mirror_without_cascode_drops_vcas():
 def test_instances_match_their_subckts(cell):
     text = cell.netlist()
     for line in text.splitlines():
-        if line.startswith("X") and not line.startswith("XM"):
+        if line.startswith("X") and not line.startswith(("XM", "XR")):
             fields = line.split()
             assert len(fields) - 2 == len(subckt_ports(text, fields[-1])), line
 
@@ -91,7 +94,17 @@ def test_steering_width_scales_with_weight():
 
 
 def test_mirror_sizes():
-    sizes = {name: (w, l) for name, w, l in mos_lines(CascodeMirror().netlist())}
+    mirror = CascodeMirror()
+    sizes = {name: (w, l) for name, w, l in mos_lines(mirror.netlist())}
+    # one source of four 10 um fingers, each width here is a finger's
+    assert sizes == {"XMS0": (10000, 8000), "XMC": (10000, 2000)}
+    assert [line for line in mirror.netlist().splitlines() if line.startswith("XR")] == [
+        "XRR DEG VSS VSS rppd w=1u l=12u b=27 m=1"]
+
+
+def test_old_series_stack_still_draws():
+    mirror = CascodeMirror(unit_w=10000, unit_l=20000, fingers=1, resistor=None)
+    sizes = {name: (w, l) for name, w, l in mos_lines(mirror.netlist())}
     assert sizes == {"XMS0": (10000, 10000), "XMS1": (10000, 10000), "XMC": (10000, 2000)}
 
 
@@ -164,10 +177,13 @@ def test_check_size_refuses(w, l):
 
 
 def test_oversized_parts_refused():
-    CascodeMirror(unit_w=10000)
+    CascodeMirror(unit_w=10000, fingers=1)
+    CascodeMirror(unit_w=40000, fingers=4)
+    with pytest.raises(tech.TechError):
+        CascodeMirror(unit_w=40040, fingers=4)
     SteeringPair(10)
     with pytest.raises(tech.TechError):
-        CascodeMirror(unit_w=10010)
+        CascodeMirror(unit_w=10010, fingers=1)
     with pytest.raises(tech.TechError):
         SteeringPair(11)
     with pytest.raises(PrimitiveError):

@@ -1,8 +1,16 @@
 """Current-source tile and steering switches of a dual return-to-zero subcell."""
 import math
 
+from .. import layout as engine
 from .. import tech
-from .base import Primitive, PrimitiveError, mos
+from .base import Primitive, PrimitiveError, mos, resistor
+
+
+# the unit: rppd under a source of four 10 um fingers in weak inversion, under the cascode
+UNIT_W = 40000
+UNIT_L = 8000
+UNIT_FINGERS = 4
+UNIT_RESISTOR = (1000, 12000, 27)
 
 
 def split_length(total, segments=None):
@@ -32,41 +40,77 @@ def split_length(total, segments=None):
 
 
 class CascodeMirror(Primitive):
-    """One unit tile: a series stack of source segments under an optional cascode."""
+    """One unit tile: an optional rppd to VSS, the source (a series stack of segments, each drawn with
+    fingers) and an optional cascode.
+
+    The resistor is (w, l, bends) of the kit's PCell, l being one segment of
+    bends + 1. Its top is DEG, the source's drain SRC.
+    """
 
     ports = ("OUT", "VBN", "VCAS", "VSS")
 
-    def __init__(self, unit_w=10000, unit_l=20000, segments=None, cascode=True, cascode_w=10000, cascode_l=2000):
-        tech.check_size(unit_w, tech.MIN_LENGTH)
+    def __init__(self, unit_w=UNIT_W, unit_l=UNIT_L, segments=None, cascode=True, cascode_w=10000, cascode_l=2000,
+                 fingers=UNIT_FINGERS, resistor=UNIT_RESISTOR):
         self.unit_w, self.unit_l = unit_w, unit_l
         self.segments, self.segment_l = split_length(unit_l, segments)
+        tech.check_fingers(unit_w, self.segment_l, fingers)
+        self.fingers = fingers
         self.cascode = cascode
         self.cascode_w, self.cascode_l = cascode_w, cascode_l
         if cascode:
             tech.check_size(cascode_w, cascode_l)
+        if resistor is not None:
+            if len(resistor) != 3:
+                raise PrimitiveError("the resistor is (w, l, bends), not %r" % (resistor,))
+            tech.check_resistor(*resistor)
+            resistor = tuple(resistor)
+        self.resistor = resistor
 
     @property
     def cell_name(self):
         name = "cascode_mirror_w%d_l%d_s%d" % (self.unit_w, self.unit_l, self.segments)
+        if self.fingers > 1:
+            name += "_f%d" % self.fingers
+        if self.resistor:
+            name += "_r%d_%d_%d" % self.resistor
         if self.cascode:
             name += "_c%d_%d" % (self.cascode_w, self.cascode_l)
         return name
 
     @property
+    def source_variant(self):
+        """Template of a source segment, by which the layout rule check finds the unit tiles."""
+        return tech.variant_name("nmos", self.unit_w, self.segment_l, self.fingers)
+
+    @property
     def ports_used(self):
         return self.ports if self.cascode else ("OUT", "VBN", "VSS")
+
+    def bands(self):
+        return tile_bands(self.devices())
 
     def devices(self):
         top = "SRC" if self.cascode else "OUT"
         devices = []
         below = "VSS"
+        if self.resistor:
+            devices.append(resistor("R", *self.resistor, "DEG", "VSS"))
+            below = "DEG"
         for index in range(self.segments):
             above = top if index == self.segments - 1 else "N%d" % (index + 1)
-            devices.append(mos("S%d" % index, "nmos", self.unit_w, self.segment_l, above, "VBN", below))
+            devices.append(mos("S%d" % index, "nmos", self.unit_w, self.segment_l, above, "VBN", below,
+                               fingers=self.fingers))
             below = above
         if self.cascode:
             devices.append(mos("C", "nmos", self.cascode_w, self.cascode_l, "OUT", "VCAS", "SRC"))
         return devices
+
+
+def tile_bands(devices):
+    """A row of unit tiles as bands: their resistors, if they have any, in a band below the MOS."""
+    resistors = [device for device in devices if device.kind == "rppd"]
+    others = [device for device in devices if device.kind != "rppd"]
+    return ([engine.Band("nmos", resistors, "VSS")] if resistors else []) + [engine.Band("nmos", others, "VSS")]
 
 
 class SteeringPair(Primitive):

@@ -41,7 +41,7 @@ class Primitive:
         devices = self.devices()
         bands = []
         for kind, tie in (("nmos", "VSS"), ("pmos", "VDD")):
-            chosen = [device for device in devices if device.kind == kind]
+            chosen = [device for device in devices if device.kind in engine.BAND_KINDS[kind]]
             if chosen:
                 bands.append(engine.Band(kind, chosen, tie))
         return bands
@@ -73,11 +73,18 @@ class Primitive:
         return engine.draw(self.cell_name, self.bands(), list(self.ports_used), templates)
 
 
-def mos(name, kind, width, length, drain, gate, source, bulk=None):
+def mos(name, kind, width, length, drain, gate, source, bulk=None, fingers=1):
+    """A MOS of total width W, drawn as one device with that many fingers."""
     if bulk is None:
         bulk = "VSS" if kind == "nmos" else "VDD"
-    tech.check_size(width, length)
-    return Device(name, kind, width, length, drain, gate, source, bulk)
+    tech.check_fingers(width, length, fingers)
+    return Device(name, kind, width, length, drain, gate, source, bulk, fingers)
+
+
+def resistor(name, width, length, bends, plus, minus, bulk="VSS"):
+    """An rppd of bends + 1 segments, each length long; its gate field stays empty."""
+    tech.check_resistor(width, length, bends)
+    return Device(name, "rppd", width, length, plus, "", minus, bulk, bends)
 
 
 def renamed(devices, prefix, mapping):
@@ -90,4 +97,5 @@ def renamed(devices, prefix, mapping):
         return "%s_%s" % (prefix, name)
 
     return [Device("%s_%s" % (prefix, device.name), device.kind, device.w, device.l,
-                   net(device.d), net(device.g), net(device.s), net(device.b)) for device in devices]
+                   net(device.d), net(device.g) if device.g else "", net(device.s), net(device.b), device.count)
+            for device in devices]

@@ -4,7 +4,7 @@ from laygo2.object.physical import Text
 
 from .. import layout as engine
 from .. import tech
-from .analog import CascodeMirror
+from .analog import CascodeMirror, tile_bands
 from .base import Device, Primitive, PrimitiveError, mos, renamed
 
 REFERENCE_TILES = 4
@@ -32,7 +32,8 @@ class BiasTile(Primitive):
         self.tile = tile or CascodeMirror()
         if not self.tile.cascode:
             raise PrimitiveError("the reference tiles need their cascode")
-        self.unit_source = CascodeMirror(self.tile.unit_w, self.tile.unit_l, self.tile.segments, cascode=False)
+        self.unit_source = CascodeMirror(self.tile.unit_w, self.tile.unit_l, self.tile.segments, cascode=False,
+                                         fingers=self.tile.fingers, resistor=self.tile.resistor)
         self.vcas_diode = CascodeMirror(vcas_w, self.tile.unit_l, self.tile.segments, cascode=False)
         self.follower, self.follower_load = follower, follower_load
         self.shift, self.zero_gate, self.zero = shift, zero_gate, zero
@@ -78,10 +79,10 @@ class BiasTile(Primitive):
             devices = renamed(devices, prefix, {port: port for port in self.ports})
         capacitors = [device for device in devices
                       if device.kind == "nmos" and device.d == device.s == device.b == "VSS" != device.g]
-        circuit = [device for device in devices if device.kind == "nmos" and device not in capacitors]
+        circuit = [device for device in devices if device.kind != "pmos" and device not in capacitors]
         pmos = split_fingers([device for device in devices if device.kind == "pmos"])
         half = (len(capacitors) + 1) // 2
-        bands = [engine.Band("nmos", circuit, "VSS")]
+        bands = tile_bands(circuit)
         for chunk in (capacitors[:half], capacitors[half:]):
             if chunk:
                 bands.append(engine.Band("nmos", chunk, "VSS"))

@@ -1,6 +1,6 @@
 """One dual return-to-zero DAC cell: two subcells, two retiming latches and their drivers."""
 from .. import layout as engine
-from .analog import CascodeMirror, SteeringPair
+from .analog import UNIT_FINGERS, UNIT_L, UNIT_RESISTOR, UNIT_W, CascodeMirror, SteeringPair, tile_bands
 from .base import Primitive, PrimitiveError, renamed
 from .digital import ClockDelay, PhaseGenerator, RetimingLatch, SwitchDriver
 from .gates import Inverter
@@ -17,12 +17,13 @@ class RtzCell(Primitive):
 
     ports = ("D", "CLK", "VBN", "VCAS", "VSWH", "OUTA", "OUTB", "DUMP", "VDD", "VSS")
 
-    def __init__(self, weight=1, unit_w=10000, unit_l=20000, segments=None, cascode=True,
-                 cascode_w=10000, cascode_l=2000, unit_switch_w=1000, delay_l=2000, name=None):
+    def __init__(self, weight=1, unit_w=UNIT_W, unit_l=UNIT_L, segments=None, cascode=True,
+                 cascode_w=10000, cascode_l=2000, unit_switch_w=1000, delay_l=2000, name=None, fingers=UNIT_FINGERS,
+                 resistor=UNIT_RESISTOR):
         if not isinstance(weight, int) or weight < 1:
             raise PrimitiveError("weight must be a whole number of 1 or more")
         self.weight = weight
-        self.tile = CascodeMirror(unit_w, unit_l, segments, cascode, cascode_w, cascode_l)
+        self.tile = CascodeMirror(unit_w, unit_l, segments, cascode, cascode_w, cascode_l, fingers, resistor)
         self.steering = SteeringPair(weight, unit_switch_w)
         self.latch = RetimingLatch()
         self.delay = ClockDelay(delay_l=delay_l)
@@ -72,7 +73,7 @@ class RtzCell(Primitive):
             devices = []
             for prefix, part, mapping in tiles[start:start + 2]:
                 devices += renamed(part.devices(), prefix, mapping)
-            bands.append(engine.Band("nmos", devices, "VSS"))
+            bands += tile_bands(devices)
         switches = []
         logic = []
         for prefix, part, mapping in self.parts():

@@ -64,13 +64,20 @@ ROUTING_GRIDS = {
     "m2m3": {"vertical": "Metal2", "horizontal": "Metal3", "via": "tl_via2"},
     "m3m4": {"vertical": "Metal4", "horizontal": "Metal3", "via": "tl_via3"},
 }
-PINS = {"nmos": ("S", "D", "G"), "pmos": ("S", "D", "G"), "ptap1": ("B",), "ntap1": ("B",)}
+PINS = {"nmos": ("S", "D", "G"), "pmos": ("S", "D", "G"), "rppd": ("PLUS", "MINUS"), "ptap1": ("B",),
+        "ntap1": ("B",)}
 
 # device limits of the kit's models and PCells
 MIN_LENGTH = 130
 MIN_FINGER_WIDTH = 300
 MAX_SIZE = 10000
 SIZE_GRID = 10
+MAX_FINGERS = 64
+
+# rppd limits of the kit's PCell; bends must be odd here, so both contacts land on the bottom
+RPPD_MIN_SIZE = 500
+RPPD_MAX_SIZE = 1000000
+RPPD_MAX_BENDS = 100
 
 
 class TechError(Exception):
@@ -91,8 +98,14 @@ def klayout_path():
     return os.path.join(pdk_root(), KIT, "libs.tech", "klayout")
 
 
-def variant_name(kind, width, length):
-    return "%s_w%d_l%d" % (kind, width, length)
+def variant_name(kind, width, length, count=None):
+    """Template name; count is a MOS's finger count (1 is left out) or a resistor's bends."""
+    name = "%s_w%d_l%d" % (kind, width, length)
+    if kind == "rppd":
+        return name + "_b%d" % count
+    if count not in (None, 1):
+        name += "_ng%d" % count
+    return name
 
 
 def check_size(width, length):
@@ -104,17 +117,39 @@ def check_size(width, length):
             raise TechError("%s = %g um is not on the 10 nm grid" % (label, value / 1000))
 
 
+def check_fingers(width, length, fingers):
+    """Refuse a MOS whose fingers fall outside the kit's sizes."""
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or not 1 <= fingers <= MAX_FINGERS:
+        raise TechError("finger count must be a whole number from 1 to %d, not %r" % (MAX_FINGERS, fingers))
+    if width % (fingers * SIZE_GRID):
+        raise TechError("W = %g um does not split into %d fingers on the 10 nm grid" % (width / 1000, fingers))
+    check_size(width // fingers, length)
+
+
+def check_resistor(width, length, bends):
+    """Refuse an rppd that the kit's PCell does not draw, or whose contacts are not both at the bottom."""
+    for label, value in (("W", width), ("L", length)):
+        if value < RPPD_MIN_SIZE or value > RPPD_MAX_SIZE:
+            raise TechError("rppd %s = %g um is outside %g to %g um" % (
+                label, value / 1000, RPPD_MIN_SIZE / 1000, RPPD_MAX_SIZE / 1000))
+        if value % SIZE_GRID:
+            raise TechError("rppd %s = %g um is not on the 10 nm grid" % (label, value / 1000))
+    if isinstance(bends, bool) or not isinstance(bends, int) or not 1 <= bends <= RPPD_MAX_BENDS or bends % 2 == 0:
+        raise TechError("rppd bends must be odd, from 1 to %d, not %r" % (RPPD_MAX_BENDS, bends))
+
+
 def limits():
     """The size limits as the template generator takes them."""
-    return "%d,%d,%d,%d" % (MIN_FINGER_WIDTH, MIN_LENGTH, MAX_SIZE, SIZE_GRID)
+    return "%d,%d,%d,%d,%d,%d,%d,%d" % (MIN_FINGER_WIDTH, MIN_LENGTH, MAX_SIZE, SIZE_GRID, MAX_FINGERS,
+                                        RPPD_MIN_SIZE, RPPD_MAX_SIZE, RPPD_MAX_BENDS)
 
 
 def generate_templates(variants, out_dir):
     """Draws each (kind, w, l) variant in klayout -zz and returns the templates read back."""
     os.makedirs(out_dir, exist_ok=True)
     with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False, dir=out_dir) as stream:
-        for kind, width, length in sorted(set(variants)):
-            stream.write("%s %d %d\n" % (kind, width, length))
+        for variant in sorted(set(variants)):
+            stream.write(" ".join(str(field) for field in variant) + "\n")
         listing = stream.name
     # The kit's PCell library writes preprocessed modules under a fixed name in
     # the temp folder, so runs side by side clash unless each has its own.
@@ -174,5 +209,13 @@ def load_templates(path):
         pins = entry["pins"]
         if not isinstance(pins, dict) or any(pin not in pins for pin in needed):
             raise TechError("template %s in %s needs the pins %s" % (name, path, " ".join(needed)))
+        for pin, boxes in pins.items():
+            if not isinstance(boxes, list) or not boxes or not all(_is_box(item) for item in boxes):
+                raise TechError("pin %s of template %s in %s is not a list of boxes" % (pin, name, path))
     return data["devices"]
 
+
+
+def _is_box(value):
+    return (isinstance(value, list) and len(value) == 2
+            and all(isinstance(corner, list) and len(corner) == 2 for corner in value))

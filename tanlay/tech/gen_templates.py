@@ -1,8 +1,9 @@
 # Device templates for tanlay, drawn from the kit's SG13_dev PCells.
 # Run in klayout -zz with KLAYOUT_PATH at the kit's KLayout folder:
 #   klayout -zz -r tanlay/tech/gen_templates.py -rd variants=VARIANTS.txt -rd out=DIR \
-#       -rd limits=MIN_WIDTH,MIN_LENGTH,MAX_SIZE,SIZE_GRID
+#       -rd limits=MIN_WIDTH,MIN_LENGTH,MAX_SIZE,SIZE_GRID,MAX_FINGERS,RPPD_MIN,RPPD_MAX,RPPD_MAX_BENDS
 # The limits come from tanlay.tech, in nm, because this script cannot import it.
+# A variant line is KIND W L [COUNT]: COUNT is a MOS's fingers (default 1) or an rppd's bends.
 import os
 import sys
 
@@ -16,15 +17,38 @@ def fail(message):
     sys.exit(1)
 
 
+KINDS = ("nmos", "pmos", "rppd", "ptap1", "ntap1")
+
+
 def read_limits(text):
-    """Least width, least length, largest size and size grid, nm, from -rd limits."""
+    """MOS and rppd size limits, nm, from -rd limits."""
     try:
         values = [int(value) for value in (text or "").split(",")]
     except ValueError:
         fail("garbled limits %r" % text)
-    if len(values) != 4 or min(values) <= 0:
-        fail("limits must be four positive whole numbers, not %r" % text)
+    if len(values) != 8 or min(values) <= 0:
+        fail("limits must be eight positive whole numbers, not %r" % text)
     return values
+
+
+def size_error(kind, width, length, count, limits):
+    """Why the PCell would not draw this variant as tanlay places it, or None."""
+    min_width, min_length, max_size, size_grid, max_fingers, rppd_min, rppd_max, rppd_bends = limits
+    if kind in ("nmos", "pmos"):
+        if not 1 <= count <= max_fingers or width % (count * size_grid):
+            return "%d fingers of W = %d nm are not whole fingers on a %d nm grid" % (count, width, size_grid)
+        for label, value, low in (("W", width // count, min_width), ("L", length, min_length)):
+            if value < low or value > max_size or value % size_grid:
+                return "%s = %d nm is outside the kit's %d to %d nm on a %d nm grid" % (
+                    label, value, low, max_size, size_grid)
+    if kind == "rppd":
+        for label, value in (("W", width), ("L", length)):
+            if value < rppd_min or value > rppd_max or value % size_grid:
+                return "rppd %s = %d nm is outside the kit's %d to %d nm on a %d nm grid" % (
+                    label, value, rppd_min, rppd_max, size_grid)
+        if not 1 <= count <= rppd_bends or count % 2 == 0:
+            return "rppd bends must be odd, from 1 to %d, not %d" % (rppd_bends, count)
+    return None
 
 
 def read_variants(path, limits):
@@ -37,28 +61,31 @@ def read_variants(path, limits):
             if not line:
                 continue
             fields = line.split()
-            if len(fields) != 3 or fields[0] not in ("nmos", "pmos", "ptap1", "ntap1"):
-                fail("%s:%d: expected 'KIND W_NM L_NM', got %r" % (path, number, line))
+            if len(fields) not in (3, 4) or fields[0] not in KINDS:
+                fail("%s:%d: expected 'KIND W_NM L_NM [COUNT]', got %r" % (path, number, line))
             try:
                 width, length = int(fields[1]), int(fields[2])
+                count = int(fields[3]) if len(fields) == 4 else 1
             except ValueError:
                 fail("%s:%d: sizes must be whole nanometres, got %r" % (path, number, line))
             if width <= 0 or length <= 0:
                 fail("%s:%d: sizes must be positive" % (path, number))
-            if fields[0] in ("nmos", "pmos"):
-                min_width, min_length, max_size, size_grid = limits
-                for label, value, low in (("W", width, min_width), ("L", length, min_length)):
-                    if value < low or value > max_size or value % size_grid:
-                        fail("%s:%d: %s = %d nm is outside the kit's %d to %d nm on a %d nm grid"
-                             % (path, number, label, value, low, max_size, size_grid))
-            variants.append((fields[0], width, length))
+            if fields[0] == "rppd" and len(fields) != 4:
+                fail("%s:%d: an rppd needs its bends" % (path, number))
+            error = size_error(fields[0], width, length, count, limits)
+            if error:
+                fail("%s:%d: %s" % (path, number, error))
+            variants.append((fields[0], width, length, count))
     if not variants:
         fail("%s holds no variants" % path)
     return variants
 
 
-def variant_name(kind, width, length):
-    return "%s_w%d_l%d" % (kind, width, length)
+def variant_name(kind, width, length, count):
+    name = "%s_w%d_l%d" % (kind, width, length)
+    if kind == "rppd":
+        return name + "_b%d" % count
+    return name + ("_ng%d" % count if count != 1 else "")
 
 
 def layer_boxes(layout, cell, layer, datatype):
@@ -87,53 +114,69 @@ def main():
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
     entries = []
-    for kind, width, length in variants:
-        name = variant_name(kind, width, length)
+    for kind, width, length, count in variants:
+        name = variant_name(kind, width, length, count)
         if layout.cell(name) is not None:
             continue
         params = {"w": "%gu" % (width / 1000.0), "l": "%gu" % (length / 1000.0)}
         if kind in ("nmos", "pmos"):
-            params["ng"] = 1
+            params["ng"] = count
+        if kind == "rppd":
+            params["b"] = count
         pcell = layout.create_cell(kind, "SG13_dev", params)
         if pcell is None:
             fail("the kit has no SG13_dev PCell %r (is KLAYOUT_PATH set?)" % kind)
         static = layout.cell(layout.convert_cell_to_static(pcell.cell_index()))
         static.name = name
 
-        # pins from the drawn shapes
+        # pins from the drawn shapes, left to right
         metal = sorted(layer_boxes(layout, static, 8, 0), key=lambda box: (box.left, box.bottom))
-        active = layer_boxes(layout, static, 1, 0)
-        if not metal or not active:
-            fail("%s: the PCell drew no Metal1 or Activ" % name)
-        body = max(active, key=lambda box: box.area())
-        pins = {}
-        if kind in ("nmos", "pmos"):
-            strips = metal
-            if len(strips) != 2:
-                fail("%s: expected two Metal1 strips, found %d" % (name, len(strips)))
-            poly = [box for box in layer_boxes(layout, static, 5, 0) if box.width() == length]
-            if len(poly) != 1:
-                fail("%s: expected one gate of length %d nm" % (name, length))
-            pins["S"] = strips[0]
-            pins["D"] = strips[1]
-            pins["G"] = poly[0]
+        poly = sorted(layer_boxes(layout, static, 5, 0), key=lambda box: (box.left, box.bottom))
+        if kind == "rppd":
+            # the body: poly heads and the PolyRes path
+            shapes = poly + layer_boxes(layout, static, 128, 0)
+            if len(metal) != 2 or not shapes:
+                fail("%s: expected two Metal1 contacts and a poly body" % name)
+            if max(box.top for box in metal) > min(box.bottom for box in shapes) + length // 2:
+                fail("%s: the contacts are not both at the bottom" % name)
+            body = shapes[0]
+            for shape in shapes[1:]:
+                body = body + shape
+            pins = {"PLUS": [metal[0]], "MINUS": [metal[1]]}
         else:
-            pins["B"] = max(metal, key=lambda box: box.area())
-        entries.append((name, kind, width, length, static.bbox(), body, pins))
+            active = layer_boxes(layout, static, 1, 0)
+            if not metal or not active:
+                fail("%s: the PCell drew no Metal1 or Activ" % name)
+            body = max(active, key=lambda box: box.area())
+            pins = {}
+            if kind in ("nmos", "pmos"):
+                if len(metal) != count + 1:
+                    fail("%s: expected %d Metal1 strips, found %d" % (name, count + 1, len(metal)))
+                gates = [box for box in poly if box.width() == length]
+                if len(gates) != count:
+                    fail("%s: expected %d gates of length %d nm" % (name, count, length))
+                pins["S"] = metal[0::2]
+                pins["D"] = metal[1::2]
+                pins["G"] = gates
+            else:
+                pins["B"] = [max(metal, key=lambda box: box.area())]
+        entries.append((name, kind, width, length, count, static.bbox(), body, pins))
 
     # device library and templates
     layout.write(os.path.join(out, "devices.gds"))
     lines = [GENERATED, "devices:"]
-    for name, kind, width, length, bbox, body, pins in entries:
+    for name, kind, width, length, count, bbox, body, pins in entries:
         lines.append("  %s:" % name)
         lines.append("    kind: %s" % kind)
         lines.append("    w: %d" % width)
         lines.append("    l: %d" % length)
+        if kind != "ptap1" and kind != "ntap1":
+            lines.append("    %s: %d" % ("b" if kind == "rppd" else "ng", count))
         lines.append("    bbox: %s" % as_list(bbox))
         lines.append("    active: %s" % as_list(body))
         lines.append("    pins:")
-        for pin, box in pins.items():
-            lines.append("      %s: %s" % (pin, as_list(box)))
+        for pin, boxes in pins.items():
+            lines.append("      %s: %s" % (pin, [as_list(box) for box in boxes]))
     with open(os.path.join(out, "templates.yaml"), "w") as stream:
         stream.write("\n".join(lines) + "\n")
 
