@@ -33,15 +33,15 @@ BSHD shd 0 V = v(vswh)
 XSH shd shg 0 0 sg13_lv_nmos w=6u l=1u ng=1 m=2
 
 * the array's 144 unit tiles, drains at the output common mode
-XAS0 an1 vbn 0 0 sg13_lv_nmos w=10u l=10u ng=1 m=144
-XAS1 asrc vbn an1 0 sg13_lv_nmos w=10u l=10u ng=1 m=144
-XAC adrain vcas asrc 0 sg13_lv_nmos w=10u l=2u ng=1 m=144
+XAR adeg 0 0 rppd w=1u l=4.79u b=29 m=144
+XAS0 asrc vbn adeg 0 sg13_lv_nmos w=80u l=4u ng=8 m=144
+XAC adrain vcas asrc 0 sg13_lv_nmos w=10u l=4u ng=1 m=144
 VAD adrain 0 0.6
 
 * one unit tile, measured
-XUS0 un1 vbn 0 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
-XUS1 usrc vbn un1 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
-XUC udrain vcas usrc 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
+XUR udeg 0 0 rppd w=1u l=4.79u b=29 m=1
+XUS0 usrc vbn udeg 0 sg13_lv_nmos w=80u l=4u ng=8 m=1
+XUC udrain vcas usrc 0 sg13_lv_nmos w=10u l=4u ng=1 m=1
 VUD udrain 0 0.6
 
 * The unit current through a one-period RC filter, 1 V per uA. After
@@ -52,9 +52,9 @@ RUAVG uavg 0 1meg
 CUAVG uavg 0 {2*half/1meg}
 
 * rtz_c stack at OUTA = 0.5 V with its switch gate on VSWH
-XKS0 kn1 vbn 0 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
-XKS1 ksrc vbn kn1 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
-XKC ktail vcas ksrc 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
+XKR kdeg 0 0 rppd w=1u l=4.79u b=29 m=1
+XKS0 ksrc vbn kdeg 0 sg13_lv_nmos w=80u l=4u ng=8 m=1
+XKC ktail vcas ksrc 0 sg13_lv_nmos w=10u l=4u ng=1 m=1
 XKW kout vswh ktail 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 VKO kout 0 0.5
 
@@ -98,7 +98,7 @@ let peaking_db = db(gain_max / gain_low)
 print peaking_db
 
 * power-up with the drivers idle, then the drivers clocked, then a 5% step of IREF
-save all @n.xks1.nsg13_lv_nmos[vdss] @n.xkc.nsg13_lv_nmos[vdss]
+save all @n.xks0.nsg13_lv_nmos[vdss] @n.xkc.nsg13_lv_nmos[vdss]
 tran 1n 32u 0 50n
 let unit = -1e6 * i(vud)
 let unit_error = abs(unit / $unit_op - 1)
@@ -124,7 +124,7 @@ let droop_mv = 1000 * (vswh_unloaded - vswh_min)
 let ripple_mv = 1000 * (vswh_max - vswh_min)
 let load_ua = 1e6 * load_mean
 let idd_loaded_ua = -1e6 * idd_mean
-let source_margin = v(ksrc) - v(kn1) - @n.xks1.nsg13_lv_nmos[vdss]
+let source_margin = v(ksrc) - v(kdeg) - @n.xks0.nsg13_lv_nmos[vdss]
 let cascode_margin = v(ktail) - v(ksrc) - @n.xkc.nsg13_lv_nmos[vdss]
 meas tran source_margin_min min source_margin from=$&from to=$&to
 meas tran cascode_margin_min min cascode_margin from=$&from to=$&to

@@ -48,32 +48,32 @@ XB d clk vbn vcas vswh outab outb dump vdd 0 rtz_b
 * voltages onto them, so the model's saturation voltage (vdss) can be read by
 * name. They draw their current from the copies, not from the cell.
 BCRS1D crs1d 0 V = v(xc.xt10.src)
-BCRS1S crs1s 0 V = v(xc.xt10.n1)
+BCRS1S crs1s 0 V = v(xc.xt10.deg)
 BCRC1D crc1d 0 V = v(xc.tail1)
 BCRW1G crw1g 0 V = v(xc.sa1)
-XCRS1 crs1d vbn crs1s 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
-XCRC1 crc1d vcas crs1d 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
+XCRS1 crs1d vbn crs1s 0 sg13_lv_nmos w=80u l=4u ng=8 m=1
+XCRC1 crc1d vcas crs1d 0 sg13_lv_nmos w=10u l=4u ng=1 m=1
 XCRW1 out crw1g crc1d 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 BCRS2D crs2d 0 V = v(xc.xt20.src)
-BCRS2S crs2s 0 V = v(xc.xt20.n1)
+BCRS2S crs2s 0 V = v(xc.xt20.deg)
 BCRC2D crc2d 0 V = v(xc.tail2)
 BCRW2G crw2g 0 V = v(xc.sa2)
-XCRS2 crs2d vbn crs2s 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
-XCRC2 crc2d vcas crs2d 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
+XCRS2 crs2d vbn crs2s 0 sg13_lv_nmos w=80u l=4u ng=8 m=1
+XCRC2 crc2d vcas crs2d 0 sg13_lv_nmos w=10u l=4u ng=1 m=1
 XCRW2 out crw2g crc2d 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 BBRS1D brs1d 0 V = v(xb.xt10.src)
-BBRS1S brs1s 0 V = v(xb.xt10.n1)
+BBRS1S brs1s 0 V = v(xb.xt10.deg)
 BBRC1D brc1d 0 V = v(xb.tail1)
 BBRW1G brw1g 0 V = v(xb.sa1)
-XBRS1 brs1d vbn brs1s 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
-XBRC1 brc1d vcas brs1d 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
+XBRS1 brs1d vbn brs1s 0 sg13_lv_nmos w=80u l=4u ng=8 m=1
+XBRC1 brc1d vcas brs1d 0 sg13_lv_nmos w=10u l=4u ng=1 m=1
 XBRW1 out brw1g brc1d 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 BBRS2D brs2d 0 V = v(xb.xt20.src)
-BBRS2S brs2s 0 V = v(xb.xt20.n1)
+BBRS2S brs2s 0 V = v(xb.xt20.deg)
 BBRC2D brc2d 0 V = v(xb.tail2)
 BBRW2G brw2g 0 V = v(xb.sa2)
-XBRS2 brs2d vbn brs2s 0 sg13_lv_nmos w=10u l=10u ng=1 m=1
-XBRC2 brc2d vcas brs2d 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
+XBRS2 brs2d vbn brs2s 0 sg13_lv_nmos w=80u l=4u ng=8 m=1
+XBRC2 brc2d vcas brs2d 0 sg13_lv_nmos w=10u l=4u ng=1 m=1
 XBRW2 out brw2g brc2d 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 
 .control

@@ -6,6 +6,7 @@ Unit tile output noise at 1.5 uA, tt, 27 C
 * write_netlists.py also puts the kit's .spiceinit, with one thread, in build/benches.
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
 .include ../build/benches/unit_tile.spice
 .temp 27
 
@@ -45,7 +46,7 @@ alter VBN dc=$vbn_unit
 op
 let unit_current = -i(vdrain)
 let gm_bottom = @n.xu.x1.xms0.nsg13_lv_nmos[gm]
-let vds_bottom = v(xu.x1.n1)
+let vds_bottom = v(xu.x1.deg)
 let gm_id_bottom = gm_bottom / unit_current
 let gm_id_stack = $gm_stack / unit_current
 let vbn_reference = v(vbr)

@@ -19,11 +19,14 @@ Sizes
    * - Device
      - Size (W x L, µm)
      - Note
+   * - Unit resistor
+     - rppd, 1 wide, 30 segments of 4.79 (29 bends)
+     - 46.4 kΩ at res_typ, from VSS to the source's source (DEG)
    * - Unit source
-     - two series segments of 10 x 10
-     - one stack per unit tile, gate VBN
+     - 80 x 4, one device of eight 10 µm fingers
+     - one per unit tile, gate VBN, gm/Id about 29.6
    * - Cascode
-     - 10 x 2
+     - 10 x 4
      - one per unit tile, gate VCAS
    * - Switches, ``rtz_c``
      - 1 x 0.13
@@ -38,8 +41,8 @@ Sizes
      - NMOS 0.5, PMOS 1 (``rtz_c``); NMOS 1, PMOS 2 (``rtz_b``), L 0.13
      - inverters that run from VSWH
 
-The cell expects three bias voltages from the bias tile, which is not built
-yet. The benches make them the way the bias tile will have to:
+The cell expects three bias voltages from the bias tile. The cell benches
+make them the way the bias tile does, from ``benches/bias_standin.sp``:
 
 .. list-table::
    :header-rows: 1
@@ -50,11 +53,11 @@ yet. The benches make them the way the bias tile will have to:
    * - VBN
      - the gate voltage at which four unit tiles with their drains at 0.6 V
        sink 4 Iu (6 µA), found by a DC search
-     - 0.293 V
+     - 0.212 V
    * - VCAS
-     - Iu into a diode-connected source stack of 2.2 µm width, 4.5 times
-       the unit's current density, decoupled by 50 pF
-     - 0.48 V
+     - Iu into the bias tile's replica, a 2.15 x 10 µm diode on a copy of
+       the unit resistor, decoupled by 50 pF
+     - 0.475 V
    * - VSWH
      - a 1.0 V source
      - 1.0 V
@@ -66,40 +69,32 @@ which showed up as a slow drift in the held currents of the first bench runs.
 Why these sizes
 ---------------
 
-We started from a source of three 3.4 x 10 µm segments at gm/Id of about 7,
-which matches well. Its saturation voltage is the problem. The
-model's VDSAT of such a stack is about 0.29 V at ss, and the cascode needs at
-least 0.1 V more for itself, so at OUTA = 0.5 V the two cannot both keep
-50 mV in hand at ss. We scanned the source width, the number of segments, the
-cascode size, VSWH and the density of the VCAS diode in schematic runs at all
-five corners. A wider source (10 µm) runs at gm/Id of about 13 and needs only
-about 0.2 V, and a 10 x 2 µm cascode in weak inversion needs little more than
-0.1 V. With VCAS from a diode at 4.5 times the unit's current density, both
-keep more than 50 mV at every corner.
+The unit is sized for noise per microampere. Device noise counts in the SNR
+row, and the supply row caps the current, so the unit is degenerated: a
+resistor's noise current is 4kT/R, which at the 70 mV that the headroom
+leaves is lower than any transistor's at the same current, and the source's
+own noise is divided by (1 + (gm + gmb) R)², about 11. The noise budget notes
+give the study, its trade map and the noise figures.
 
-All three devices can't be saturated at 0.5 V. The switch also needs at least
-0.1 V of VDSAT in weak inversion, and 0.2 V (source) + 0.15 V (cascode) +
-0.15 V (switch) with margins is already more than the 0.5 V there is. Getting
-there would take a source at gm/Id of about 20, which needs some four times
-the gate area for the same matching. The switch is therefore in triode at
-0.5 V, where we budget 0.05 V of drop across it, and saturates towards
-0.7 V. Its
-row (``cell_switch_margin``) is printed as unmet.
+The headroom sets the rest. At OUTA = 0.5 V and ss, the C switch leaves the
+cascode drain at 0.418 V, both devices need about 0.12 V of VDSAT even in weak
+inversion, and each keeps 50 mV, so about 0.07 V is left for the resistor. A
+short, wide source (80 x 4 µm) runs at gm/Id of about 30 and keeps the
+degeneration working into the clock band, where a longer one loses it to its
+own gate capacitance and folds more noise into the band. VCAS comes from a
+replica of the stack in the bias tile, so it follows the resistor's corner as
+well as the process, and the source margin stays within 2 mV of 54 mV over
+the five process and three resistor corners.
 
-The price of the wider source is matching. With gm/Id = 13 and 200 µm² of
-gate, the kit's coefficients give per unit tile
+All three devices can't be saturated at 0.5 V. The switch is in triode at
+0.5 V and saturates towards 0.7 V, and its row (``cell_switch_margin``) is
+printed as unmet.
 
-* threshold term: 3.9 mV·µm x 13 / 14.1 µm = 0.36%
-* current-factor term: 0.5%·µm / 14.1 µm = 0.035%
-* width term: 4 nm / 10 µm / √2 = 0.028%
-
-or 0.36% in all. The four-tile reference adds half of that in quadrature to
-each unit's absolute current, which gives 0.40% against the 0.5% limit of
-``unit_mismatch``. That is above the 0.35% that we aim for, because a sigma
-estimated from 40 samples scatters by about 11%. If the
-Monte Carlo runs of the array read too close to the limit, the next step is
-two parallel stacks per unit (W/L of 1, 400 µm²), which a first schematic scan
-showed to need a VCAS diode of about 7 times the unit's density.
+Matching comes out better than with the old series stack. The study's Monte
+Carlo of 200 units with the kit's MOS and resistor mismatch reads σ = 0.196
+to 0.217% of one unit (0.206 to 0.228% by the Pelgrom coefficients by hand),
+against the 0.36% estimated for the old 10 x 20 µm stack, and under the 0.25% aim. The
+reference and the replica are not in that figure.
 
 Bench readings
 --------------

@@ -1,15 +1,17 @@
 Design review
 =============
 
-This table keeps the ten findings of *Design review of the plan*. The plan
-was fixed for all of them before any design work started, and no requirement
-was eased on the way. The status column says which findings a test or run
-covers today and which are still open.
+This table keeps the ten findings of *Design review of the plan*, and the
+section after it the four findings on the plan's Revision 2. The plan was
+fixed for each finding before the work that it concerns started, and no
+requirement was eased on the way. The status column says which findings a
+test or run covers today and which are still open.
 
-Today the dual return-to-zero cells ``rtz_c`` and ``rtz_b`` and the array
-``dacarray`` are drawn and signed off in DRC, LVS and extraction by
-``signoff``, and the cells have benches of their own. Everything that needs
-the specification's array benches or the digital stream is still open.
+Today the dual return-to-zero cells ``rtz_c`` and ``rtz_b``, the bias tile
+and the array ``dacarray`` are drawn with the degenerated unit and signed off
+in DRC, LVS and extraction by ``signoff``, the cells have benches of their
+own, and the digital side writes its element stream. Everything that needs
+the specification's array benches is still open.
 
 .. list-table::
    :header-rows: 1
@@ -170,6 +172,80 @@ the specification's array benches or the digital stream is still open.
        the latches in a slow transient from states set by ``.ic``. Its post
        script voids a run when a latch does not hold its 1 or a current has
        not settled (``tests/test_cell_dc.py``). The array benches are open.
+
+Findings on Revision 2
+----------------------
+
+Revision 2 of the plan (noise, supply current and the cost of the extracted
+array) was reviewed once more, and four findings came back. The plan was fixed
+for each, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 22 6 22 20 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 11
+     - A subcell is on an output for half of every period, so noise near the
+       odd harmonics of 6.144 MHz folds into the band with weight 2/(πk)².
+       The plan's degenerated probe was not white there, so an in-band
+       ``.noise`` alone would have read up to 1.9 dB high.
+     - high
+     - The units' noise is simulated in band and at the odd harmonics up to
+       the ninth with the capacitances kept, and weighted 1/4 near DC and
+       2/(πk)² at harmonic k. The unit is sized against the folded figure,
+       and one independent run checks the weights.
+     - ``unit_fold`` at every corner, ``benches/unit_fold_check.py`` once,
+       and the noise pair of ``array_mc``
+     - Covered for the units. ``unit_fold`` reads 99.96 to 99.99 dB on the
+       extracted cells against our 103 dB aim (a stretch row, unmet and
+       listed), and the drawn unit folds only 0.2 dB because its short
+       source keeps the degeneration working up to 30 MHz. The tone-transfer
+       check agrees with the weights within 0.010 dB. The noise pair of
+       ``array_mc`` is open with that bench.
+   * - 12
+     - ``array_dc`` was to draw the drivers' VSWH current as ``array_tran``
+       measures it, but ``signoff`` runs every bench on its own, in no fixed
+       order, so ``array_dc`` would have failed on every clean run and the
+       cascode fault could not be shown as caught.
+     - high
+     - No bench reads another bench's output. ``array_dc`` works out the VSWH
+       load from the extracted capacitances itself, and the result is
+       compared once with ``array_tran``'s measured current at tt.
+     - ``array_dc`` at every corner, the cascode fault, the one-time
+       comparison
+     - Open with ``array_dc`` (issue "array_mc and array_dc on the extracted
+       array"). The new benches of this revision (``unit_fold``,
+       ``vss_mesh``) read only ``$SIGNOFF_NETLIST`` and their own runs.
+   * - 13
+     - The logic's supply budget was set against a current measured at
+       1.08 V, but switching charge grows with the supply, so the same logic
+       would draw about 93 µA at 1.32 V and the total would miss 300 µA.
+     - high
+     - The logic's budget is set at 1.32 V and the worst corner (50 µA), and
+       the bias branches are budgeted from their measured 21 µA plus IREF.
+     - ``array_tran``'s ``supply_ua`` at every corner and both supplies
+     - Open with ``array_tran`` (issue "array_tran and the logic's share of
+       the supply").
+   * - 14
+     - The CI table divided every minute by two cores, though the build and
+       unit tests run on one, gave the faults no time, and took the trimmed
+       sample's time from the old unit without the noise pair.
+     - medium
+     - The table counts the serial steps and every fault, the source is one
+       device with fingers, and one sample of the new unit is timed with the
+       noise pair before the unit's device count is fixed.
+     - The per-sample time recorded with the unit, and CI's printed wall
+       time
+     - Partly covered. CI prints its wall time. One trimmed sample of the
+       new unit was timed (see the array notes), and it is far over its 8 s.
+       Magic extracts each finger of the source as a device of its own, so
+       drawing the source as one device does not lower the instance count.
 
 Cases from a second review
 --------------------------

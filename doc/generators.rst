@@ -20,10 +20,23 @@ templates. The committed ``tanlay/tech/templates.yaml`` and ``grids.yaml``
 cover the two default cells, and ``signoff run`` compares them with the ones
 that ``make templates`` rebuilds.
 
-Sizes the kit's models do not cover are refused before anything is drawn: W or
-L over 10 µm, W under 0.3 µm (the PCells draw no contacts on narrower
-fingers), L under 0.13 µm, or anything off the 10 nm grid. A longer unit source
-is split into equal series segments of 10 µm or less.
+A MOS can be drawn as one device with fingers (``ng`` of the PCell), and its
+template then lists every source, drain and gate strip, each of which the
+engine routes like a single device's. The rppd resistor comes from the same
+PCell library, with an odd number of bends so that both contacts land at the
+bottom, and its template lists the two contacts (PLUS and MINUS) and takes
+the poly body as its outline. The netlist writes it as the kit's ``rppd``
+with the PCell's w, l (one segment) and b, which is also what Magic extracts.
+
+Sizes the kit's models and PCells do not cover are refused before anything is
+drawn: a finger or a length over 10 µm, a finger under 0.3 µm (the PCells draw
+no contacts on narrower fingers), L under 0.13 µm, an rppd narrower or shorter
+than 0.5 µm or with more than 100 bends, or anything off the 10 nm grid. A
+longer unit source is split into equal series segments of 10 µm or less.
+
+Note that Magic extracts each finger of a MOS as a device of its own, so a
+source of eight fingers is eight instances in the extracted netlist, whatever
+the drawing.
 
 Rows and channels
 -----------------
@@ -31,7 +44,10 @@ Rows and channels
 A cell is a stack of bands, and each band is a row of devices of one type.
 Every row begins and ends with a well tie, and further ties are inserted so
 that no active area is more than 15 µm from one, which keeps LU.a and LU.b at
-20 µm with room to spare. PMOS rows share one NWell.
+20 µm with room to spare. A resistor has no active area and asks for no tie
+of its own. PMOS rows share one NWell. Unit tiles put their resistors in a
+band of their own below the MOS band, so a tile is about as wide as its
+source and cascode.
 
 Each band has a channel below it for sources and drains and a channel above it
 for gates. Every terminal rises on a Metal2 stub to its net's Metal3 track in

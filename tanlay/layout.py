@@ -33,11 +33,11 @@ EXTENSION = tech.grids()["routing"]["m2m3"]["extension"]
 MIN_WIRE = tech.METAL_AREA // tech.METAL_WIDTH + 1
 
 # gaps between the actives of neighbouring items in a row, by their kinds
-# (rppd: its pSD, SalBlock and EXTBlock reach 0.2 um past the body)
+# (rppd: its pSD, SalBlock and EXTBlock reach 0.2 um past the body, and two SalBlocks need 0.42 um (Sal.b))
 ACTIVE_GAP = {
     ("nmos", "nmos"): 420,
     ("pmos", "pmos"): 360,
-    ("rppd", "rppd"): 600,
+    ("rppd", "rppd"): 1000,
     ("nmos", "rppd"): 600,
     ("rppd", "nmos"): 600,
 }

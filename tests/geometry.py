@@ -7,12 +7,14 @@ from tanlay import cli
 
 # the commands of the Makefile
 CELLS = {
-    "rtz_c": ["cell", "rtz", "--weight", "1", "--unit-w", "10", "--unit-l", "20", "--cascode", "--name", "rtz_c"],
-    "rtz_b": ["cell", "rtz", "--weight", "4", "--unit-w", "10", "--unit-l", "20", "--cascode", "--name", "rtz_b"],
+    "rtz_c": ["cell", "rtz", "--weight", "1", "--unit-w", "80", "--unit-l", "4", "--fingers", "8",
+              "--resistor", "1,4.79,29", "--cascode", "--name", "rtz_c"],
+    "rtz_b": ["cell", "rtz", "--weight", "4", "--unit-w", "80", "--unit-l", "4", "--fingers", "8",
+              "--resistor", "1,4.79,29", "--cascode", "--name", "rtz_b"],
     "dacarray": ["array", "dac", "--segment", "B:16x4", "--segment", "C:8x1", "--place", "centroid",
                  "--dummies", "1", "--ring", "ptap"],
 }
-DEVICE_PREFIXES = ("nmos_", "pmos_")
+DEVICE_PREFIXES = ("nmos_", "pmos_", "rppd_")
 
 
 def build(name, folder):

@@ -13,19 +13,27 @@ from tanlay.primitives.bias import PMOS_FINGER, REFERENCE_SOURCE, BiasTile
 BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
 bench = load("bias_tile")
 
-LINE = re.compile(r"^(X\w+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) w=([0-9.]+)u l=([0-9.]+)u ng=1 m=1$")
+LINE = re.compile(r"^(X\w+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) w=([0-9.]+)u l=([0-9.]+)u ng=(\d+) m=1$")
+RESISTOR_LINE = re.compile(r"^(XR\w+) (\S+) (\S+) (\S+) rppd w=([0-9.]+)u l=([0-9.]+)u b=(\d+) m=1$")
 
 
 def lines(text):
-    """Device lines of the one subcircuit in text, as (name, d, g, s, b, model, w nm, l nm)."""
+    """MOS lines of the one subcircuit in text, as (name, d, g, s, b, model, finger w nm, l nm)."""
     body = text.split(".subckt ", 1)[1].split(".ends", 1)[0].splitlines()[1:]
     found = []
     for line in body:
+        if RESISTOR_LINE.match(line):
+            continue
         match = LINE.match(line)
         assert match, "not a kit MOS line: %r" % line
-        name, d, g, s, b, model, w, l = match.groups()
-        found.append((name, d, g, s, b, model, round(float(w) * 1000), round(float(l) * 1000)))
+        name, d, g, s, b, model, w, l, fingers = match.groups()
+        found.append((name, d, g, s, b, model, round(float(w) * 1000) // int(fingers), round(float(l) * 1000)))
     return found
+
+
+def resistor_lines(text):
+    body = text.split(".subckt ", 1)[1].split(".ends", 1)[0].splitlines()[1:]
+    return [RESISTOR_LINE.match(line).groups() for line in body if line.startswith("XR")]
 
 
 @pytest.fixture(scope="module")
@@ -40,7 +48,10 @@ def test_ports(text):
 
 def test_every_line_is_a_kit_mos_within_limits(text):
     found = lines(text)
-    assert len(found) == len(BiasTile().devices())
+    resistors = resistor_lines(text)
+    # four reference tiles, the two legs and the VCAS replica each hold one resistor
+    assert len(resistors) == 7
+    assert len(found) + len(resistors) == len(BiasTile().devices())
     for name, _, _, _, _, _, width, length in found:
         assert tech.MIN_FINGER_WIDTH <= width <= tech.MAX_SIZE, name
         assert tech.MIN_LENGTH <= length <= tech.MAX_SIZE, name
@@ -72,24 +83,41 @@ def test_reference_tiles_equal_the_cells_unit_tile():
 
 
 def test_reference_follows_a_changed_unit():
-    tile = CascodeMirror(unit_w=8000, unit_l=30000, cascode_l=1500)
+    tile = CascodeMirror(unit_w=8000, unit_l=30000, cascode_l=1500, fingers=1, resistor=(1000, 5000, 3))
     devices = BiasTile(tile=tile).devices()
-    assert [(d.w, d.l) for d in devices if d.name.startswith("R2_")] == [(8000, 10000)] * 3 + [(10000, 1500)]
-    # the uncascoded legs copy the unit source as well
-    assert [(d.w, d.l) for d in devices if d.name.startswith("LEG_")] == [(8000, 10000)] * 3
+    assert [(d.w, d.l) for d in devices if d.name.startswith("R2_")] == [(1000, 5000)] + [(8000, 10000)] * 3 + [
+        (10000, 1500)]
+    # the uncascoded legs and the VCAS replica copy the unit's resistor and source as well
+    assert [(d.w, d.l) for d in devices if d.name.startswith("LEG_")] == [(1000, 5000)] + [(8000, 10000)] * 3
+    assert [(d.kind, d.w, d.l, d.count) for d in devices if d.name == "VC_R"] == [("rppd", 1000, 5000, 3)]
 
 
 def test_mirror_feed_has_no_vcas_cascode():
     legs = [device for device in BiasTile().devices() if device.name.startswith(("LEG_", "SINK_"))]
-    assert len(legs) == 4
-    assert {device.g for device in legs} == {"VBN"}
+    assert [device.kind for device in legs] == ["rppd", "nmos"] * 2
+    assert {device.g for device in legs if device.kind == "nmos"} == {"VBN"}
     assert "PG" in {device.d for device in legs}
 
 
-def test_vcas_diode_sizes():
-    stack = [device for device in BiasTile().devices() if device.name.startswith("VC_")]
-    assert [(device.w, device.l, device.g) for device in stack] == [(2200, 10000, "VCAS")] * 2
-    assert stack[-1].d == "VCAS"
+def test_vcas_replica():
+    bias = BiasTile()
+    diode, resistor = [device for device in bias.devices() if device.name.startswith("VC_")]
+    assert (diode.kind, diode.w, diode.l, diode.d, diode.g, diode.s) == (
+        "nmos", 2150, 10000, "VCAS", "VCAS", "VCASDEG")
+    assert (resistor.kind, resistor.w, resistor.l, resistor.count) == ("rppd",) + bias.tile.resistor
+    assert (resistor.d, resistor.s) == ("VCASDEG", "VSS")
+
+
+def test_vcas_feed_is_its_own_width():
+    bias = BiasTile(vcas_feed_w=9000)
+    feeds = [device for device in bias.devices() if device.name == "PC"]
+    assert [(device.w, device.d, device.g) for device in feeds] == [(9000, "VCAS", "PG")]
+    assert {device.w for device in bias.devices() if device.name in ("PD", "PZ", "PT")} == {bias.pmos[0]}
+
+
+def test_vcas_replica_needs_a_unit_resistor():
+    with pytest.raises(PrimitiveError, match="resistor"):
+        BiasTile(tile=CascodeMirror(resistor=None))
 
 
 def test_reference_source_net_exists():
@@ -98,7 +126,8 @@ def test_reference_source_net_exists():
 
 
 @pytest.mark.parametrize("changes", [{"zero": (1400, 10010)}, {"sense": (290, 10000)}, {"follower": (10010, 1000)},
-                                     {"pmos": (10000, 120)}, {"vcas_w": 295}])
+                                     {"pmos": (10000, 120)}, {"vcas_diode": (295, 10000)},
+                                     {"vcas_diode": (2150, 10010)}, {"vcas_feed_w": 290}, {"vcas_feed_w": 10010}])
 def test_size_just_past_a_limit_fails(changes):
     with pytest.raises(tech.TechError):
         BiasTile(**changes).netlist()
@@ -123,22 +152,26 @@ def test_shunt_half_past_ten_um_fails():
 # the bench deck
 
 DECK = (BENCHES / "bias_tile.sp").read_text()
-DEVICE = re.compile(r"^(X\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_nmos\s+w=(\S+)\s+l=(\S+)\s+ng=1\s+m=(\d+)", re.M)
+DEVICE = re.compile(r"^(X\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_nmos\s+w=(\S+)\s+l=(\S+)\s+ng=(\d+)\s+m=(\d+)", re.M)
 
 
 def test_deck_tiles_match_the_unit():
-    found = {name.upper(): (width, length, m) for name, width, length, m in DEVICE.findall(DECK)}
+    found = {name.upper(): (width, length, fingers, m) for name, width, length, fingers, m in DEVICE.findall(DECK)}
+    resistors = {name.upper(): (width, length, int(bends), m) for name, width, length, bends, m in
+                 re.findall(r"(?m)^(X\w+)\s+\S+\s+\S+\s+\S+\s+rppd\s+w=(\S+)\s+l=(\S+)\s+b=(\d+)\s+m=(\d+)", DECK)}
     tile = CascodeMirror()
     for prefix, count in (("U", "1"), ("A", "144"), ("K", "1")):
+        assert resistors["X%sR" % prefix] == (um(tile.resistor[0]), um(tile.resistor[1]), tile.resistor[2], count)
         for segment in range(tile.segments):
-            assert found["X%sS%d" % (prefix, segment)] == (um(tile.unit_w), um(tile.segment_l), count)
-        assert found["X%sC" % prefix] == (um(tile.cascode_w), um(tile.cascode_l), count)
+            assert found["X%sS%d" % (prefix, segment)] == (um(tile.unit_w), um(tile.segment_l), str(tile.fingers),
+                                                           count)
+        assert found["X%sC" % prefix] == (um(tile.cascode_w), um(tile.cascode_l), "1", count)
     switch = RtzCell(1).steering
     assert found["XKW"][:2] == (um(switch.width), um(switch.length))
 
 
 def test_deck_shunt_replica_matches_the_halves():
-    found = {name.upper(): (width, length, m) for name, width, length, m in DEVICE.findall(DECK)}
+    found = {name.upper(): (width, length, m) for name, width, length, _, m in DEVICE.findall(DECK)}
     halves = [device for device in BiasTile().devices() if device.name.startswith("SH")]
     assert {(device.w, device.l, device.g) for device in halves} == {(halves[0].w, halves[0].l, "SO")}
     assert found["XSH"] == (um(halves[0].w), um(halves[0].l), str(len(halves)))
@@ -153,7 +186,7 @@ def test_deck_leaves_models_cell_and_supply_to_signoff():
 
 def test_deck_probes_no_device_inside_the_tile():
     probes = re.findall(r"@n\.(\w+)\.", DECK)
-    assert probes and all(probe in ("xks1", "xkc") for probe in probes)
+    assert probes and all(probe in ("xks0", "xkc") for probe in probes)
 
 
 # the post script
@@ -290,7 +323,9 @@ def test_post_fails_without_a_log(tmp_path, capsys, monkeypatch):
 def test_bands_hold_every_device_with_the_pmos_as_fingers():
     tile = BiasTile()
     bands = tile.bands()
-    assert [band.kind for band in bands] == ["nmos", "nmos", "nmos", "pmos"]
+    # the resistors, the other NMOS, two capacitor bands and the PMOS
+    assert [band.kind for band in bands] == ["nmos", "nmos", "nmos", "nmos", "pmos"]
+    assert {device.kind for device in bands[0].devices} == {"rppd"}
     assert all(device.w <= PMOS_FINGER for device in bands[-1].devices)
     widths = {}
     for band in bands:
@@ -301,7 +336,7 @@ def test_bands_hold_every_device_with_the_pmos_as_fingers():
 
 
 def test_capacitor_bands_hold_only_capacitors():
-    for band in BiasTile().bands()[1:3]:
+    for band in BiasTile().bands()[2:4]:
         assert {(device.d, device.s) for device in band.devices} == {("VSS", "VSS")}
         assert {device.g for device in band.devices} <= {"ZC", "VCAS", "VSWH"}
 
@@ -314,5 +349,6 @@ def test_prefix_renames_inner_nets_only():
             assert renamed_device.name == "BIAS_" + device.name
             for net, renamed_net in zip((device.d, device.g, device.s), (renamed_device.d, renamed_device.g,
                                                                         renamed_device.s)):
-                expected = net if net in BiasTile.ports else "BIAS_" + net
+                # a resistor's empty gate stays empty
+                expected = net if net in BiasTile.ports or not net else "BIAS_" + net
                 assert renamed_net == expected

@@ -8,8 +8,8 @@ from tanlay import cli
 from tanlay.primitives import RtzCell
 from tanlay.primitives.bias import BiasTile
 
-RTZ_C = ["cell", "rtz", "--weight", "1", "--unit-w", "40", "--unit-l", "8", "--fingers", "4", "--resistor", "1,12,27",
-         "--cascode", "--name", "rtz_c"]
+RTZ_C = ["cell", "rtz", "--weight", "1", "--unit-w", "80", "--unit-l", "4", "--fingers", "8",
+         "--resistor", "1,4.79,29", "--cascode", "--name", "rtz_c"]
 
 
 def refused(code, capsys):
@@ -67,7 +67,7 @@ def test_build_rtz_c(tmp_path, capsys):
     (["--resistor", "0.5,0.5,1"], lambda cell: cell.tile.resistor == (500, 500, 1)),
     (["--resistor", "none"], lambda cell: cell.tile.resistor is None),
     (["--unit-w", "10", "--fingers", "1"], lambda cell: (cell.tile.unit_w, cell.tile.fingers) == (10000, 1)),
-    (["--unit-w", "40", "--fingers", "4"], lambda cell: cell.tile.source_variant == "nmos_w40000_l8000_ng4"),
+    (["--unit-w", "40", "--fingers", "4"], lambda cell: cell.tile.source_variant == "nmos_w40000_l4000_ng4"),
 ])
 def test_accepts_just_inside(stub_build, tmp_path, extra, check):
     assert cli.main(["cell", "rtz", "--out", str(tmp_path / "out")] + extra) == 0

@@ -7,7 +7,7 @@ from tanlay.layout import ACTIVE_GAP, Band, Device, LayoutError, _assign_tracks,
 from tanlay.primitives import RtzCell
 
 NARROW = Device("N", "nmos", 500, 130, "D", "G", "S", "VSS")
-WIDE = Device("W", "nmos", 40000, 8000, "D", "G", "S", "VSS", 4)
+WIDE = Device("W", "nmos", 80000, 4000, "D", "G", "S", "VSS", 8)
 LOGIC_P = Device("P", "pmos", 1000, 130, "D", "G", "S", "VDD")
 DELAY_P = Device("Q", "pmos", 1000, 2000, "D", "G", "S", "VDD")
 

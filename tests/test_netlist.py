@@ -96,14 +96,14 @@ def test_steering_width_scales_with_weight():
 def test_mirror_sizes():
     mirror = CascodeMirror()
     sizes = {name: (w, l) for name, w, l in mos_lines(mirror.netlist())}
-    # one source of four 10 um fingers, each width here is a finger's
-    assert sizes == {"XMS0": (10000, 8000), "XMC": (10000, 2000)}
+    # one source of eight 10 um fingers, each width here is a finger's
+    assert sizes == {"XMS0": (10000, 4000), "XMC": (10000, 4000)}
     assert [line for line in mirror.netlist().splitlines() if line.startswith("XR")] == [
-        "XRR DEG VSS VSS rppd w=1u l=12u b=27 m=1"]
+        "XRR DEG VSS VSS rppd w=1u l=4.79u b=29 m=1"]
 
 
 def test_old_series_stack_still_draws():
-    mirror = CascodeMirror(unit_w=10000, unit_l=20000, fingers=1, resistor=None)
+    mirror = CascodeMirror(unit_w=10000, unit_l=20000, fingers=1, resistor=None, cascode_l=2000)
     sizes = {name: (w, l) for name, w, l in mos_lines(mirror.netlist())}
     assert sizes == {"XMS0": (10000, 10000), "XMS1": (10000, 10000), "XMC": (10000, 2000)}
 

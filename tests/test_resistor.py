@@ -8,7 +8,7 @@ from tanlay.layout import Band, Device, LayoutError, _place_row
 from tanlay.primitives import CascodeMirror, PrimitiveError
 from tanlay.primitives.base import resistor
 
-RPPD = Device("R", "rppd", 1000, 12000, "P", "", "M", "VSS", 27)
+RPPD = Device("R", "rppd", 1000, 4790, "P", "", "M", "VSS", 29)
 
 
 # kit limits of the rppd PCell, and odd bends
@@ -57,7 +57,7 @@ def test_degenerated_unit_netlist():
     body = [line for line in lines if line.startswith("X")]
     assert body == ["XRR DEG VSS VSS rppd w=1u l=12u b=27 m=1",
                     "XMS0 SRC VBN DEG VSS sg13_lv_nmos w=40u l=8u ng=4 m=1",
-                    "XMC OUT VCAS SRC VSS sg13_lv_nmos w=10u l=2u ng=1 m=1"]
+                    "XMC OUT VCAS SRC VSS sg13_lv_nmos w=10u l=4u ng=1 m=1"]
 
 
 @pytest.mark.parametrize("value", [(1000, 12000), (1000, 12000, 26), (400, 12000, 27)])
@@ -75,7 +75,7 @@ def test_resistor_only_in_nmos_bands():
 
 
 def test_resistor_gaps_in_a_row(templates):
-    source = Device("S", "nmos", 40000, 8000, "D", "G", "S", "VSS", 4)
+    source = Device("S", "nmos", 80000, 4000, "D", "G", "S", "VSS", 8)
     for devices in ([RPPD, source], [source, RPPD]):
         items, _ = _place_row(Band("nmos", devices, "VSS"), templates)
         first, second = items[1], items[2]

@@ -6,11 +6,13 @@ from .. import tech
 from .base import Primitive, PrimitiveError, mos, resistor
 
 
-# the unit: rppd under a source of four 10 um fingers in weak inversion, under the cascode
-UNIT_W = 40000
-UNIT_L = 8000
-UNIT_FINGERS = 4
-UNIT_RESISTOR = (1000, 12000, 27)
+# the unit: an rppd of 46 kOhm under a source of eight 10 um fingers in weak inversion, under the cascode
+UNIT_W = 80000
+UNIT_L = 4000
+UNIT_FINGERS = 8
+UNIT_RESISTOR = (1000, 4790, 29)
+CASCODE_W = 10000
+CASCODE_L = 4000
 
 
 def split_length(total, segments=None):
@@ -49,8 +51,8 @@ class CascodeMirror(Primitive):
 
     ports = ("OUT", "VBN", "VCAS", "VSS")
 
-    def __init__(self, unit_w=UNIT_W, unit_l=UNIT_L, segments=None, cascode=True, cascode_w=10000, cascode_l=2000,
-                 fingers=UNIT_FINGERS, resistor=UNIT_RESISTOR):
+    def __init__(self, unit_w=UNIT_W, unit_l=UNIT_L, segments=None, cascode=True, cascode_w=CASCODE_W,
+                 cascode_l=CASCODE_L, fingers=UNIT_FINGERS, resistor=UNIT_RESISTOR):
         self.unit_w, self.unit_l = unit_w, unit_l
         self.segments, self.segment_l = split_length(unit_l, segments)
         tech.check_fingers(unit_w, self.segment_l, fingers)

@@ -5,7 +5,7 @@ from laygo2.object.physical import Text
 from .. import layout as engine
 from .. import tech
 from .analog import CascodeMirror, tile_bands
-from .base import Device, Primitive, PrimitiveError, mos, renamed
+from .base import Device, Primitive, PrimitiveError, mos, renamed, resistor
 
 REFERENCE_TILES = 4
 REFERENCE_SOURCE = "R0_SRC"
@@ -18,15 +18,17 @@ class BiasTile(Primitive):
 
     Four unit tiles sink IREF, and a source follower from their cascode drain
     drives VBN. A PMOS mirror fed by an uncascoded unit source supplies the
-    VCAS diode and the VSWH shunt regulator, which holds VSWH one sense-diode
-    drop above the reference tiles' cascode source.
+    VCAS replica and the VSWH shunt regulator, which holds VSWH one sense-diode
+    drop above the reference tiles' cascode source. The replica is a long
+    diode on a copy of the unit's resistor, so VCAS follows the resistor's
+    corner as well as the process.
     """
 
     ports = ("IREF", "VBN", "VCAS", "VSWH", "VDD", "VSS")
 
-    def __init__(self, tile=None, follower=(10000, 1000), follower_load=(10000, 5000),
+    def __init__(self, tile=None, follower=(10000, 1000), follower_load=(10000, 1000),
                  shift=(2500, 1000), zero_gate=(10000, 2000), zero=(1400, 2000), zero_caps=8,
-                 pmos=(10000, 2000), vcas_w=2200, vcas_caps=8, sense=(330, 10000),
+                 pmos=(10000, 2000), vcas_diode=(2150, 10000), vcas_feed_w=9150, vcas_caps=8, sense=(330, 10000),
                  pair=(10000, 1000), pair_load=(1000, 1000), shunt=(1000, 1000), shunt_ratio=12,
                  shunt_bias_w=2500, vswh_sources=8, vswh_caps=16, name="bias_tile"):
         self.tile = tile or CascodeMirror()
@@ -34,7 +36,12 @@ class BiasTile(Primitive):
             raise PrimitiveError("the reference tiles need their cascode")
         self.unit_source = CascodeMirror(self.tile.unit_w, self.tile.unit_l, self.tile.segments, cascode=False,
                                          fingers=self.tile.fingers, resistor=self.tile.resistor)
-        self.vcas_diode = CascodeMirror(vcas_w, self.tile.unit_l, self.tile.segments, cascode=False)
+        if self.tile.resistor is None:
+            raise PrimitiveError("the VCAS replica copies the unit's resistor, and this unit has none")
+        tech.check_size(*vcas_diode)
+        self.vcas_diode = vcas_diode
+        tech.check_size(vcas_feed_w, pmos[1])
+        self.vcas_feed_w = vcas_feed_w
         self.follower, self.follower_load = follower, follower_load
         self.shift, self.zero_gate, self.zero = shift, zero_gate, zero
         self.pmos, self.sense, self.pair, self.pair_load, self.shunt = pmos, sense, pair, pair_load, shunt
@@ -59,14 +66,18 @@ class BiasTile(Primitive):
         # Both legs run without a VCAS cascode, so the mirror starts while VCAS is still at 0
         parts.append(("LEG", self.unit_source, {"OUT": "PG", "VBN": "VBN"}))
         parts.append(("SINK", self.unit_source, {"OUT": "SN", "VBN": "VBN"}))
-        parts.append(("VC", self.vcas_diode, {"OUT": "VCAS", "VBN": "VCAS"}))
         return parts
+
+    def replica(self):
+        """VCAS one unit-resistor drop and one diode VGS above VSS, fed with the unit current."""
+        return [mos("VC_D", "nmos", *self.vcas_diode, "VCAS", "VCAS", "VCASDEG"),
+                resistor("VC_R", *self.tile.resistor, "VCASDEG", "VSS")]
 
     def devices(self):
         devices = []
         for prefix, part, mapping in self.parts():
             devices += renamed(part.devices(), prefix, mapping)
-        return devices + self.loop() + self.mirror() + self.regulator() + self.capacitors()
+        return devices + self.replica() + self.loop() + self.mirror() + self.regulator() + self.capacitors()
 
     def bands(self, prefix=None):
         """The circuit's NMOS, the MOS capacitors in two bands, then the PMOS drawn as fingers.
@@ -119,7 +130,7 @@ class BiasTile(Primitive):
         width, length = self.pmos
         devices = [
             mos("PD", "pmos", width, length, "PG", "PG", "VDD"),
-            mos("PC", "pmos", width, length, "VCAS", "PG", "VDD"),
+            mos("PC", "pmos", self.vcas_feed_w, length, "VCAS", "PG", "VDD"),
             mos("PZ", "pmos", width, length, "ZB", "PG", "VDD"),
             mos("PT", "pmos", width, length, "TT", "PG", "VDD"),
             # standing current of the shunt diode, so the pair balances at the nominal load

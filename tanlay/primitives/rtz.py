@@ -1,6 +1,7 @@
 """One dual return-to-zero DAC cell: two subcells, two retiming latches and their drivers."""
 from .. import layout as engine
-from .analog import UNIT_FINGERS, UNIT_L, UNIT_RESISTOR, UNIT_W, CascodeMirror, SteeringPair, tile_bands
+from .analog import (CASCODE_L, CASCODE_W, UNIT_FINGERS, UNIT_L, UNIT_RESISTOR, UNIT_W, CascodeMirror,
+                     SteeringPair, tile_bands)
 from .base import Primitive, PrimitiveError, renamed
 from .digital import ClockDelay, PhaseGenerator, RetimingLatch, SwitchDriver
 from .gates import Inverter
@@ -18,8 +19,8 @@ class RtzCell(Primitive):
     ports = ("D", "CLK", "VBN", "VCAS", "VSWH", "OUTA", "OUTB", "DUMP", "VDD", "VSS")
 
     def __init__(self, weight=1, unit_w=UNIT_W, unit_l=UNIT_L, segments=None, cascode=True,
-                 cascode_w=10000, cascode_l=2000, unit_switch_w=1000, delay_l=2000, name=None, fingers=UNIT_FINGERS,
-                 resistor=UNIT_RESISTOR):
+                 cascode_w=CASCODE_W, cascode_l=CASCODE_L, unit_switch_w=1000, delay_l=2000, name=None,
+                 fingers=UNIT_FINGERS, resistor=UNIT_RESISTOR):
         if not isinstance(weight, int) or weight < 1:
             raise PrimitiveError("weight must be a whole number of 1 or more")
         self.weight = weight

@@ -39,18 +39,22 @@ open items and its wall time.
 
 ## Building a cell and the array
 
-    tanlay cell rtz --weight 4 --unit-w 10 --unit-l 20 --cascode --name rtz_b --out build/rtz_b
+    tanlay cell rtz --weight 4 --unit-w 80 --unit-l 4 --fingers 8 --resistor 1,4.79,29 --cascode --name rtz_b --out build/rtz_b
 
 writes `rtz_b.gds`, `rtz_b.spice`, the device templates it used (`tech/`) and `rtz_b.toml`,
 a signoff configuration for that folder (`signoff run build/rtz_b/rtz_b.toml --only drc,lvs,pex`
-from the project's root). The unit source of `--unit-l` um is split into the fewest equal series
-segments of 10 um or less, or into `--segments N`. Sizes outside the kit's models (W or L over
-10 um, W under 0.3 um, L under 0.13 um, off the 10 nm grid) are refused.
+from the project's root). The unit tile is an rppd resistor of `--resistor W,L,BENDS` (L is one
+of BENDS + 1 segments, BENDS odd; `none` leaves it out), a source of `--unit-w` by `--unit-l` um
+drawn with `--fingers` fingers, and the cascode. The values above are the defaults. A source
+longer than 10 um is split into the fewest equal series segments of 10 um or less, or into
+`--segments N`. Sizes outside the kit's models and PCells (a finger or length over 10 um, a
+finger under 0.3 um, L under 0.13 um, an rppd under 0.5 um, anything off the 10 nm grid) are
+refused.
 
 The array's bias tile can be drawn on its own, with the bands that it has in the array and
-reference tiles that copy the unit tile of `--unit-w` and `--unit-l`:
+reference tiles and a VCAS replica that copy the unit tile of the same options:
 
-    tanlay cell bias --unit-w 10 --unit-l 20 --name bias_tile --out build/bias_tile
+    tanlay cell bias --name bias_tile --out build/bias_tile
 
 The array is built the same way:
 
