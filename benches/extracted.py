@@ -2,8 +2,10 @@
 import re
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+RESISTOR_MODELS = ("rppd",)
 BIAS_NETS = ("vbn", "vcas", "vswh", "iref")
 BIAS_PREFIX = "xbias_"
+TAIL = re.compile(r"^(x\w+?)_tail(\d+)$")
 SIZE = re.compile(r"^([0-9.eE+-]+)([munp]?)$")
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
@@ -13,6 +15,10 @@ class NetlistError(Exception):
 
 
 class Mos:
+    # word positions of the channel ends and the bulk
+    CHANNEL = (1, 3)
+    BULK = 4
+
     def __init__(self, name, drain, gate, source, bulk, model, w, l, line=""):
         self.name, self.model, self.w, self.l = name, model, w, l
         self.d, self.g, self.s, self.b = drain, gate, source, bulk
@@ -21,10 +27,43 @@ class Mos:
     def terminals(self):
         return (self.d, self.g, self.s, self.b)
 
+    def channel(self):
+        return (self.d, self.s)
+
+
+class Rppd:
+    """A kit resistor that Magic writes as a subcircuit call: two ends and the bulk."""
+    CHANNEL = (1, 2)
+    BULK = 3
+
+    def __init__(self, name, first, second, bulk, model, w, l, bends, line=""):
+        self.name, self.model, self.w, self.l, self.bends = name, model, w, l, bends
+        self.first, self.second, self.b = first, second, bulk
+        self.line = line
+
+    def terminals(self):
+        return (self.first, self.second, self.b)
+
+    def channel(self):
+        return (self.first, self.second)
+
 
 class Netlist:
-    def __init__(self, name, ports, devices, resistors):
+    def __init__(self, name, ports, devices, resistors, rppds=(), capacitors=()):
         self.name, self.ports, self.devices, self.resistors = name, ports, devices, resistors
+        self.rppds, self.capacitors = list(rppds), list(capacitors)
+
+
+class Stack:
+    """One unit tile or bias leg from VSS up: its resistor, source fingers and cascode fingers, the
+    piece of VSS it starts on and the net it ends on."""
+
+    def __init__(self, resistor, sources, cascode, end, vss):
+        self.resistor, self.sources, self.cascode = resistor, sources, cascode
+        self.end, self.vss = end, vss
+
+    def label(self):
+        return (self.resistor or self.sources[0]).name
 
 
 def base(node):
@@ -39,12 +78,43 @@ def size(text, line):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
+def instance(words, number, line):
+    """A MOS or an rppd from an X line; any other subcircuit call is refused."""
+    params = {}
+    position = len(words)
+    for index, word in enumerate(words[1:], 1):
+        if "=" in word:
+            position = min(position, index)
+            key, value = word.split("=", 1)
+            params[key.lower()] = value
+    model = words[position - 1] if position > 1 else ""
+    pins = words[1:position - 1]
+    if model in MOS_MODELS:
+        expected = 4
+    elif model in RESISTOR_MODELS:
+        expected = 3
+    else:
+        raise NetlistError("line %d: a device this bench does not know: %s" % (number, line))
+    if len(pins) != expected:
+        raise NetlistError("line %d: %s with %d pins, not %d: %s" % (number, model, len(pins), expected, line))
+    if "w" not in params or "l" not in params:
+        raise NetlistError("line %d: a %s without w or l: %s" % (number, model, line))
+    w, l = size(params["w"], line), size(params["l"], line)
+    if model in MOS_MODELS:
+        return Mos(words[0], *pins, model, w, l, line)
+    try:
+        bends = int(params.get("b", "0"))
+    except ValueError:
+        raise NetlistError("line %d: unreadable bend count in: %s" % (number, line))
+    return Rppd(words[0], *pins, model, w, l, bends, line)
+
+
 def read(text, cell):
-    """The devices and resistors of subcircuit cell; capacitors are left out."""
+    """The devices, rppd resistors, wire resistors and capacitors of subcircuit cell."""
     if not text.strip():
         raise NetlistError("the netlist is empty")
     ports = None
-    devices, resistors = [], []
+    devices, rppds, resistors, capacitors = [], [], [], []
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if not line or line.startswith("*"):
@@ -61,36 +131,36 @@ def read(text, cell):
             continue
         if head.startswith("."):
             raise NetlistError("line %d: unexpected control line: %s" % (number, line))
-        if head[0] == "c":
+        if head[0] in "cr":
+            kind = "capacitor" if head[0] == "c" else "resistor"
             if len(words) != 4:
-                raise NetlistError("line %d: garbled capacitor: %s" % (number, line))
-            continue
-        if head[0] == "r":
-            if len(words) != 4:
-                raise NetlistError("line %d: garbled resistor: %s" % (number, line))
+                raise NetlistError("line %d: garbled %s: %s" % (number, kind, line))
             try:
                 value = float(words[3])
             except ValueError:
-                raise NetlistError("line %d: garbled resistor value: %s" % (number, line))
-            if value <= 0:
+                raise NetlistError("line %d: garbled %s value: %s" % (number, kind, line))
+            if kind == "resistor" and value <= 0:
                 raise NetlistError("line %d: resistor of %g ohm: %s" % (number, value, line))
-            resistors.append((words[0], words[1], words[2], value))
+            (capacitors if kind == "capacitor" else resistors).append((words[0], words[1], words[2], value))
             continue
         if head[0] == "x":
-            if len(words) < 6 or words[5] not in MOS_MODELS:
-                raise NetlistError("line %d: a device this bench does not know: %s" % (number, line))
-            params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-            if "w" not in params or "l" not in params:
-                raise NetlistError("line %d: a MOS without w or l: %s" % (number, line))
-            devices.append(Mos(words[0], words[1], words[2], words[3], words[4], words[5],
-                               size(params["w"], line), size(params["l"], line), line))
+            device = instance(words, number, line)
+            (devices if device.model in MOS_MODELS else rppds).append(device)
             continue
         raise NetlistError("line %d: an element this bench does not know: %s" % (number, line))
     if ports is None:
         raise NetlistError("no subcircuit %s in the netlist" % cell)
     if not devices:
         raise NetlistError("subcircuit %s holds no devices" % cell)
-    return Netlist(cell, ports, devices, resistors)
+    return Netlist(cell, ports, devices, resistors, rppds, capacitors)
+
+
+def tail_of(net):
+    """(cell, subcell) of a cell tail net such as xb3_tail2, or None."""
+    match = TAIL.match(base(net))
+    if not match or base(net).startswith(BIAS_PREFIX):
+        return None
+    return match.group(1), match.group(2)
 
 
 def is_bias(net):
@@ -98,46 +168,102 @@ def is_bias(net):
     return name in BIAS_NETS or name.startswith(BIAS_PREFIX)
 
 
+def vss_end(resistor):
+    """The piece of the resistor's end on VSS, or None when neither or both ends are on VSS."""
+    first, second = resistor.channel()
+    if (base(first) == "vss") == (base(second) == "vss"):
+        return None
+    return first if base(first) == "vss" else second
+
+
+def other_end(device, piece):
+    first, second = device.channel()
+    return second if first == piece else first
+
+
 def current_path(netlist):
-    """The unit stacks, cascodes and the bias tile: every device whose gate is a bias net.
+    """The unit stacks, cascodes and the bias tile: every MOS whose gate is a bias net, and the
+    rppd between VSS and any of their channel nets.
 
     Logic, latches, drivers and switches carry no DC current to VSS and are
-    left out, and so are the dummy tiles, whose gates sit on VSS.
+    left out, and so are the dummy tiles, whose gates and resistors sit on VSS.
     """
-    return [device for device in netlist.devices if is_bias(device.g)]
+    kept = [device for device in netlist.devices if is_bias(device.g)]
+    nets = {base(net) for device in kept for net in device.channel()} - {"vss"}
+    for resistor in netlist.rppds:
+        end = vss_end(resistor)
+        if end is None:
+            continue
+        if base(other_end(resistor, end)) in nets:
+            kept.append(resistor)
+    return kept
+
+
+def group_key(device):
+    return (base(device.g), frozenset(base(net) for net in device.channel()))
 
 
 def stacks(devices):
-    """The unit stacks as (first segment, cascode or None, far end net).
+    """Every stack that starts on VSS: an rppd, or a MOS whose channel has one end on VSS.
 
-    A stack starts at an NMOS whose source is on VSS and whose gate is VBN or
-    VCAS, runs through the segments that share its gate, and ends at the
-    cascode (gate VCAS) or, for an uncascoded leg, at the last segment.
+    From the start the walk takes, node by node, the devices whose channel
+    touches the node. They must form one group of parallel fingers (same gate,
+    same nets at both ends), and Magic writes one drawn device of several
+    fingers as such a group. Groups with the first source group's gate are
+    source segments, a group gated by VCAS above VBN sources is the cascode,
+    and the walk ends after the cascode or at a node that branches.
     """
     by_net = {}
     for device in devices:
-        for net in (device.d, device.s):
+        for net in device.channel():
             by_net.setdefault(base(net), []).append(device)
+
+    starts, groups = [], {}
+    for device in devices:
+        if device.model in RESISTOR_MODELS:
+            end = vss_end(device)
+            if end is not None:
+                starts.append((None, device, end))
+        elif device.model == "sg13_lv_nmos" and base(device.g) in ("vbn", "vcas"):
+            ends = [base(net) for net in device.channel()]
+            if ends.count("vss") == 1:
+                key = group_key(device)
+                if key not in groups:
+                    groups[key] = []
+                    starts.append((key, device, device.channel()[ends.index("vss")]))
+                groups[key].append(device)
+
     result = []
-    for first in devices:
-        if first.model != "sg13_lv_nmos" or base(first.g) not in ("vbn", "vcas"):
-            continue
-        if base(first.s) != "vss" or base(first.d) == "vss":
-            continue
-        current, node, seen = first, base(first.d), {first.name}
-        cascode = None
-        while True:
-            nxt = [device for device in by_net.get(node, []) if device.name not in seen]
-            if len(nxt) != 1:
+    for key, first, vss in starts:
+        if key is None:
+            resistor, sources, gate = first, [], None
+            node = base(other_end(first, vss))
+        else:
+            resistor, sources, gate = None, groups[key], key[0]
+            node = next(iter(key[1] - {"vss"}))
+        seen = {device.name for device in ([first] + sources)}
+        cascode = []
+        while not cascode:
+            touching = [device for device in by_net.get(node, []) if device.name not in seen]
+            if not touching or any(device.model in RESISTOR_MODELS for device in touching):
                 break
-            device = nxt[0]
-            seen.add(device.name)
-            far = base(device.d) if base(device.s) == node else base(device.s)
-            if base(device.g) == base(first.g):
-                current, node = device, far
-                continue
-            if base(device.g) == "vcas" and base(first.g) == "vbn":
-                cascode, node = device, far
-            break
-        result.append((first, cascode, node))
+            keys = {group_key(device) for device in touching}
+            if len(keys) != 1:
+                break
+            gate_net, ends = keys.pop()
+            if gate is None and gate_net in ("vbn", "vcas"):
+                gate = gate_net
+            if gate_net == gate:
+                sources += touching
+            elif gate_net == "vcas" and gate == "vbn":
+                cascode = touching
+            else:
+                break
+            seen.update(device.name for device in touching)
+            far = ends - {node}
+            if len(far) != 1:
+                break
+            node = next(iter(far))
+        if sources:
+            result.append(Stack(resistor, sources, cascode, node, vss))
     return result

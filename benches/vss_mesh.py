@@ -1,4 +1,4 @@
-"""VSS offset of every unit source against the reference source, on the extracted array.
+"""VSS offset of every unit tile against the reference tiles, on the extracted array.
 
 The devices that carry DC current run first on an ideal VSS, and their
 currents then drive the extracted VSS wiring alone, which is linear and so
@@ -16,7 +16,7 @@ import sys
 
 # the shared modules sit beside this script, and the tests load the script by its path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from extracted import NetlistError, base, current_path, read, stacks  # noqa: E402
+from extracted import NetlistError, base, current_path, read, stacks, tail_of  # noqa: E402
 from readings import BenchError  # noqa: E402
 from write_netlists import spiceinit  # noqa: E402
 
@@ -32,45 +32,64 @@ VALUE = re.compile(r"^(v|i)\((\w+)\)\s*=\s*(\S+)", re.IGNORECASE)
 
 
 def classify(netlist, cell_tiles=CELL_TILES, reference_tiles=REFERENCE_TILES):
-    """The kept devices, the cell tiles as (first segment, cascode) and the reference tiles."""
+    """The kept devices and the stacks sorted by their far end: cell tiles, reference tiles, bias legs.
+
+    A tile must have its cascode. Any other stack, such as the replica for
+    VCAS or the legs of the PMOS mirror, is a bias leg: it stays in the
+    device run but is neither a cell tile nor a reference.
+    """
     kept = current_path(netlist)
-    tiles, references = [], []
-    for first, cascode, end in stacks(kept):
-        if cascode is None:
-            continue
-        if end == "iref":
-            references.append((first, cascode))
+    tiles, references, legs = [], [], []
+    for stack in stacks(kept):
+        if stack.cascode and tail_of(stack.end):
+            tiles.append(stack)
+        elif stack.cascode and stack.end == "iref":
+            references.append(stack)
         else:
-            tiles.append((first, cascode))
+            legs.append(stack)
     if len(references) != reference_tiles:
         raise BenchError("found %d reference tiles on IREF, not %d" % (len(references), reference_tiles))
     if len(tiles) != cell_tiles:
         raise BenchError("found %d cascoded unit tiles in the cells, not %d" % (len(tiles), cell_tiles))
-    return kept, tiles, references
+    return kept, tiles, references, legs
+
+
+def drains(stack):
+    """The pieces of the stack's far end net that its cascode fingers touch."""
+    found = []
+    for device in stack.cascode:
+        for piece in device.channel():
+            if base(piece) == stack.end and piece not in found:
+                found.append(piece)
+    return found
 
 
 def device_deck(netlist, header, vdd, **counts):
     """The current path with VSS as one node and every cell cascode's drain held at the tail voltage.
 
-    Each source or drain on VSS gets its own 0 V source, so that the run gives
+    Each device end on VSS gets its own 0 V source, so that the run gives
     the current that each device sends into the VSS mesh.
     """
-    kept, tiles, references = classify(netlist, **counts)
-    tails = {base(cascode.d) for _, cascode in tiles}
+    kept, tiles, references, _ = classify(netlist, **counts)
+    pieces = []
+    for stack in tiles:
+        pieces += [piece for piece in drains(stack) if piece not in pieces]
+    tails = {base(piece) for piece in pieces}
     nets = {base(net) for device in kept for net in device.terminals()} | {"vdd", "iref"}
     lines = ["Extracted %s: unit sources and the bias tile on an ideal VSS" % netlist.name,
              ".include %s" % header]
     taps = []
     for device in kept:
         words = device.line.split()
-        if base(device.d) == base(device.s) == "vss":
-            words[1] = words[3] = "VSS"
-        for position in (1, 3):
+        first, second = device.CHANNEL
+        if base(words[first]) == base(words[second]) == "vss":
+            words[first] = words[second] = "VSS"
+        for position in (first, second):
             if base(words[position]) == "vss" and words[position] != "VSS":
                 taps.append(words[position])
                 words[position] = "tap%d" % (len(taps) - 1)
-        if base(words[4]) == "vss":
-            words[4] = "VSS"
+        if base(words[device.BULK]) == "vss":
+            words[device.BULK] = "VSS"
         lines.append(" ".join(words))
     for index in range(len(taps)):
         lines.append("VTAP%d tap%d VSS 0" % (index, index))
@@ -82,11 +101,11 @@ def device_deck(netlist, header, vdd, **counts):
 
     lines += ["VVSS VSS 0 0", "VVDD VDD 0 %g" % vdd, "IIREF VDD IREF %g" % IREF,
               "VTAIL tail 0 %g" % TAIL_VOLTAGE]
-    for index, (_, cascode) in enumerate(tiles):
-        lines.append("VT%d %s tail 0" % (index, cascode.d))
+    for index, piece in enumerate(pieces):
+        lines.append("VT%d %s tail 0" % (index, piece))
     lines += [".control", "set num_threads=1", "op"]
     lines += ["print i(vtap%d)" % index for index in range(len(taps))]
-    lines += ["print i(vt%d)" % index for index in range(len(tiles))]
+    lines += ["print i(vt%d)" % index for index in range(len(pieces))]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", taps, tiles, references
 
@@ -128,14 +147,25 @@ def lookup(found, kind, name):
 
 
 def injections(log, taps, tiles):
-    """Current into each VSS node from the device run; a tile far from IREF / 4 voids the run."""
+    """Current into each VSS node from the device run; a tile far from IREF / 4 voids the run.
+
+    A drain piece that several cascodes share gives each of them an equal part.
+    """
     found = values(log)
     unit = IREF / REFERENCE_TILES
-    for index, (first, _) in enumerate(tiles):
-        current = -lookup(found, "i", "vt%d" % index)
+    pieces, sharing = [], {}
+    for stack in tiles:
+        for piece in drains(stack):
+            if piece not in sharing:
+                pieces.append(piece)
+                sharing[piece] = 0
+            sharing[piece] += 1
+    currents = {piece: -lookup(found, "i", "vt%d" % index) for index, piece in enumerate(pieces)}
+    for stack in tiles:
+        current = sum(currents[piece] / sharing[piece] for piece in drains(stack))
         if abs(current / unit - 1) > CURRENT_WINDOW:
             raise BenchError("the tile of %s carries %.4g A, not within %.0f%% of %.4g A" % (
-                first.name, current, 100 * CURRENT_WINDOW, unit))
+                stack.label(), current, 100 * CURRENT_WINDOW, unit))
     injected = {}
     for index, node in enumerate(taps):
         injected[node] = injected.get(node, 0.0) + lookup(found, "i", "vtap%d" % index)
@@ -143,10 +173,10 @@ def injections(log, taps, tiles):
 
 
 def figures(log, tiles, references, injected):
-    """vss_offset_uv, the worst source offset of a cell tile against a reference tile, and more."""
+    """vss_offset_uv, the worst VSS offset of a cell tile against a reference tile, and more."""
     found = values(log)
-    reference = [lookup(found, "v", first.s) for first, _ in references]
-    sources = [lookup(found, "v", first.s) for first, _ in tiles]
+    reference = [lookup(found, "v", stack.vss) for stack in references]
+    sources = [lookup(found, "v", stack.vss) for stack in tiles]
     return {
         "vss_offset_uv": 1e6 * max(abs(source - ref) for source in sources for ref in reference),
         "vss_reference_uv": 1e6 * max(reference),
@@ -187,7 +217,7 @@ def main(argv=None):
         (folder / ".spiceinit").write_text(spiceinit())
         text, taps, tiles, references = device_deck(netlist, os.path.abspath(header), vdd)
         injected = injections(simulate(folder, "vss_devices", text), taps, tiles)
-        probes = [first.s for first, _ in tiles + references]
+        probes = [stack.vss for stack in tiles + references]
         log = simulate(folder, "vss_mesh", mesh_deck(netlist, injected, probes))
         results = figures(log, tiles, references, injected)
     except (OSError, KeyError, NetlistError, BenchError) as error:

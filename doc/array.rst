@@ -100,30 +100,38 @@ near, to a Metal5 strap 1 µm wide across the whole width. Straps closer than
 Metal5 straps with a TopVia1 at every crossing and run down over the rings,
 where via stacks tie them to the inner and the outer ptap ring.
 
-.. list-table:: VSS mesh (``signoff run /tmp/b1/trial.toml --only drc,lvs,pex,spec``, a configuration with ``dacarray`` and ``vss_mesh`` only)
+.. list-table:: VSS mesh with the degenerated unit (``signoff run signoff/dacarray.toml``)
    :header-rows: 1
 
    * - Figure
      - Value
    * - Via3 and Via4 stacks, Metal5 straps
-     - 3,849 and 55
-   * - Worst VSS offset of a cell's unit source against a reference source
-     - 38.0 (ss) to 38.7 µV (ff), against 100 µV
-   * - Reference source above the VSS pin, tt
-     - 141.7 µV
+     - 8,520 and 80
+   * - Worst VSS offset of a cell's unit against a reference unit
+     - 42.3 (ss) to 42.9 µV (ff), against 100 µV
+   * - Reference unit's VSS above the VSS pin, tt
+     - 150.5 µV
    * - Current into VSS at the operating point, tt
-     - 242.9 µA
+     - 241.7 µA
 
 ``benches/vss_mesh.py`` is a command bench on ``dacarray`` that measures the
 offset on the extracted netlist at every corner. It keeps the devices whose
-gate is a bias net (the unit stacks, the cascodes and the bias tile), holds
-each cell cascode's drain at 0.6 V through its own source, and finds each
-device's current into VSS at the operating point with VSS as one node. These
-currents then drive the extracted VSS wiring alone (71,325 resistors), which
-is linear and solves in one step. The bench fails if it finds other than 144
-cell tiles and 4 reference tiles, or a tile current more than 20% from
-IREF / 4. The two steps took 6.3 s and 10.1 s at tt (565 devices with 5,576
-resistors, then the VSS wiring). As a second simulation of the same figure,
+gate is a bias net (the unit stacks, the cascodes and the bias tile) and the
+rppd under every kept source, holds each cell cascode's drain at 0.6 V through
+its own source, and finds each device's current into VSS at the operating
+point with VSS as one node. These currents then drive the extracted VSS
+wiring alone, which is linear and solves in one step. A unit is traced from
+its resistor's VSS end through the parallel fingers that Magic writes for the
+source, and its VSS node is that resistor end. A stack that ends on a cell
+tail is a cell tile, one that ends on IREF a reference tile, and the bias
+tile's other legs stay in the run without being counted. The bench fails if
+it finds other than 144 cell tiles and 4 reference tiles, or a tile current
+more than 20% from IREF / 4. On the extraction of an earlier build with a
+four-finger source, the two steps took 6.4 s and 30.0 s at tt, the second
+almost all matrix reordering of the VSS net (134,475 resistors on 6,143
+nodes). With the degenerated unit a VSS offset of ΔV moves a unit by about
+ΔV x 9 V⁻¹ (gm/Id of 29.6 over 1 + (gm + gmb) R of 3.3, worked out from the study) rather than
+ΔV x 13 V⁻¹, so the mesh matters a little less than before. As a second simulation of the same figure,
 one ngspice run of the whole kept netlist with its VSS wiring at tt read
 38.61 µV where the bench read 38.55 µV on the same netlist (the extraction of
 an earlier build with 3,917 stacks), and took 298 s.
@@ -137,25 +145,29 @@ bias tile's other branches, which return to VSS beside them, while the bottom-ro
 Figures
 -------
 
-.. list-table:: ``dacarray`` (``signoff run /tmp/b1/trial.toml --only drc,lvs,pex,spec``)
+.. list-table:: ``dacarray`` with the degenerated unit (``signoff run signoff/dacarray.toml``)
    :header-rows: 1
 
    * - Figure
      - Value
    * - Size, rings included
-     - 411.8 x 568.1 µm (234,110 µm² in ``signoff``'s area figure)
+     - 629.6 x 818.1 µm (515,352 µm² in ``signoff``'s area figure)
    * - Devices
-     - 3269, of which 192 x 3 are dummy-tile devices and 133 the bias tile's
-       (its PMOS counted as fingers)
-   * - DRC, LVS and extraction of ``dacarray`` alone
-     - 87 s, 98 s and 488 s of wall time (8 cores)
+     - 3269 drawn, of which 192 x 3 are dummy-tile devices and 133 the bias
+       tile's (its PMOS counted as fingers); every unit source is one device
+       of eight fingers
    * - Extracted netlist
-     - 3,269 devices, 83,739 resistors, 55,095 capacitors
+     - 5,320 MOS and 343 rppd instances (Magic writes each finger as a
+       device), 137,944 resistors, 70,936 capacitors
+   * - DRC, LVS and extraction of the four cells together
+     - 247 s, 417 s and 1,328 s of wall time, on 8 cores shared with other
+       simulations, so these are upper figures
 
-The area is 2.9 times the first estimate of 0.08 mm², which assumed unit
+The area is 6.4 times the first estimate of 0.08 mm², which assumed unit
 tiles of about 13 x 16 µm and B cells of about 50 x 50 µm. The engine routes
-every terminal through channels beside its band, and the unit grew to two
-10 x 10 µm segments (see the cell design notes).
+every terminal through channels beside its band, and the unit grew to a
+resistor band under a source of 80 x 4 µm and its cascode (see the cell
+design notes). The old unit of two 10 x 10 µm segments gave 411.8 x 568.1 µm.
 
 Checks of our own
 -----------------
@@ -177,6 +189,64 @@ The device instances carry their names as a GDS property for the last check.
 ``tests/faults/ring_deleted.patch`` leaves the inner ptap ring out, and the
 rule check reports "no ptap ring around the tiles".
 
+Cost of one Monte Carlo sample
+------------------------------
+
+The plan's ``array_mc`` reads a trimmed copy of the extracted array: the unit
+stacks, the cascodes, the output switches, the bias tile and every resistor
+network that touches them, with the switch gates tied to VSWH or VSS by the
+element pattern and a 0 V source at each switch drain. One sample is an
+operating point with the kit's mismatch and the noise pair (``.noise`` of the
+difference and of the sum of the OUTA and OUTB currents, in band and at the
+first five odd harmonics). Its budget is 8 s on one core.
+``benches/mc_sample.py`` writes that deck and times it. It was run on the
+extraction of an intermediate build whose source had four fingers of
+10 x 8 µm (3,955 MOS and 343 rppd in the extraction), at tt with mismatch
+seed 1, one thread, on a machine shared with up to eight other simulations:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Trimmed deck
+     - Operating point
+     - Noise
+   * - As the plan says
+     - 1,011 MOS, 151 rppd, 142,536 R (134,475 of them on VSS), 31,046 C;
+       read in 8.7 s
+     - 1,756 s
+     - 1,887 s for the band and 2,025 s for the harmonics of the difference;
+       ended before the sum
+   * - Exact series and parallel merging of the resistors
+     - 141,063 R (1% fewer, because Magic puts a capacitor on almost every
+       wire node)
+     - 2,287 s
+     - 2,547 s for the band; ended
+   * - KLU for the operating point (timing only)
+     - as above
+     - 51 s
+     - refused: ngspice has no ``.noise`` with KLU
+   * - Every VSS piece joined, and a ``.nodeset`` of the 510 net names from a
+       nominal run (timing only, not exact)
+     - 7,804 R
+     - 10.2 s
+     - 17.3 s (band, 6 points) and 13.9 s (harmonics) for one output
+
+The runs that were ended were stopped from outside after more than an hour,
+to free the machine. The sample is over its budget by more than two orders
+of magnitude. Four things set the cost, in this order: the VSS mesh, whose
+reordering the default solver pays at every operating point and in every
+noise sweep; 180 to 260 Newton iterations with gmin stepping from a cold
+start; the repeat of that operating point inside each ``.noise`` sweep; and
+reading a 308,000-line deck with mismatch (8.7 s alone). The number of noise
+points matters least. The drawn unit has eight fingers, so its extraction
+holds 5,320 MOS against the 3,955 of the timed build, and it was not timed
+again. Taking the VSS mesh out of the sample (``vss_mesh`` measures its
+offsets, which the mismatch moves by a fraction of a percent), seeding the
+operating point, and running the noise pair once per corner rather than once
+per sample are the candidates for ``array_mc``, and none of them was tried as
+an attempt here.
+
 What is missing
 ---------------
 
@@ -193,13 +263,25 @@ drain drives VBN, so the reference tiles see about the drain voltage of the
 cells' tiles. The array hangs about 200 pF of gate on VBN, so the loop gets a
 zero from a series branch on IREF: an NMOS in triode whose gate is built up
 from VBN, so that its resistance tracks the corner, and 8 MOS capacitors of
-10 x 10 µm. An uncascoded copy of the unit source feeds a PMOS mirror, which
-starts the tile from zero, because that leg does not wait for VCAS. The
-mirror sends Iu into the VCAS diode (two 2.2 x 10 µm segments) and 12 µA
-into VSWH, which a shunt regulator holds one sense-diode drop above the
-reference tiles' cascode source, so VSWH follows the NMOS corner as the
-switches need and hardly follows VDD. VCAS and VSWH have 8 and 16 MOS
-capacitors of 10 x 10 µm.
+10 x 10 µm. An uncascoded copy of the unit (its resistor and source) feeds a
+PMOS mirror, which starts the tile from zero, because that leg does not wait
+for VCAS. The mirror sends the unit current into the VCAS replica (a
+2.15 x 10 µm diode on a copy of the unit resistor, so that VCAS follows the
+resistor's corner as well as the process) and 12 µA into VSWH, which a shunt
+regulator holds one sense-diode drop above the reference tiles' cascode
+source, so VSWH follows the NMOS corner as the switches need and hardly
+follows VDD. VCAS and VSWH have 8 and 16 MOS capacitors of 10 x 10 µm.
+
+The degenerated unit changed two sizes of the loop. The follower's load
+(FL) went from 10 x 5 to 10 x 1 µm: the unit now needs VBN of about 0.21 V at
+tt, below the VGS of the old load at the mirror's current, so the follower
+turned off and the reference tiles took IREF in triode with their drain at
+0.11 V (written netlist, tt). The PMOS that feeds VCAS is 9.15 µm wide against
+10 µm for the mirror's diode, because the uncascoded leg sits at about 0.6 V
+of drain and carries 9% more than a unit. On the written netlist the feed is
+within -0.1 to +1.7% of Iu at 1.08 V and +4.0 to +5.4% at 1.32 V, where the
+mirror's own drain voltages differ more. The replica study allows about 2%,
+so at 1.32 V the cascode margin leans on VSWH, which is higher there.
 
 The tile is also drawn on its own, from exactly the bands that the array
 draws for it. ``BiasTile.bands()`` puts the circuit's NMOS in one band, the
@@ -207,8 +289,8 @@ draws for it. ``BiasTile.bands()`` puts the circuit's NMOS in one band, the
 band, and ``DacArray.bias_bands()`` takes the same bands with the devices
 renamed under BIAS. On its own the tile straps its VSS tracks to Metal5 and
 TopMetal1 as the array's mesh does, and takes VSS on the middle TopMetal1
-strap. ``tanlay cell bias --unit-w 10 --unit-l 20 --name bias_tile --out
-build/bias_tile`` (part of ``make cells``) draws it, 241.2 x 48.1 µm, and
+strap. ``tanlay cell bias --name bias_tile --out build/bias_tile`` (part of
+``make cells``) draws it, 302.8 x 60.1 µm, and
 ``signoff/dacarray.toml`` signs it off as the cell ``bias_tile`` with
 ``parasitics = "rc"``. On its own (``signoff run`` with ``--only
 drc,lvs,pex`` and a configuration that lists only ``bias_tile``) it gave:
@@ -248,77 +330,65 @@ the unit current through an RC filter of one clock period (the loop rows
 below), because after extraction every clock edge puts a short spike on the
 unit current.
 
-The table holds both netlists at the five corners and both supplies, at
-27 °C, from ``signoff sim`` on a configuration that held only ``bias_tile``
-and this bench's rows, ``-j 5``, with ``--schematic`` for the written netlist.
-A run takes about 30 s on the written netlist and 2.7 minutes after
-extraction, with one ngspice thread. An earlier version of the bench held
-the drivers' load from power-up and ran 60 µs, which took 4.5 minutes a run
-after extraction. On the written netlist it gave the same figures within
-1.7 mV of droop and 0.1% of overshoot.
+The table holds the tile with the degenerated unit, after extraction, at the
+five corners and both supplies and 27 °C, from ``signoff run
+signoff/dacarray.toml`` (commit "Unit sized against its folded noise"). A
+run takes about 3 minutes after extraction, with one ngspice thread. The
+written netlist was not run again for this unit. With the old unit the same
+bench read 40.7 to 43.8 mV of droop and up to 15.7% of overshoot after
+extraction.
 
-.. list-table:: Bias tile, 27 °C, least and most of the ten runs
+.. list-table:: Bias tile after extraction, 27 °C, least and most of the ten runs
    :header-rows: 1
 
    * - Figure
-     - Written netlist
      - Extracted
      - Aim
    * - VBN (V)
-     - 0.262 (ff) to 0.324 (ss)
-     - 0.263 (ff) to 0.324 (ss)
+     - 0.179 (ff, 1.32 V) to 0.248 (ss, 1.08 V)
      -
    * - VCAS (V)
-     - 0.454 (ff, 1.08 V) to 0.530 (ss, 1.32 V)
-     - 0.455 (ff, 1.08 V) to 0.530 (ss, 1.32 V)
+     - 0.445 (ff, 1.08 V) to 0.519 (ss, 1.32 V)
      -
    * - VSWH, unloaded (V)
-     - 0.948 (ff, 1.08 V) to 1.065 (ss, 1.32 V)
-     - 0.949 (ff, 1.08 V) to 1.066 (ss, 1.32 V)
+     - 0.918 (ff, 1.08 V) to 1.039 (ss, 1.32 V)
      - about 1.0
    * - VSWH droop under the drivers' load (mV)
-     - 15.5 (ss, 1.08 V) to 18.2 (tt, 1.32 V)
-     - 40.7 (ss, 1.08 V) to 43.8 (ss, 1.32 V)
+     - 31.6 (ss, 1.32 V) to 49.3 (sf, 1.32 V)
      - 25 or less
    * - Shunt current under the drivers' load (µA)
-     - 2.00 (ss, 1.08 V) to 7.26
-     - 1.91 (ss, 1.08 V) to 7.41
+     - 4.68 (ss, 1.08 V) to 8.02 (ff, 1.32 V)
      -
    * - Unit current error against IREF / 4 (%)
-     - -0.092 (ff, 1.08 V) to -0.032
-     - +0.069 (ff, 1.08 V) to +0.127 (sf, 1.32 V)
+     - +0.226 (ss, 1.08 V) to +0.325 (ff, 1.32 V)
      - within 0.2
    * - Source and cascode margin of an ``rtz_c`` stack on the live VSWH (mV)
-     - 69.7 (ss, 1.08 V) to 75.6
-     - 57.3 (ss, 1.08 V) to 63.8
+     - 49.7 (ss, 1.08 V) to 57.2 (ff, 1.08 V)
      - 50 or more
    * - Settling of the unit current to 1% after power-up (µs)
-     - 8.6 to 11.1 (ss, 1.08 V)
-     - 8.7 to 11.0 (ss, 1.08 V)
+     - 7.8 (ss, 1.08 V) to 13.2 (sf, 1.32 V)
      -
    * - Overshoot of a 5% IREF step (%)
-     - 1.3 to 5.9 (ff, 1.32 V)
-     - 12.0 to 15.7 (ff, 1.32 V)
+     - 13.3 (ff, 1.08 V) to 24.1 (ss, 1.32 V)
      - 15 or less
-   * - Loop settling to 1%, filtered (µs)
-     - 8.8 to 11.3
-     - 8.9 to 11.2
-     -
    * - Loop overshoot of a 5% IREF step, filtered (%)
-     - 0.0 to 5.3
-     - 0.0 to 5.5
+     - 5.5 to 15.5 (ss, 1.32 V)
      -
    * - Own supply current, IREF not counted (µA)
-     - 16.8 to 23.9
-     - 16.6 to 23.9
+     - 16.6 to 21.8
      -
 
-After extraction the tile meets the unit-error and stack-margin aims and
-misses the droop aim in all ten runs and the overshoot aim in five. The loop
-itself is unchanged, because the filtered settling and overshoot agree with
-the written netlist. What differs comes from the resistance of the tile's own
-wiring, which we checked in separate runs of an earlier extraction at tt and 1.08 V,
-before VSS was strapped, with the resistors of one net set to 1 mΩ:
+With the degenerated unit the extracted tile misses the unit-error aim in all
+ten runs, the droop aim in all ten, the overshoot aim in eight and the stack
+margin by 0.3 mV at ss and 1.08 V, where the margin is read at the lowest
+VSWH of the droop. The filtered loop overshoot, up to 15.5%, says that the
+loop itself rings more than with the old unit (5.5%). The follower's new load
+may be the cause, and we have not studied it. These are the next issue's work (the quiet gate line
+and the bias tile after extraction). With the old unit, the resistance of
+the tile's own wiring explained the gap between the written and the
+extracted tile, which we checked in separate runs of an earlier extraction
+at tt and 1.08 V, before VSS was strapped, with the resistors of one net set
+to 1 mΩ:
 
 - VSWH's sources and capacitors sit 80 to 150 Ω of wiring away from the
   VSWH label, where the bench draws the 0.4 mA edge pulses, so most of the

@@ -92,7 +92,7 @@ printed as unmet.
 
 Matching comes out better than with the old series stack. The study's Monte
 Carlo of 200 units with the kit's MOS and resistor mismatch reads σ = 0.196
-to 0.217% of one unit (0.206 to 0.228% by the Pelgrom coefficients by hand),
+to 0.217% of one unit (0.206 to 0.228% from the Pelgrom coefficients),
 against the 0.36% estimated for the old 10 x 20 µm stack, and under the 0.25% aim. The
 reference and the replica are not in that figure.
 

@@ -102,7 +102,7 @@ worst figures, with VSWH at its nominal 1.0 V:
      - ff, res_bcs
      - 0.05%
    * - σ of one unit, 200 samples of the kit's mismatch
-     - 0.217% (Pelgrom by hand 0.228%)
+     - 0.217% (0.228% from the Pelgrom coefficients)
      - res_bcs, every process corner
      - 0.25%
    * - Units SNR, folded
@@ -267,5 +267,8 @@ budget that frees current for the units once the logic is cut to its share
 Cost of one Monte Carlo sample
 ------------------------------
 
-See the array notes for the timing of one trimmed sample of the extracted
-array with mismatch and the noise pair.
+The noise pair of ``array_mc`` was timed on a trimmed copy of an extracted
+array (see the array notes). One sample took more than an hour against its
+8 s, set by the VSS mesh and the repeated operating points, not by the number
+of noise points, so ``array_mc`` needs a smaller netlist before it can count
+the noise in ``snr_db``.
