@@ -111,10 +111,11 @@ was tried first and given up: the cross-coupled phase generator folds at each
 clock edge, and ngspice then restarts from a fresh operating point with
 arbitrary latch states. The array benches will meet the same problem.
 
-All figures below are from ``signoff sim signoff/dacarray.toml cell_dc`` on the
-extracted cells (``parasitics = "rc"``), five corners, 27 °C. The two supplies
-read the same to within 0.0001 percentage points, because the stack sees only
-VBN, VCAS and VSWH, so one column stands for both.
+All figures below are from ``signoff run signoff/dacarray.toml`` on the
+extracted cells (``parasitics = "rc"``), five corners, 27 °C, with the
+degenerated unit (commit "Unit sized against its folded noise"). The two
+supplies read the same to within 0.0001 percentage points, because the stack
+sees only VBN, VCAS and VSWH, so one column stands for both.
 
 .. list-table:: Stack headroom at OUTA = 0.5 V (VDS - VDSAT, mV; target 50 or more)
    :header-rows: 1
@@ -125,30 +126,33 @@ VBN, VCAS and VSWH, so one column stands for both.
      - ``rtz_b`` source and cascode
      - ``rtz_b`` switch
    * - tt
-     - 68.9
+     - 55.1
      - -97.1
-     - 69.3
+     - 55.4
      - -110.3
    * - ss
-     - 56.2
+     - 53.8
      - -45.7
-     - 64.1
+     - 54.4
      - -65.6
    * - ff
-     - 72.7
+     - 55.4
      - -133.0
-     - 72.9
-     - -141.3
+     - 55.6
+     - -141.2
    * - sf
-     - 66.2
+     - 54.5
      - -72.5
-     - 66.8
-     - -89.3
+     - 55.0
+     - -89.2
    * - fs
-     - 70.9
+     - 55.3
      - -116.1
-     - 71.1
+     - 55.5
      - -126.4
+
+The source sets the stack's figure at every corner. With the replica's VCAS
+the cascode keeps 99 mV (``rtz_c``) and 111 mV (``rtz_b``) at tt.
 
 .. list-table:: Compliance, largest subcell current change from 0.5 to 0.7 V (%; target 0.05 or less)
    :header-rows: 1
@@ -157,32 +161,34 @@ VBN, VCAS and VSWH, so one column stands for both.
      - ``rtz_c``
      - ``rtz_b``
    * - tt
-     - 0.020
-     - 0.025
+     - 0.021
+     - 0.026
    * - ss
-     - 0.013
-     - 0.015
+     - 0.014
+     - 0.016
    * - ff
-     - 0.034
+     - 0.035
      - 0.041
    * - sf
-     - 0.016
-     - 0.019
+     - 0.017
+     - 0.020
    * - fs
-     - 0.026
+     - 0.027
      - 0.033
 
-The subcell currents read 1.4966 to 1.4975 µA (``rtz_c``) and 5.984 to
-5.987 µA (``rtz_b``) against 1.5 and 6 µA, and gm/Id of the stack reads 12.8
-(ss) to 13.1 (ff).
+The subcell currents read 1.498 to 1.500 µA (``rtz_c``) and 5.986 to
+5.995 µA (``rtz_b``) in ``cell_tran``, and the stack's gm/Id, read from a
+1 mV step of VBN, is 8.65 (ss) to 8.70 (ff), the degenerated source's gm/Id
+of about 30 divided by 1 + (gm + gmb) R.
 
 Cascode fault
 -------------
 
 ``tests/faults/cascode_min_l.patch`` cuts every cascode to 0.13 µm. In a copy
-of the project with the patch applied and the cells rebuilt, ``cell_dc`` read
-the following compliance (the headroom figures of that copy mean nothing,
-because the replicas keep the 2 µm cascode):
+of the project with the patch applied and the cells rebuilt,
+``signoff sim`` of ``cell_dc`` on the extracted cells read the following
+compliance at both supplies (the headroom figures of that copy mean nothing,
+because the replicas keep the 4 µm cascode):
 
 .. list-table:: Compliance with the cascode at 0.13 µm (%; the spec's limit is 0.1)
    :header-rows: 1
@@ -191,23 +197,24 @@ because the replicas keep the 2 µm cascode):
      - ``rtz_c``
      - ``rtz_b``
    * - tt
-     - 0.210
-     - 0.252
+     - 0.171
+     - 0.205
    * - ss
-     - 0.252
-     - 0.276
+     - 0.213
+     - 0.231
    * - ff
-     - 0.187
-     - 0.218
+     - 0.167
+     - 0.196
    * - sf
-     - 0.227
-     - 0.264
+     - 0.184
+     - 0.213
    * - fs
-     - 0.200
-     - 0.240
+     - 0.169
+     - 0.203
 
-The fault fails the 0.1% limit at every corner, by at least 1.8 times. Its
-``[[fault]]`` entry comes with the array's compliance row.
+The fault fails the 0.1% limit at every corner and both supplies, by at
+least 1.67 times, so the degenerated source's own output resistance does not
+hide it. Its ``[[fault]]`` entry comes with the array's compliance row.
 
 Switching
 ---------
@@ -218,7 +225,7 @@ windows that start where subcell 1's DUMP gate falls through half of VSWH
 after each rising CLK edge. Windows taken at the CLK pin would count the
 clock-to-switch delay (about 1.1 ns at 1.08 V after extraction) as ISI.
 
-.. list-table:: Switching figures on the extracted cells (``signoff run signoff/dacarray.toml``)
+.. list-table:: Switching figures on the extracted cells with the degenerated unit (``signoff run signoff/dacarray.toml``)
    :header-rows: 1
 
    * - Corner, supply
@@ -227,55 +234,55 @@ clock-to-switch delay (about 1.1 ns at 1.08 V after extraction) as ISI.
      - Latch margin C / B (ns)
      - Lowest cascode drain C / B (V)
    * - tt, 1.08 V
-     - 0.164 / 0.116
-     - 0.131 / 0.135
+     - 0.185 / 0.107
+     - 0.129 / 0.131
      - 0.86 / 0.88
-     - 0.468 / 0.489
+     - 0.471 / 0.492
    * - tt, 1.32 V
-     - 0.263 / 0.203
-     - 0.134 / 0.162
+     - 0.281 / 0.201
+     - 0.129 / 0.162
      - 0.60 / 0.62
-     - 0.467 / 0.487
+     - 0.470 / 0.492
    * - ss, 1.08 V
-     - 0.114 / 0.072
-     - 0.128 / 0.118
+     - 0.146 / 0.062
+     - 0.126 / 0.113
      - 1.00 / 1.02
-     - 0.419 / 0.442
+     - 0.423 / 0.446
    * - ss, 1.32 V
-     - 0.249 / 0.186
-     - 0.134 / 0.161
+     - 0.278 / 0.183
+     - 0.127 / 0.161
      - 0.67 / 0.69
-     - 0.417 / 0.445
+     - 0.420 / 0.447
    * - ff, 1.08 V
-     - 0.206 / 0.153
-     - 0.134 / 0.148
+     - 0.215 / 0.147
+     - 0.132 / 0.145
      - 0.75 / 0.76
-     - 0.515 / 0.529
+     - 0.517 / 0.533
    * - ff, 1.32 V
-     - 0.277 / 0.218
-     - 0.132 / 0.162
+     - 0.286 / 0.216
+     - 0.129 / 0.162
      - 0.54 / 0.56
-     - 0.499 / 0.516
+     - 0.501 / 0.518
    * - sf, 1.08 V
-     - 0.148 / 0.104
-     - 0.122 / 0.123
+     - 0.166 / 0.096
+     - 0.119 / 0.118
      - 0.88 / 0.89
-     - 0.445 / 0.467
+     - 0.448 / 0.470
    * - sf, 1.32 V
-     - 0.251 / 0.190
-     - 0.124 / 0.162
-     - 0.62 / 0.63
-     - 0.444 / 0.469
+     - 0.271 / 0.188
+     - 0.115 / 0.162
+     - 0.62 / 0.64
+     - 0.447 / 0.471
    * - fs, 1.08 V
-     - 0.184 / 0.129
-     - 0.136 / 0.147
+     - 0.207 / 0.121
+     - 0.135 / 0.143
      - 0.85 / 0.87
-     - 0.491 / 0.510
+     - 0.494 / 0.513
    * - fs, 1.32 V
-     - 0.270 / 0.216
-     - 0.141 / 0.158
+     - 0.285 / 0.215
+     - 0.139 / 0.158
      - 0.59 / 0.61
-     - 0.489 / 0.511
+     - 0.493 / 0.513
 
 ISI compares period 3 (a 1 after a 0) with period 4 (a 1 after a 1). The
 latch margin is the least time from a subcell's DUMP gate rising to its latch
@@ -283,8 +290,8 @@ output moving, over every bit change. With the clock-delay stage at 0.5 µm it
 read 0.14 to 0.39 ns, so we lengthened that stage to 2 µm, which gives at
 least 0.54 ns at every corner and supply.
 
-The wrong-output charge misses its target at every corner, at 0.118 to
-0.168%. It is the charge into the output that the bit does not select, read
+The wrong-output charge misses its target at every corner, at 0.113 to
+0.162%. It is the charge into the output that the bit does not select, read
 in the isolated bits of the pattern (0 1 0 and 1 0 1), as a share of a
 bit-1 period's charge (244 fC for ``rtz_c``). Most of it is feedthrough from
 the switch gates: a gate edge of the C switch couples about 0.37 fC into its
@@ -303,24 +310,26 @@ Cross-checks
 ``tests/test_cell_tran.py`` runs ``benches/cell_tran.py`` on two decks of its
 own. An ideal cell whose switches follow CLK by 1 ns reads 0.000% ISI (windows
 at the CLK pin would read 0.61% on the same data), and a copy of the
-``rtz_c`` netlist whose subcells never return to DUMP reads 32.1% (schematic
-netlist, tt, 1.08 V, the deck that the test builds). The test asks for more
+``rtz_c`` netlist whose subcells never return to DUMP read 32.1% with the old
+unit (schematic netlist, tt, 1.08 V, the deck that the test builds). With the
+degenerated unit the test still passes, and the figure was not written down. The test asks for more
 than 1%. Note that this variant's ISI comes mostly from its latch timing,
 because subcell 1 then follows its latch, which changes half a period into
 the window, so the figure says that the measurement sees a previous-bit
 dependence, not how large an ordinary non-return-to-zero cell's would be.
 
-The DC and transient benches agree on the current. At tt and 1.08 V the mean
-OUTA current over a bit-1 period is 1.49899 µA (``rtz_c``) and 5.99186 µA
-(``rtz_b``), against 1.49726 and 5.98618 µA from ``cell_dc`` (the mean of the
-two subcells), so the transient reads 0.12% and 0.09% higher. That is about
-one switch-gate edge of feedthrough, and far from a factor of 2 or a swapped
-output.
+The DC and transient benches agree on the current. At tt and 1.08 V, with
+the degenerated unit, the mean OUTA current over a bit-1 period is
+1.49877 µA (``rtz_c``) and 5.9895 µA (``rtz_b``), against 1.49708 and 5.9845 µA
+from ``cell_dc`` (the mean of the two subcells), so the transient reads
+0.11% and 0.08% higher. That is about one switch-gate edge of feedthrough,
+and far from a factor of 2 or a swapped output.
 
 Run times
 ---------
 
-On this machine (8 cores), one ``cell_dc`` run takes 35 to 60 s and one
-``cell_tran`` run about 30 s, depending on the load. The whole
-``signoff run signoff/dacarray.toml`` took 119 s of wall time and 12.2 CPU
-minutes, of which the 20 bench runs are 105 s of wall time.
+On this machine (8 cores, shared with other simulations), one ``cell_dc``
+run takes 35 to 60 s, one ``cell_tran`` run about 30 s and one ``unit_fold``
+run 35 to 60 s after extraction. The whole ``signoff run
+signoff/dacarray.toml`` with the degenerated unit took about 28 minutes of
+wall time, most of it the extraction of ``dacarray`` (1,328 s).
