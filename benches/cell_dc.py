@@ -4,7 +4,7 @@ import sys
 
 # the shared module sits beside this script, and the tests load the script by its path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from readings import UNIT_CURRENT, WEIGHTS, BenchError, read_readings  # noqa: E402
+from readings import UNIT_CURRENT, WEIGHTS, BenchError, post_main, read_readings  # noqa: E402
 
 LATCH_HIGH = 0.8
 CURRENT_WINDOW = 0.2
@@ -68,24 +68,7 @@ def figures(readings, vdd):
 
 
 def main(folder=None, vdd=None):
-    folder = folder or os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdd = float(vdd if vdd is not None else os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        print("cell_dc: SIGNOFF_VDD is not set to a number", file=sys.stderr)
-        return 2
-    path = os.path.join(folder, "run.log")
-    try:
-        if not os.path.isfile(path):
-            raise BenchError("no simulator log %s" % path)
-        with open(path) as stream:
-            result = figures(read_log(stream.read()), vdd)
-    except BenchError as error:
-        print("cell_dc: %s" % error, file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print("%s = %.6g" % (name, value))
-    return 0
+    return post_main("cell_dc", folder, vdd, lambda text, supply: figures(read_log(text), supply))
 
 
 if __name__ == "__main__":

@@ -4,14 +4,13 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import time
 
 # the shared modules sit beside this script, and the tests load the script by its path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from extracted import NetlistError, base, current_path, read, stacks, tail_of  # noqa: E402
-from readings import UNIT_CURRENT, BenchError  # noqa: E402
+from readings import UNIT_CURRENT, BenchError, simulate  # noqa: E402
 from write_netlists import spiceinit  # noqa: E402
 
 CELL = "dacarray"
@@ -210,11 +209,9 @@ def noise_points(band_per_decade=BAND_PER_DECADE, harmonics=HARMONICS):
     return sweeps
 
 
-def deck(netlist, trimmed, header, vdd, sweeps, klu=False):
+def deck(netlist, trimmed, header, vdd, sweeps):
     lines = ["Trimmed %s: unit stacks, switches and bias tile, one mismatch sample" % netlist.name,
              ".include %s" % header]
-    if klu:
-        lines.append(".option klu")
     lines += trimmed["lines"]
     lines += ["%s %s %s %.6g" % element for element in trimmed["resistors"]]
     lines += ["%s %s %s %.6g" % element for element in trimmed["capacitors"]]
@@ -328,16 +325,6 @@ def noise_table(path):
     return rows
 
 
-def simulate(folder, name, text):
-    (folder / (name + ".sp")).write_text(text)
-    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / (name + ".log")).write_text(log)
-    if result.returncode != 0:
-        raise BenchError("ngspice exited with %d, see %s.log" % (result.returncode, name))
-    return log
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="one Monte Carlo sample on the trimmed extracted array")
     parser.add_argument("netlist")
@@ -347,7 +334,6 @@ def main(argv=None):
     parser.add_argument("--merge", action="store_true", help="merge series and parallel wire resistors")
     parser.add_argument("--band-per-decade", type=int, default=BAND_PER_DECADE)
     parser.add_argument("--harmonics", default=",".join(str(k) for k in HARMONICS))
-    parser.add_argument("--klu", action="store_true", help="KLU in place of the default sparse solver")
     args = parser.parse_args(argv)
     folder = pathlib.Path(args.folder)
     try:
@@ -361,7 +347,7 @@ def main(argv=None):
         folder.mkdir(parents=True, exist_ok=True)
         # the seed must be set before ngspice reads the deck, so it goes into .spiceinit
         (folder / ".spiceinit").write_text(spiceinit() + "set rndseed=1\n")
-        text = deck(netlist, trimmed, os.path.abspath(args.header), args.vdd, sweeps, args.klu)
+        text = deck(netlist, trimmed, os.path.abspath(args.header), args.vdd, sweeps)
         start = time.perf_counter()
         log = simulate(folder, "mc_sample", text)
         wall_s = time.perf_counter() - start

@@ -1,6 +1,9 @@
 """Readings printed by an ngspice deck as 'name = value', shared by the bench scripts."""
 import math
+import os
 import re
+import subprocess
+import sys
 
 READING = re.compile(r"^(\w+)\s*=\s*(\S+)")
 
@@ -32,3 +35,36 @@ def read_readings(text, names):
             raise BenchError("reading %s is not finite" % name)
         readings[name] = value
     return readings
+
+
+def post_main(tool, folder, vdd, figures):
+    """A post script's run: figures(log text, VDD) from the run folder's run.log, printed as 'name = value'."""
+    folder = folder or os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(vdd if vdd is not None else os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        print("%s: SIGNOFF_VDD is not set to a number" % tool, file=sys.stderr)
+        return 2
+    path = os.path.join(folder, "run.log")
+    try:
+        if not os.path.isfile(path):
+            raise BenchError("no simulator log %s" % path)
+        with open(path) as stream:
+            result = figures(stream.read(), vdd)
+    except BenchError as error:
+        print("%s: %s" % (tool, error), file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print("%s = %.6g" % (name, value))
+    return 0
+
+
+def simulate(folder, name, text):
+    """Writes NAME.sp into folder, runs ngspice on it there and returns its log; a failed run fails."""
+    (folder / (name + ".sp")).write_text(text)
+    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / (name + ".log")).write_text(log)
+    if result.returncode != 0:
+        raise BenchError("ngspice exited with %d, see %s.log" % (result.returncode, name))
+    return log

@@ -6,7 +6,7 @@ import sys
 
 # the shared module sits beside this script, and the tests load the script by its path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from readings import READING, UNIT_CURRENT, WEIGHTS, BenchError, read_readings  # noqa: E402
+from readings import READING, UNIT_CURRENT, WEIGHTS, BenchError, post_main, read_readings  # noqa: E402
 
 CLOCK = 6.144e6
 BAND = (47.0, 20e3)
@@ -177,24 +177,7 @@ def figures(text, vdd):
 
 
 def main(folder=None, vdd=None):
-    folder = folder or os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdd = float(vdd if vdd is not None else os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        print("unit_fold: SIGNOFF_VDD is not set to a number", file=sys.stderr)
-        return 2
-    path = os.path.join(folder, "run.log")
-    try:
-        if not os.path.isfile(path):
-            raise BenchError("no simulator log %s" % path)
-        with open(path) as stream:
-            result = figures(stream.read(), vdd)
-    except BenchError as error:
-        print("unit_fold: %s" % error, file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print("%s = %.6g" % (name, value))
-    return 0
+    return post_main("unit_fold", folder, vdd, figures)
 
 
 if __name__ == "__main__":

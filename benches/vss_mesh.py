@@ -11,13 +11,12 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 # the shared modules sit beside this script, and the tests load the script by its path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from extracted import NetlistError, base, current_path, read, stacks, tail_of  # noqa: E402
-from readings import BenchError  # noqa: E402
+from readings import BenchError, simulate  # noqa: E402
 from write_netlists import spiceinit  # noqa: E402
 
 CELL = "dacarray"
@@ -118,7 +117,9 @@ def mesh_deck(netlist, injected, probes):
             lines.append("%s %s %s %.6g" % (name, first, second, value))
     for index, (node, current) in enumerate(sorted(injected.items())):
         lines.append("IDEV%d 0 %s %.9g" % (index, node, current))
-    lines += ["VVSS VSS 0 0", ".control", "set num_threads=1", "op"]
+    # KLU orders this resistor-only net in seconds where the default solver took half a minute,
+    # and gave the same voltages on the extracted array
+    lines += ["VVSS VSS 0 0", ".option klu", ".control", "set num_threads=1", "op"]
     lines += ["print v(%s)" % node for node in probes]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -183,16 +184,6 @@ def figures(log, tiles, references, injected):
         "vss_highest_uv": 1e6 * max(sources),
         "vss_current_ua": 1e6 * sum(injected.values()),
     }
-
-
-def simulate(folder, name, text):
-    (folder / (name + ".sp")).write_text(text)
-    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / (name + ".log")).write_text(log)
-    if result.returncode != 0:
-        raise BenchError("ngspice exited with %d, see %s.log" % (result.returncode, name))
-    return log
 
 
 def main(argv=None):

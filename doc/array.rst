@@ -129,7 +129,9 @@ it finds other than 144 cell tiles and 4 reference tiles, or a tile current
 more than 20% from IREF / 4. On the extraction of an earlier build with a
 four-finger source, the two steps took 6.4 s and 30.0 s at tt, the second
 almost all matrix reordering of the VSS net (134,475 resistors on 6,143
-nodes). With the degenerated unit a VSS offset of ΔV moves a unit by about
+nodes). The mesh step now runs with KLU: on the extraction of the drawn array
+at tt it printed the same 148 voltages as the default solver of the sign-off
+run, and the whole bench took 19 s. With the degenerated unit a VSS offset of ΔV moves a unit by about
 ΔV x 9 V⁻¹ (gm/Id of 29.6 over 1 + (gm + gmb) R of 3.3, worked out from the study) rather than
 ΔV x 13 V⁻¹, so the mesh matters a little less than before. As a second simulation of the same figure,
 one ngspice run of the whole kept netlist with its VSS wiring at tt read
