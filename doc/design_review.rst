@@ -176,9 +176,9 @@ the specification's array benches is still open.
 Findings on Revision 2
 ----------------------
 
-Revision 2 of the plan (noise, supply current and the cost of the extracted
-array) was reviewed once more, and four findings came back. The plan was fixed
-for each, and no limit was eased.
+*Design review of the plan*, section Revision 2, holds four findings on the
+plan's Revision 2 (noise, supply current and the cost of the extracted array).
+The plan was fixed for each, and no limit was eased.
 
 .. list-table::
    :header-rows: 1
