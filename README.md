@@ -80,10 +80,10 @@ In Python:
 | `tanlay/placement.py`, `tanlay/array.py` | `CentroidArray` and the `dacarray` |
 | `tanlay/guardring.py`, `tanlay/check.py` | the ptap ring and the NWell ring over nBuLay, and our own layout checks (LU.a, the array's rules) |
 | `model/`, `rtl/` | the reference model of the digital side and the study, and its Verilog with the Icarus testbench |
-| `benches/` | the cell benches, their post scripts, the VSS mesh bench, the SNR post script and the study decks |
+| `benches/` | the cell benches, their post scripts, the folded-noise bench of the units, the VSS mesh bench, the SNR post script and the study decks (the unit's sizing study, the tone-transfer check of the noise folding, the Monte Carlo sample timing) |
 | `signoff/` | `dacarray.toml`, the locked limits and the open items |
 | `tests/` | pytest tests, `cases/` (our inputs), `faults/` (planted bugs as patches) |
-| `doc/` | design notes and the review table |
+| `doc/` | design notes (cells, array, generators, noise budget, modulator study) and the review table |
 
 `make templates` rewrites `build/tech/templates.yaml` and `grids.yaml`; the committed copies in
 `tanlay/tech/` must equal them, which `signoff run` checks.
