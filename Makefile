@@ -64,7 +64,9 @@ build/stream/element_bits.txt: $(wildcard rtl/*.v)
 unit: $(VENV)/.installed
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q
 
-test: unit signoff
+# The unit tests run beside signoff, which keeps one core busy on its own while it extracts the array.
+test:
+	$(MAKE) -j2 unit signoff
 
 clean:
 	rm -rf build
