@@ -4,7 +4,7 @@ PYTHON ?= $(VENV)/bin/python
 TANLAY ?= PYTHONPATH=$(CURDIR) $(PYTHON) -m tanlay.cli
 SOURCES := $(wildcard tanlay/*.py tanlay/*/*.py)
 # the unit tile: rppd W,L,BENDS under a source of four fingers, and the cascode
-UNIT := --unit-w 80 --unit-l 4 --fingers 8 --resistor 1,4.79,29 --cascode
+UNIT := --unit-w 80 --unit-l 4 --oxide thick --fingers 8 --resistor 1,4.79,29 --cascode
 
 .PHONY: all setup cells array templates stream latchup rules signoff test unit clean
 

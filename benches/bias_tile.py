@@ -8,19 +8,19 @@ from readings import BenchError, read_readings  # noqa: E402
 
 # aims
 UNIT_ERROR_PCT = 0.2
-SETTLE_BAND = 0.01
-OVERSHOOT_PCT = 15.0
+SETTLE_BAND = 0.001
 DROOP_MV = 25.0
 STACK_MARGIN_MV = 50.0
+GATE_SNR_DB = 110.0
 
 # A run outside these ranges has a broken bench, not a weak design.
-STEP_GAIN_RANGE = (0.9, 1.1)
 LOAD_RANGE_UA = (3.0, 4.5)
+SLOPE_RANGE_PER_V = (3.0, 20.0)
 
-NAMES = ("vbn_v", "vcas_v", "vswh_dc", "iref_v", "unit_ua", "unit_error_pct", "idd_ua", "total_ua",
-         "peaking_db", "settle_us", "unit_end_error", "vswh_mean", "vswh_min", "droop_mv", "ripple_mv",
-         "load_ua", "shunt_ua", "idd_loaded_ua", "source_margin_mv", "cascode_margin_mv", "overshoot_pct", "step_gain",
-         "loop_settle_us", "loop_overshoot_pct")
+NAMES = ("vbn_v", "vcas_v", "vswh_dc", "iref_v", "line_shift_uv", "unit_ua", "unit_error_pct", "idd_ua", "total_ua",
+         "slope_per_v", "line_noise_uv", "gate_snr_db", "settle_us", "bypass_us", "unit_end_error", "vswh_mean",
+         "vswh_min", "droop_mv", "ripple_mv", "load_ua", "shunt_ua", "idd_loaded_ua", "source_margin_mv",
+         "cascode_margin_mv")
 
 
 def read_log(text):
@@ -33,13 +33,13 @@ def stack_margin(readings):
 
 
 def check_bench(readings):
-    low, high = STEP_GAIN_RANGE
-    if not low <= readings["step_gain"] <= high:
-        raise BenchError("a 5%% IREF step moved the unit by %.3g of its share: the loop does not track"
-                         % readings["step_gain"])
     low, high = LOAD_RANGE_UA
     if not low <= readings["load_ua"] <= high:
         raise BenchError("the drivers' load drew %.3g uA, outside %g to %g uA" % (readings["load_ua"], low, high))
+    low, high = SLOPE_RANGE_PER_V
+    if not low <= readings["slope_per_v"] <= high:
+        raise BenchError("a unit's current moves %.3g per volt of gate, outside %g to %g: the unit is not biased"
+                         % (readings["slope_per_v"], low, high))
 
 
 def misses(readings):
@@ -49,14 +49,18 @@ def misses(readings):
     if abs(readings["unit_error_pct"]) > UNIT_ERROR_PCT:
         found.append("unit current off by %.3f%%, more than %g%%" % (readings["unit_error_pct"], UNIT_ERROR_PCT))
     if readings["unit_end_error"] > SETTLE_BAND:
-        found.append("unit current not within %g%% when IREF steps" % (100 * SETTLE_BAND))
-    if readings["overshoot_pct"] > OVERSHOOT_PCT:
-        found.append("IREF step overshoots by %.1f%%, more than %g%%" % (readings["overshoot_pct"], OVERSHOOT_PCT))
+        found.append("unit current not within %g%% when the drivers start" % (100 * SETTLE_BAND))
+    if readings["settle_us"] > readings["bypass_us"]:
+        found.append("the bypass opened at %.1f us, before the unit current settled at %.1f us"
+                     % (readings["bypass_us"], readings["settle_us"]))
     if readings["droop_mv"] > DROOP_MV:
         found.append("VSWH droops %.1f mV, more than %g mV" % (readings["droop_mv"], DROOP_MV))
     if stack_margin(readings) < STACK_MARGIN_MV:
         found.append("rtz_c stack margin %.1f mV at the lowest VSWH, less than %g mV"
                      % (stack_margin(readings), STACK_MARGIN_MV))
+    if readings["gate_snr_db"] < GATE_SNR_DB:
+        found.append("gate-line noise at %.1f dB under the signal, less than %g dB"
+                     % (readings["gate_snr_db"], GATE_SNR_DB))
     return found
 
 

@@ -24,7 +24,7 @@ Dual return-to-zero cells rtz_c and rtz_b, quasi-static: subcell currents, stack
 * supplies and bias stand-in
 VDD vdd 0 {vdd}
 VSWH vswh 0 {vswh}
-VBNSET vbnref 0 0.3
+VBNSET vbnref 0 0.65
 VGM vbn vbnref pwl(0 0 1600n 0 1610n 1m)
 .include $ROOT/benches/bias_standin.sp
 
@@ -51,28 +51,28 @@ BCRS1D crs1d 0 V = v(xc.xt10.src)
 BCRS1S crs1s 0 V = v(xc.xt10.deg)
 BCRC1D crc1d 0 V = v(xc.tail1)
 BCRW1G crw1g 0 V = v(xc.sa1)
-XCRS1 crs1d vbn crs1s 0 sg13_lv_nmos w=80u l=4u ng=8 m=1
+XCRS1 crs1d vbn crs1s 0 sg13_hv_nmos w=80u l=4u ng=8 m=1
 XCRC1 crc1d vcas crs1d 0 sg13_lv_nmos w=10u l=4u ng=1 m=1
 XCRW1 out crw1g crc1d 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 BCRS2D crs2d 0 V = v(xc.xt20.src)
 BCRS2S crs2s 0 V = v(xc.xt20.deg)
 BCRC2D crc2d 0 V = v(xc.tail2)
 BCRW2G crw2g 0 V = v(xc.sa2)
-XCRS2 crs2d vbn crs2s 0 sg13_lv_nmos w=80u l=4u ng=8 m=1
+XCRS2 crs2d vbn crs2s 0 sg13_hv_nmos w=80u l=4u ng=8 m=1
 XCRC2 crc2d vcas crs2d 0 sg13_lv_nmos w=10u l=4u ng=1 m=1
 XCRW2 out crw2g crc2d 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 BBRS1D brs1d 0 V = v(xb.xt10.src)
 BBRS1S brs1s 0 V = v(xb.xt10.deg)
 BBRC1D brc1d 0 V = v(xb.tail1)
 BBRW1G brw1g 0 V = v(xb.sa1)
-XBRS1 brs1d vbn brs1s 0 sg13_lv_nmos w=80u l=4u ng=8 m=1
+XBRS1 brs1d vbn brs1s 0 sg13_hv_nmos w=80u l=4u ng=8 m=1
 XBRC1 brc1d vcas brs1d 0 sg13_lv_nmos w=10u l=4u ng=1 m=1
 XBRW1 out brw1g brc1d 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 BBRS2D brs2d 0 V = v(xb.xt20.src)
 BBRS2S brs2s 0 V = v(xb.xt20.deg)
 BBRC2D brc2d 0 V = v(xb.tail2)
 BBRW2G brw2g 0 V = v(xb.sa2)
-XBRS2 brs2d vbn brs2s 0 sg13_lv_nmos w=80u l=4u ng=8 m=1
+XBRS2 brs2d vbn brs2s 0 sg13_hv_nmos w=80u l=4u ng=8 m=1
 XBRC2 brc2d vcas brs2d 0 sg13_lv_nmos w=10u l=4u ng=1 m=1
 XBRW2 out brw2g brc2d 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 
@@ -80,7 +80,7 @@ XBRW2 out brw2g brc2d 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 set num_threads=1
 
 * bias: VBN for 4 Iu in the reference tiles
-dc VBNSET 0.15 0.6 1m
+dc VBNSET 0.4 0.9 1m
 meas dc vbn_found find v(vbnref) when i(vrefd)=-6u
 alter VBNSET dc=$&vbn_found
 
@@ -90,24 +90,24 @@ alter VBNSET dc=$&vbn_found
 * that the post script can refuse a reading that has not settled.
 option reltol=1e-5 abstol=1e-14 vntol=1e-8 method=gear
 
-save all @n.xcrs1.nsg13_lv_nmos[vdss] @n.xcrc1.nsg13_lv_nmos[vdss] @n.xcrw1.nsg13_lv_nmos[vdss]
-+ @n.xcrs2.nsg13_lv_nmos[vdss] @n.xcrc2.nsg13_lv_nmos[vdss] @n.xcrw2.nsg13_lv_nmos[vdss]
-+ @n.xbrs1.nsg13_lv_nmos[vdss] @n.xbrc1.nsg13_lv_nmos[vdss] @n.xbrw1.nsg13_lv_nmos[vdss]
-+ @n.xbrs2.nsg13_lv_nmos[vdss] @n.xbrc2.nsg13_lv_nmos[vdss] @n.xbrw2.nsg13_lv_nmos[vdss]
+save all @n.xcrs1.nsg13_hv_nmos[vdss] @n.xcrc1.nsg13_lv_nmos[vdss] @n.xcrw1.nsg13_lv_nmos[vdss]
++ @n.xcrs2.nsg13_hv_nmos[vdss] @n.xcrc2.nsg13_lv_nmos[vdss] @n.xcrw2.nsg13_lv_nmos[vdss]
++ @n.xbrs1.nsg13_hv_nmos[vdss] @n.xbrc1.nsg13_lv_nmos[vdss] @n.xbrw1.nsg13_lv_nmos[vdss]
++ @n.xbrs2.nsg13_hv_nmos[vdss] @n.xbrc2.nsg13_lv_nmos[vdss] @n.xbrw2.nsg13_lv_nmos[vdss]
 tran 1n 1800n 0 10n
 
 let c_i = -i(voutac)
 let b_i = -i(voutab)
-let c_source1 = v(crs1d) - v(crs1s) - @n.xcrs1.nsg13_lv_nmos[vdss]
+let c_source1 = v(crs1d) - v(crs1s) - @n.xcrs1.nsg13_hv_nmos[vdss]
 let c_cascode1 = v(crc1d) - v(crs1d) - @n.xcrc1.nsg13_lv_nmos[vdss]
 let c_switch1 = v(out) - v(crc1d) - @n.xcrw1.nsg13_lv_nmos[vdss]
-let c_source2 = v(crs2d) - v(crs2s) - @n.xcrs2.nsg13_lv_nmos[vdss]
+let c_source2 = v(crs2d) - v(crs2s) - @n.xcrs2.nsg13_hv_nmos[vdss]
 let c_cascode2 = v(crc2d) - v(crs2d) - @n.xcrc2.nsg13_lv_nmos[vdss]
 let c_switch2 = v(out) - v(crc2d) - @n.xcrw2.nsg13_lv_nmos[vdss]
-let b_source1 = v(brs1d) - v(brs1s) - @n.xbrs1.nsg13_lv_nmos[vdss]
+let b_source1 = v(brs1d) - v(brs1s) - @n.xbrs1.nsg13_hv_nmos[vdss]
 let b_cascode1 = v(brc1d) - v(brs1d) - @n.xbrc1.nsg13_lv_nmos[vdss]
 let b_switch1 = v(out) - v(brc1d) - @n.xbrw1.nsg13_lv_nmos[vdss]
-let b_source2 = v(brs2d) - v(brs2s) - @n.xbrs2.nsg13_lv_nmos[vdss]
+let b_source2 = v(brs2d) - v(brs2s) - @n.xbrs2.nsg13_hv_nmos[vdss]
 let b_cascode2 = v(brc2d) - v(brs2d) - @n.xbrc2.nsg13_lv_nmos[vdss]
 let b_switch2 = v(out) - v(brc2d) - @n.xbrw2.nsg13_lv_nmos[vdss]
 

@@ -6,7 +6,7 @@ Dual return-to-zero cells rtz_c and rtz_b at 6.144 MHz: charge per period, wrong
 * supplies and bias stand-in
 VDD vdd 0 {vdd}
 VSWH vswh 0 {vswh}
-VBNSET vbnref 0 0.3
+VBNSET vbnref 0 0.65
 .include $ROOT/benches/bias_standin.sp
 
 * clock and bits
@@ -38,7 +38,7 @@ set num_threads=1
 option klu
 
 * bias: VBN for 4 Iu in the reference tiles
-dc VBNSET 0.15 0.6 1m
+dc VBNSET 0.4 0.9 1m
 meas dc vbn_found find v(vbnref) when i(vrefd)=-6u
 alter VBNSET dc=$&vbn_found
 

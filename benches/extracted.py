@@ -1,9 +1,12 @@
 """Reads the flat extracted netlist of a cell and keeps the parts of it that carry DC current."""
 import re
 
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+NMOS_MODELS = ("sg13_lv_nmos", "sg13_hv_nmos")
 RESISTOR_MODELS = ("rppd",)
 BIAS_NETS = ("vbn", "vcas", "vswh", "iref")
+# the gate lines of unit sources: the array's filtered VBN, and IREF in the bias tile's reference and legs
+SOURCE_GATES = ("vbn", "iref")
 BIAS_PREFIX = "xbias_"
 TAIL = re.compile(r"^(x\w+?)_tail(\d+)$")
 SIZE = re.compile(r"^([0-9.eE+-]+)([munp]?)$")
@@ -183,18 +186,20 @@ def other_end(device, piece):
 
 def current_path(netlist):
     """The unit stacks, cascodes and the bias tile: every MOS whose gate is a bias net, and the
-    rppd between VSS and any of their channel nets.
+    rppd between VSS or VDD and any of their channel nets.
 
     Logic, latches, drivers and switches carry no DC current to VSS and are
     left out, and so are the dummy tiles, whose gates and resistors sit on VSS.
+    The bias tile's quiet mirror hangs its PMOS sources on rppd to VDD.
     """
     kept = [device for device in netlist.devices if is_bias(device.g)]
-    nets = {base(net) for device in kept for net in device.channel()} - {"vss"}
+    nets = {base(net) for device in kept for net in device.channel()} - {"vss", "vdd"}
     for resistor in netlist.rppds:
-        end = vss_end(resistor)
-        if end is None:
+        ends = [base(net) for net in resistor.channel()]
+        rails = [end for end in ends if end in ("vss", "vdd")]
+        if len(rails) != 1:
             continue
-        if base(other_end(resistor, end)) in nets:
+        if ends[1 - ends.index(rails[0])] in nets:
             kept.append(resistor)
     return kept
 
@@ -224,7 +229,7 @@ def stacks(devices):
             end = vss_end(device)
             if end is not None:
                 starts.append((None, device, end))
-        elif device.model == "sg13_lv_nmos" and base(device.g) in ("vbn", "vcas"):
+        elif device.model in NMOS_MODELS and base(device.g) in SOURCE_GATES + ("vcas",):
             ends = [base(net) for net in device.channel()]
             if ends.count("vss") == 1:
                 key = group_key(device)
@@ -251,11 +256,11 @@ def stacks(devices):
             if len(keys) != 1:
                 break
             gate_net, ends = keys.pop()
-            if gate is None and gate_net in ("vbn", "vcas"):
+            if gate is None and gate_net in SOURCE_GATES + ("vcas",):
                 gate = gate_net
             if gate_net == gate:
                 sources += touching
-            elif gate_net == "vcas" and gate == "vbn":
+            elif gate_net == "vcas" and gate in SOURCE_GATES:
                 cascode = touching
             else:
                 break

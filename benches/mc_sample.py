@@ -361,7 +361,7 @@ def main(argv=None):
 
     before = {"mos": len(netlist.devices), "rppd": len(netlist.rppds), "r": len(netlist.resistors),
               "c": len(netlist.capacitors)}
-    after = {"mos": sum(1 for line in trimmed["lines"] if " sg13_lv_" in line),
+    after = {"mos": sum(1 for line in trimmed["lines"] if " sg13_lv_" in line or " sg13_hv_" in line),
              "rppd": sum(1 for line in trimmed["lines"] if " rppd " in line),
              "r": len(trimmed["resistors"]), "c": len(trimmed["capacitors"])}
     for kind in before:

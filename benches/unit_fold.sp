@@ -7,7 +7,7 @@ VDD vdd 0 {vdd}
 VSWH vswh 0 {vswh}
 
 * bias stand-in, on nets of its own
-VBNSET vbnref 0 0.3
+VBNSET vbnref 0 0.65
 .include $ROOT/benches/bias_standin.sp
 
 * The cells take VBN and VCAS from ideal sources that are set to the
@@ -50,7 +50,7 @@ set num_threads=1
 option klu noopiter
 
 * bias: VBN for 4 Iu in the reference tiles, and VCAS there
-dc VBNSET 0.15 0.6 5m
+dc VBNSET 0.4 0.9 5m
 meas dc vbn_coarse find v(vbnref) when i(vrefd)=-6u
 let vbn_low = vbn_coarse - 5m
 let vbn_high = vbn_coarse + 5m

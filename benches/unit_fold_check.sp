@@ -14,7 +14,7 @@ Clocked rtz_c subcell 1 at 6.144 MHz: harmonic transfer from its unit to OUTA, f
 * supplies and bias stand-in
 VDD vdd 0 {vdd}
 VSWH vswh 0 {vswh}
-VBNSET vbnref 0 0.3
+VBNSET vbnref 0 0.65
 .include $ROOT/benches/bias_standin.sp
 
 * ideal bias of the cell, set from the stand-in
@@ -54,7 +54,7 @@ set numdgt=15
 set filetype=ascii
 
 * bias: VBN for 4 Iu in the reference tiles, and VCAS there
-dc VBNSET 0.15 0.6 1m
+dc VBNSET 0.4 0.9 1m
 meas dc vbn_v find v(vbnref) when i(vrefd)=-6u
 meas dc vcas_v find v(vcas) when i(vrefd)=-6u
 alter VBN dc=$&vbn_v

@@ -6,12 +6,13 @@ Unit tile output noise at 1.5 uA, tt, 27 C
 * write_netlists.py also puts the kit's .spiceinit, with one thread, in build/benches.
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .include ../build/benches/unit_tile.spice
 .temp 27
 
 * unit tile with its gate held by a source
-VBN vbn 0 dc 0.29 ac 1
+VBN vbn 0 dc 0.64 ac 1
 VCAS vcas 0 dc 0.48
 XU drain vbn vcas 0 unit_tile
 VDRAIN drain 0 dc 0.6
@@ -34,7 +35,7 @@ set wr_singlescale
 set wr_vecnames
 
 * gate voltage for 1.5 uA
-dc VBN 0.15 0.55 0.5m
+dc VBN 0.4 0.9 0.5m
 meas dc vbn_unit find v(vbn) when i(vdrain)=-1.5u
 let slope = -deriv(i(vdrain))
 meas dc gm_stack find slope at=$&vbn_unit
@@ -45,7 +46,7 @@ alter VBN dc=$vbn_unit
 * operating point
 op
 let unit_current = -i(vdrain)
-let gm_bottom = @n.xu.x1.xms0.nsg13_lv_nmos[gm]
+let gm_bottom = @n.xu.x1.xms0.nsg13_hv_nmos[gm]
 let vds_bottom = v(xu.x1.deg)
 let gm_id_bottom = gm_bottom / unit_current
 let gm_id_stack = $gm_stack / unit_current

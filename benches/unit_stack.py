@@ -43,11 +43,11 @@ SAMPLE_ROWS = 20
 SAMPLE_COLUMNS = 10
 SAMPLES = SAMPLE_ROWS * SAMPLE_COLUMNS
 
-# kit mismatch coefficients (sg13g2_moslv_mismatch.lib, the rppd card of resistors_mod_mismatch.lib)
-NMOS_VT_VUM = 3.9e-3
-NMOS_BETA_UM = 0.5e-2
-NMOS_WIDTH_UM = 4e-3
-NMOS_LENGTH_UM = 2e-3
+# kit mismatch coefficients of the source, thin and thick oxide (sg13g2_moslv_mismatch.lib and
+# sg13g2_moshv_mismatch.lib): threshold V um, current factor um, width um, length um
+SOURCE_MISMATCH = {"lv": (3.9e-3, 0.5e-2, 4e-3, 2e-3), "hv": (7e-3, 0.5e-2, 3e-3, 3e-3)}
+SOURCE_MODELS = {"lv": "sg13_lv_nmos", "hv": "sg13_hv_nmos"}
+# the rppd card of resistors_mod_mismatch.lib
 RPPD_SHEET_UM = 1.5e-2
 RPPD_WIDTH_UM = 0.01
 RPPD_LENGTH_UM = 0.01
@@ -118,18 +118,20 @@ def rppd_size_um(width_um, segment_um, bends):
     return width, length
 
 
-def pelgrom_sigma_pct(gm_id, loop_gain, fingers, width_um, length_um, res_width_um, res_segment_um, res_bends):
+def pelgrom_sigma_pct(gm_id, loop_gain, fingers, width_um, length_um, res_width_um, res_segment_um, res_bends,
+                      source="lv"):
     """Hand estimate of sigma(I)/I of one unit.
 
     loop_gain is (gm + gmb) R. A source error is divided by 1 + loop_gain, and the resistor's
     error reaches the current scaled by loop_gain / (1 + loop_gain).
     """
+    threshold_vum, beta_um, width_um_error, length_um_error = SOURCE_MISMATCH[source]
     area = width_um * length_um
     finger_width = width_um / fingers
-    threshold = gm_id * NMOS_VT_VUM / math.sqrt(area)
-    beta = NMOS_BETA_UM / math.sqrt(area)
-    width = NMOS_WIDTH_UM / finger_width / math.sqrt(fingers)
-    length = NMOS_LENGTH_UM / length_um / math.sqrt(fingers)
+    threshold = gm_id * threshold_vum / math.sqrt(area)
+    beta = beta_um / math.sqrt(area)
+    width = width_um_error / finger_width / math.sqrt(fingers)
+    length = length_um_error / length_um / math.sqrt(fingers)
     source = math.sqrt(threshold ** 2 + beta ** 2 + width ** 2 + length ** 2) / (1 + loop_gain)
 
     res_width, res_length = rppd_size_um(res_width_um, res_segment_um, res_bends)
@@ -240,17 +242,22 @@ def verdicts(stack, samples):
     return found
 
 
-def deck_text(template, process, resistor, vdd, samples=0, holds=(0.0, 0.0), settings=None):
+def deck_text(template, process, resistor, vdd, samples=0, holds=(0.0, 0.0), settings=None, source="lv"):
     """The deck for one run: corner sections, the run's .param line, size overrides and source fingers."""
+    if source not in SOURCE_MODELS:
+        raise BenchError("no source oxide %r; it is one of %s" % (source, ", ".join(SOURCE_MODELS)))
     mismatch = "_mismatch" if samples else ""
     text, found = re.subn(r"(?m)^\.lib cornerMOSlv\.lib \S+$", ".lib cornerMOSlv.lib mos_%s%s" % (process, mismatch),
                           template)
+    text, found_hv = re.subn(r"(?m)^\.lib cornerMOShv\.lib \S+$",
+                             ".lib cornerMOShv.lib mos_%s%s" % (process, mismatch), text)
     text, found_res = re.subn(r"(?m)^\.lib cornerRES\.lib \S+$", ".lib cornerRES.lib %s%s" % (resistor, mismatch),
                               text)
     run_line = ".param vdd=%g samples=%d vbn_hold=%.10g vcas_hold=%.10g" % ((vdd, samples) + tuple(holds))
     text, found_run = re.subn(r"(?m)^\.param vdd=.*$", run_line, text)
-    if (found, found_res, found_run) != (1, 1, 1):
-        raise BenchError("the deck needs exactly one MOS .lib line, one resistor .lib line and one .param vdd line")
+    if (found, found_hv, found_res, found_run) != (1, 1, 1, 1):
+        raise BenchError("the deck needs exactly one .lib line for each MOS oxide, one resistor .lib line and "
+                         "one .param vdd line")
 
     for name, value in (settings or {}).items():
         if name in ("vdd", "samples", "vbn_hold", "vcas_hold"):
@@ -268,9 +275,14 @@ def deck_text(template, process, resistor, vdd, samples=0, holds=(0.0, 0.0), set
     places = [index for index, line in enumerate(lines) if finger.match(line)]
     if not places or places != list(range(places[0], places[0] + len(places))):
         raise BenchError("the source fingers are not one block of XS lines")
-    tail = finger.match(lines[places[0]]).group(1)
+    tail = finger.match(lines[places[0]]).group(1).replace("sg13_lv_nmos", SOURCE_MODELS[source])
     lines[places[0]:places[-1] + 1] = ["XS%d %s" % (index, tail) for index in range(fingers)]
-    return "\n".join(lines)
+    text = "\n".join(lines)
+    if source != "lv":
+        text, count = re.subn(r"\.xs0\.nsg13_lv_nmos\[", ".xs0.n%s[" % SOURCE_MODELS[source], text)
+        if not count:
+            raise BenchError("the deck reads no operating point of the source finger xs0")
+    return text
 
 
 def spiceinit():
@@ -381,6 +393,8 @@ def main(argv=None):
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                         help="override a size .param of the deck, for example res_l=40u")
     parser.add_argument("--out", default=str(OUTPUT), help="run folder, build/unit_stack by default")
+    parser.add_argument("--source", default="lv", choices=sorted(SOURCE_MODELS),
+                        help="oxide of the source transistor, thin (lv, the default) or thick (hv)")
     args = parser.parse_args(argv)
     try:
         settings = dict(item.split("=", 1) for item in args.set)
@@ -394,7 +408,8 @@ def main(argv=None):
     output = pathlib.Path(args.out)
     template = DECK.read_text()
     try:
-        deck_text(template, PROCESS_CORNERS[0], RESISTOR_CORNERS[0], SUPPLIES[0], settings=settings)
+        deck_text(template, PROCESS_CORNERS[0], RESISTOR_CORNERS[0], SUPPLIES[0], settings=settings,
+                  source=args.source)
     except BenchError as error:
         print("unit_stack: %s" % error, file=sys.stderr)
         return 2
@@ -408,14 +423,14 @@ def main(argv=None):
     samples = {}
 
     def stack_run(process, resistor, vdd):
-        text = deck_text(template, process, resistor, vdd, settings=settings)
+        text = deck_text(template, process, resistor, vdd, settings=settings, source=args.source)
         log = simulate(output / run_name(process, resistor, vdd), text, init)
         readings = read_readings(log, STACK_NAMES)
         return readings, stack_figures(readings)
 
     def sample_run(process, resistor, readings):
         holds = (readings["vbn"], readings["vcas"])
-        text = deck_text(template, process, resistor, SUPPLIES[0], SAMPLES, holds, settings)
+        text = deck_text(template, process, resistor, SUPPLIES[0], SAMPLES, holds, settings, args.source)
         log = simulate(output / run_name(process, resistor), text, init)
         currents = read_readings(log, SAMPLE_NAMES)
         return sample_figures([currents[name] for name in SAMPLE_NAMES], readings["c_current_06"])
@@ -449,7 +464,7 @@ def main(argv=None):
         figures["pelgrom_pct"] = pelgrom_sigma_pct(
             stack[key + (SUPPLIES[0],)]["gm_id"], stack[key + (SUPPLIES[0],)]["loop_gain"],
             round(readings["source_fingers"]), 1e6 * readings["source_w"], 1e6 * readings["source_l"],
-            1e6 * readings["res_w"], 1e6 * readings["res_l"], round(readings["res_b"]))
+            1e6 * readings["res_w"], 1e6 * readings["res_l"], round(readings["res_b"]), args.source)
 
     if failures:
         for failure in sorted(failures):

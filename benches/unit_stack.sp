@@ -4,6 +4,7 @@ Degenerated unit current source with its VCAS replica: headroom, compliance, noi
 * VBN and VCAS held at vbn_hold and vcas_hold.
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .param vdd=1.08 samples=0 vbn_hold=0.22 vcas_hold=0.49
 .option seed=11

@@ -55,8 +55,9 @@ Three rings close around the bands, each 1 µm clear of the one inside it:
      - P+ active 0.78 µm wide in pSD, 1 µm outside the bands
      - VSS, through the isolated p-well and the TopMetal1 straps
    * - NWell ring over nBuLay
-     - an N+ tie 1 µm wide in an NWell ring 2 µm wide, over an nBuLay box that
-       covers everything inside and ends 0.4 µm inside the ring's outer edge
+     - an N+ tie 1 µm wide in an NWell ring 2 µm wide, over nBuLay that
+       covers everything inside but one opening and ends 0.4 µm inside the
+       ring's outer edge
      - VDD, through a via stack from the VDD pin's Metal4 line
    * - outer ptap ring
      - as the inner ring
@@ -67,7 +68,17 @@ PMOS wells of the logic rows touch the nBuLay, so they and the ring are one
 VDD net, as Magic extracts them. The NWell ring is 2 µm wide, under the 3 µm
 at which the DRC deck grows nBuLay of its own under an NWell, so no slivers
 form at its edges. ``GuardRing(region, kind="nwell")`` draws the NWell ring
-and its nBuLay box, and ``DacArray.rings()`` nests the three.
+and its nBuLay, and ``DacArray.rings()`` nests the three.
+
+The bias tile's filter well sits at IREF, not VDD, so it must not touch the
+nBuLay. The engine reports every NWell it draws with its net, and the array
+leaves an opening in the nBuLay 3.5 µm around each well that is not at VDD:
+NBL.c asks 3.2 µm of p-well to the nBuLay that the ntap PCell draws 0.26 µm
+past its well, and NBL.d 2.2 µm to the well itself. The p-well in the opening
+joins the substrate, so the isolation has one hole of about 35 x 10 µm, where
+both sides are VSS anyway. Our layout rule check accepts an opening only
+around an NWell island. LVS saw IREF and VDD shorted through the nBuLay
+before the opening was drawn.
 
 Pins
 ----
@@ -260,165 +271,115 @@ Bias tile
 ---------
 
 IREF is the array's only bias input. Four unit tiles (``CascodeMirror``, the
-cells' own sizes) sink it, and a source follower from their common cascode
-drain drives VBN, so the reference tiles see about the drain voltage of the
-cells' tiles. The array hangs about 200 pF of gate on VBN, so the loop gets a
-zero from a series branch on IREF: an NMOS in triode whose gate is built up
-from VBN, so that its resistance tracks the corner, and 8 MOS capacitors of
-10 x 10 µm. An uncascoded copy of the unit (its resistor and source) feeds a
-PMOS mirror, which starts the tile from zero, because that leg does not wait
-for VCAS. The mirror sends the unit current into the VCAS replica (a
-2.15 x 10 µm diode on a copy of the unit resistor, so that VCAS follows the
-resistor's corner as well as the process) and 12 µA into VSWH, which a shunt
-regulator holds one sense-diode drop above the reference tiles' cascode
-source, so VSWH follows the NMOS corner as the switches need and hardly
-follows VDD. VCAS and VSWH have 8 and 16 MOS capacitors of 10 x 10 µm.
+cells' own sizes), diode-connected at their cascode drain, sink it, so their
+gate sits at the IREF pin, 0.59 V at ff to 0.69 V at ss with the thick-oxide
+source. The array's gate line VBN hangs on that node through a thick-oxide
+PMOS pseudo-resistor of tens to hundreds of GΩ, which with the 144 sources'
+gate capacitance filters the reference's noise out of the band. A second
+thick-oxide PMOS bypasses it from power-up until a timer flips: a 0.3 x 10 µm
+PMOS of the mirror charges 16 thick-oxide capacitors of 10 x 10 µm by a few
+nA, and two inverters drive the bypass gate BYG. Both PMOS sit in an NWell
+tied to IREF, so their drains on VBN have no junction bias once the line has
+settled, and every device on VBN has thick oxide, so the line draws no gate
+current. The noise notes give the study behind these choices.
 
-The degenerated unit changed two sizes of the loop. The follower's load
-(FL) went from 10 x 5 to 10 x 1 µm: the unit now needs VBN of about 0.21 V at
-tt, below the VGS of the old load at the mirror's current, so the follower
-turned off and the reference tiles took IREF in triode with their drain at
-0.11 V (written netlist, tt). The PMOS that feeds VCAS is 9.15 µm wide against
-10 µm for the mirror's diode, because the uncascoded leg sits at about 0.6 V
-of drain and carries 9% more than a unit. On the written netlist the feed is
-within -0.1 to +1.7% of Iu at 1.08 V and +4.0 to +5.4% at 1.32 V, where the
-mirror's own drain voltages differ more. The replica study allows about 2%,
-so at 1.32 V the cascode margin leans on VSWH, which is higher there.
+An uncascoded copy of the unit (its resistor and source, gate on IREF) feeds
+a PMOS mirror, which starts the tile from zero, because that leg does not wait
+for VCAS. That mirror sends 12 µA into VSWH in seven 10 x 2 µm sources, which
+a shunt regulator holds one sense-diode drop above the reference tiles'
+cascode source, so VSWH follows the NMOS corner as the switches need and
+hardly follows VDD, and it feeds the timer. A third leg feeds a quiet mirror
+of 20 x 8 µm PMOS, each degenerated by an rppd of about 0.2 V to VDD, which
+sends Iu into the VCAS replica: two 4 x 10 µm diodes in series on a copy of
+the unit resistor, so that VCAS follows the resistor's corner as well as the
+process. VCAS noise matters because each source's drain follows VCAS and
+couples onto the floating VBN through the drain overlap. VCAS and VSWH have 8
+and 16 MOS capacitors of 10 x 10 µm.
 
-The tile is also drawn on its own, from exactly the bands that the array
-draws for it. ``BiasTile.bands()`` puts the circuit's NMOS in one band, the
-32 MOS capacitors in two and the PMOS, as fingers of 2 µm or less, in the top
-band, and ``DacArray.bias_bands()`` takes the same bands with the devices
-renamed under BIAS. On its own the tile straps its VSS tracks to Metal5 and
-TopMetal1 as the array's mesh does, and takes VSS on the middle TopMetal1
-strap. ``tanlay cell bias --name bias_tile --out build/bias_tile`` (part of
-``make cells``) draws it, 302.8 x 60.1 µm, and
-``signoff/dacarray.toml`` signs it off as the cell ``bias_tile`` with
-``parasitics = "rc"``. On its own (``signoff run`` with ``--only
-drc,lvs,pex`` and a configuration that lists only ``bias_tile``) it gave:
-
-.. list-table:: ``bias_tile`` sign-off, 8 cores
-   :header-rows: 1
-
-   * - Check
-     - Result
-     - Wall time
-   * - DRC
-     - no violation
-     - 16 s
-   * - LVS
-     - 76 devices (the fingers and capacitors merged) and 6 ports match
-     - 3 s
-   * - Extraction
-     - 2,517 resistors and 575 capacitors of wiring, 11,661 µm²
-     - 6 s
+The tile is drawn on its own from exactly the bands that the array draws for
+it. ``BiasTile.bands()`` puts the resistors in one band, the circuit's NMOS
+in the next, the capacitors in two bands around the band of the IREF well,
+and the mirror's PMOS, as fingers of 2 µm or less, in the top band. The IREF
+well's band keeps 3 µm of extra room above and below and starts 5 µm in from
+the left edge, so that the opening in the array's nBuLay (see Rings) keeps
+every other active 1.24 µm inside the nBuLay (nmosi.b). ``tanlay cell bias
+--name bias_tile --out build/bias_tile`` (part of ``make cells``) draws it,
+421.0 x 70.2 µm, and ``signoff/dacarray.toml`` signs it off as the cell
+``bias_tile`` with ``parasitics = "rc"``.
 
 The bench ``bias`` of ``signoff/dacarray.toml`` runs ``benches/bias_tile.sp``
-on the tile, with ``benches/bias_tile.py`` as its post script. It ramps VDD
-and IREF from zero over 1 µs with the drivers idle, starts the drivers' load
-on VSWH at 14 µs (321 fC at both clock edges, 3.6 to 4.1 µA as the switch
-drivers draw), reads VSWH over periods 104 to 134 and steps IREF by 5% at
-22 µs. The array's 144 unit tiles, one measured unit tile and an ``rtz_c``
-stack hang on the tile's outputs. Because signoff renumbers the devices of an
-extracted cell, the shunt current is read from a replica of the two shunt
-halves whose gate and drain copy the tile's SO net and VSWH. On the written
-netlist the replica agrees with the shunt's own drain current to seven
-digits (operating point, tt, 1.08 V). The post script prints the figures and
-a ``miss:`` line for each aim that a run misses, and it fails the run when
-the drivers' load or the response to the IREF step is out of range, because
-then the bench is broken. The aims are the stretch rows ``bias_*``, and the
-settling time is printed. The bench also reads the settling and the step on
-the unit current through an RC filter of one clock period (the loop rows
-below), because after extraction every clock edge puts a short spike on the
-unit current.
+on the extracted tile, with ``benches/bias_tile.py`` as its post script. The
+array's 144 unit stacks (the filter's capacitor), one measured unit tile and
+an ``rtz_c`` stack on VSWH hang on the tile's outputs, and an external IREF
+source that runs out of headroom near its supply feeds it. From the
+operating point it reads the unit error, the DC shift of VBN against IREF,
+the tile's supply and the in-band noise of VBN times the slope of a unit's
+current against its gate (``gate_snr_db``). A transient from the operating
+point clocks the drivers' load on VSWH (321 fC at both clock edges) and
+reads the droop and the stack margin on the live VSWH, and a second
+transient ramps VDD and IREF from zero over 1 µs and reads when the unit
+current stays within 0.1% and when the bypass opens. The shunt current is
+read from a replica of the two shunt halves whose gate and drain copy the
+tile's SO net and VSWH, because signoff renumbers the devices of an
+extracted cell. The post script fails a run whose drivers' load or slope is
+out of range, because then the bench is broken, and prints a ``miss:`` line
+for each aim that a run misses.
 
-The table holds the tile with the degenerated unit, after extraction, at the
-five corners and both supplies and 27 °C, from ``signoff run
-signoff/dacarray.toml`` (commit "Unit sized against its folded noise"). A
-run takes about 3 minutes after extraction, with one ngspice thread. The
-written netlist was not run again for this unit. With the old unit the same
-bench read 40.7 to 43.8 mV of droop and up to 15.7% of overshoot after
-extraction.
+The drivers' pulses last 1 ns, and with a 50 ns step ngspice stepped over
+about one pulse in six in the first microseconds, so the load read 3.2
+instead of 3.9 µA. The bench now steps at 1 ns at most while the drivers run.
+The earlier versions of this bench measured from 17 µs on with 50 ns steps,
+and their loads of 3.6 to 4.1 µA suggest that they lost some pulses too.
 
-.. list-table:: Bias tile after extraction, 27 °C, least and most of the ten runs
+.. list-table:: Bias tile, 27 °C, least and most of the ten runs
    :header-rows: 1
 
    * - Figure
+     - Written netlist
      - Extracted
      - Aim
    * - VBN (V)
-     - 0.179 (ff, 1.32 V) to 0.248 (ss, 1.08 V)
-     -
-   * - VCAS (V)
-     - 0.445 (ff, 1.08 V) to 0.519 (ss, 1.32 V)
+     - 0.593 (ff) to 0.685 (ss)
+     - VBN_X
      -
    * - VSWH, unloaded (V)
-     - 0.918 (ff, 1.08 V) to 1.039 (ss, 1.32 V)
+     - 0.918 (ff, 1.08 V) to 1.033 (ss, 1.32 V)
+     - VSWH_X
      - about 1.0
-   * - VSWH droop under the drivers' load (mV)
-     - 31.6 (ss, 1.32 V) to 49.3 (sf, 1.32 V)
-     - 25 or less
-   * - Shunt current under the drivers' load (µA)
-     - 4.68 (ss, 1.08 V) to 8.02 (ff, 1.32 V)
-     -
    * - Unit current error against IREF / 4 (%)
-     - +0.226 (ss, 1.08 V) to +0.325 (ff, 1.32 V)
+     - -0.033 (fs, 1.08 V) to +0.039 (ss, 1.08 V)
+     - UNIT_X
      - within 0.2
+   * - VSWH droop under the drivers' load (mV)
+     - DROOP_W
+     - DROOP_X
+     - 25 or less
    * - Source and cascode margin of an ``rtz_c`` stack on the live VSWH (mV)
-     - 49.7 (ss, 1.08 V) to 57.2 (ff, 1.08 V)
+     - MARGIN_W
+     - MARGIN_X
      - 50 or more
-   * - Settling of the unit current to 1% after power-up (µs)
-     - 7.8 (ss, 1.08 V) to 13.2 (sf, 1.32 V)
+   * - Gate line, in band (dB)
+     - 104.57 (ff, 1.08 V) to 105.50 (ss, 1.32 V)
+     - GATE_X
+     - 110 or more
+   * - Unit current within 0.1% after power-up (µs)
+     - 22.9 to 48.2
+     - SETTLE_X
      -
-   * - Overshoot of a 5% IREF step (%)
-     - 13.3 (ff, 1.08 V) to 24.1 (ss, 1.32 V)
-     - 15 or less
-   * - Loop overshoot of a 5% IREF step, filtered (%)
-     - 5.5 to 15.5 (ss, 1.32 V)
+   * - Bypass opens (µs)
+     - 90.0 to 157.5
+     - BYPASS_X
      -
-   * - Own supply current, IREF not counted (µA)
-     - 16.6 to 21.8
-     -
+   * - Tile's own supply, IREF not counted (µA)
+     - 14.2 to 17.2
+     - IDD_X
+     - 18 or less
 
-With the degenerated unit the extracted tile misses the unit-error aim in all
-ten runs, the droop aim in all ten, the overshoot aim in eight and the stack
-margin by 0.3 mV at ss and 1.08 V, where the margin is read at the lowest
-VSWH of the droop. The filtered loop overshoot, up to 15.5%, says that the
-loop itself rings more than with the old unit (5.5%). The follower's new load
-may be the cause, and we have not studied it. These are the next issue's work (the quiet gate line
-and the bias tile after extraction). With the old unit, the resistance of
-the tile's own wiring explained the gap between the written and the
-extracted tile, which we checked in separate runs of an earlier extraction
-at tt and 1.08 V, before VSS was strapped, with the resistors of one net set
-to 1 mΩ:
-
-- VSWH's sources and capacitors sit 80 to 150 Ω of wiring away from the
-  VSWH label, where the bench draws the 0.4 mA edge pulses, so most of the
-  droop is a drop across the tile's own wiring. With VSWH shorted the droop
-  was 20.2 mV.
-- The drivers' edge current returns to VSS through the tile, and the spikes
-  on the unit current come from it. The raw overshoot reads the spike of
-  the edge after the step, not the loop.
-- Before VSS was strapped, the tile took VSS at one labelled point 20 to
-  50 Ω of wiring from the reference tiles, which set the unit error to
-  about +0.2% and the raw settling to 44.8 µs. Strapping brought them to
-  the figures in the table.
-
-Inside the array the drivers draw VSWH along its spine rather than at one
-pin, so the droop figure does not yet say how the array will see the tile.
-The droop and the overshoot stay open until the tile is measured on the
-extracted array, or its VSWH is routed wider in the bias bands. We did not
-run mismatch, other temperatures or the tile inside the extracted array, and
-the bench keeps its own 0.5 pF for the IREF route beyond the tile.
-
-VSWH runs from 0.95 V at ff to 1.07 V at ss, not at the 1.0 V that the cell
-benches assume, and the stack keeps at least 69 mV on the live rail on the
-written netlist (57 mV after extraction). The tile draws up to 30 µA with
-IREF, against a first estimate of 15 µA for these branches, mostly in the
-12 µA that feeds the VSWH shunt. At ss and 1.08 V the shunt keeps only
-2.0 µA in hand (1.9 µA after extraction), so a load half again as heavy
-would pull VSWH out of regulation there. The loop was designed for at most
-1 pF on the IREF pin and its wiring.
+The written figures of the droop and the stack margin in this table were
+read before the bench's step was cut to 1 ns; the others come from ``signoff
+sim signoff/dacarray.toml bias --schematic --at vdd=1.08,1.32`` and the
+extracted ones from ``signoff run signoff/dacarray.toml``. We did not run
+mismatch, other temperatures or the tile inside the extracted array.
 
 Simulation cost
 ---------------

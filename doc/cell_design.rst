@@ -23,8 +23,8 @@ Sizes
      - rppd, 1 wide, 30 segments of 4.79 (29 bends)
      - 46.4 kΩ at res_typ, from VSS to the source's source (DEG)
    * - Unit source
-     - 80 x 4, one device of eight 10 µm fingers
-     - one per unit tile, gate VBN, gm/Id about 29.6
+     - 80 x 4, thick oxide, one device of eight 10 µm fingers
+     - one per unit tile, gate VBN, gm/Id about 22
    * - Cascode
      - 10 x 4
      - one per unit tile, gate VCAS
@@ -53,10 +53,10 @@ make them the way the bias tile does, from ``benches/bias_standin.sp``:
    * - VBN
      - the gate voltage at which four unit tiles with their drains at 0.6 V
        sink 4 Iu (6 µA), found by a DC search
-     - 0.212 V
+     - 0.640 V
    * - VCAS
-     - Iu into the bias tile's replica, a 2.15 x 10 µm diode on a copy of
-       the unit resistor, decoupled by 50 pF
+     - Iu into the bias tile's replica, two 4 x 10 µm diodes in series on a
+       copy of the unit resistor, decoupled by 50 pF
      - 0.475 V
    * - VSWH
      - a 1.0 V source
@@ -79,9 +79,12 @@ give the study, its trade map and the noise figures.
 The headroom sets the rest. At OUTA = 0.5 V and ss, the C switch leaves the
 cascode drain at 0.418 V, both devices need about 0.12 V of VDSAT even in weak
 inversion, and each keeps 50 mV, so about 0.07 V is left for the resistor. A
-short, wide source (80 x 4 µm) runs at gm/Id of about 30 and keeps the
+short, wide source (80 x 4 µm) runs at gm/Id of about 22 and keeps the
 degeneration working into the clock band, where a longer one loses it to its
-own gate capacitance and folds more noise into the band. VCAS comes from a
+own gate capacitance and folds more noise into the band. The source has thick
+oxide (``sg13_hv_nmos``), because a thin-oxide gate draws enough current to
+stop the bias tile from filtering VBN through tens of GΩ. The noise notes give
+the gate line's study. VCAS comes from a
 replica of the stack in the bias tile, so it follows the resistor's corner as
 well as the process, and the source margin stays within 2 mV of 54 mV over
 the five process and three resistor corners.
@@ -90,11 +93,13 @@ All three devices can't be saturated at 0.5 V. The switch is in triode at
 0.5 V and saturates towards 0.7 V, and its row (``cell_switch_margin``) is
 printed as unmet.
 
-Matching comes out better than with the old series stack. The study's Monte
-Carlo of 200 units with the kit's MOS and resistor mismatch reads σ = 0.196
-to 0.217% of one unit (0.206 to 0.228% from the Pelgrom coefficients),
-against the 0.36% estimated for the old 10 x 20 µm stack, and under the 0.25% aim. The
-reference and the replica are not in that figure.
+Thick oxide costs matching. Its threshold mismatch is 7 mV·µm against
+3.9 mV·µm for thin oxide, and the study's Monte Carlo of 200 units with the
+kit's MOS and resistor mismatch reads σ = 0.273 to 0.311% of one unit (0.282
+to 0.322% from the Pelgrom coefficients), against 0.196 to 0.217% with a
+thin-oxide source of the same size. That misses our 0.25% aim and stays well
+inside the specification's 0.5%. The reference and the replica are not in
+that figure.
 
 Bench readings
 --------------

@@ -34,6 +34,15 @@ no contacts on narrower fingers), L under 0.13 µm, an rppd narrower or shorter
 than 0.5 µm or with more than 100 bends, or anything off the 10 nm grid. A
 longer unit source is split into equal series segments of 10 µm or less.
 
+Thick-oxide MOS (``nmoshv`` and ``pmoshv``, the PCells ``nmosHV`` and
+``pmosHV``) come from the same generator, which checks that the PCell drew one
+ThickGateOx box around the active. They share the bands of their type and need
+L of 0.45 µm or more, the stricter floor of the two PCells. Their
+ThickGateOx reaches 0.27 µm past the active (TGO.a), so they sit 0.54 µm from
+thin-oxide actives (TGO.a and TGO.b) and at the thin-oxide gap from each
+other, where their ThickGateOx merges. A PMOS row with a thick-oxide device
+gets 0.62 µm of NWell around its actives (NW.c1).
+
 Note that Magic extracts each finger of a MOS as a device of its own, so a
 source of eight fingers is eight instances in the extracted netlist, whatever
 the drawing.
@@ -45,9 +54,12 @@ A cell is a stack of bands, and each band is a row of devices of one type.
 Every row begins and ends with a well tie, and further ties are inserted so
 that no active area is more than 15 µm from one, which keeps LU.a and LU.b at
 20 µm with room to spare. A resistor has no active area and asks for no tie
-of its own. PMOS rows share one NWell. Unit tiles put their resistors in a
-band of their own below the MOS band, so a tile is about as wide as its
-source and cascode.
+of its own. Each PMOS row has one NWell, tied to the band's tie net, which
+need not be VDD. Unit tiles put their resistors in a band of their own below
+the MOS band, so a tile is about as wide as its source and cascode. A band
+can ask for extra room above and below (``clearance``) and start further
+right (``indent``), which the bias tile uses to keep its IREF well clear of the
+array's nBuLay. ``Drawn.wells`` lists every NWell with its net.
 
 Each band has a channel below it for sources and drains and a channel above it
 for gates. Every terminal rises on a Metal2 stub to its net's Metal3 track in

@@ -32,19 +32,18 @@ SNR row asks for 100 dB, so each part has a target that leaves the sum about
      - 103 or more
      - 99.96 to 99.99 at the five corners, extracted cells
      - ``unit_fold`` in ``signoff run signoff/dacarray.toml``
-   * - Gate line, four degenerated reference tiles
+   * - Gate line, filtered (attempt 3 below)
      - 110 or more
-     - 92.56 at tt, written unit tile, reference in band and unfolded
-     - ``benches/unit_noise.sp`` and ``benches/unit_noise.py``
+     - GATE_EXTRACTED
+     - ``gate_snr_db`` of the bench ``bias`` in ``signoff run signoff/dacarray.toml``
    * - Sum
      - 101.5 or more
-     - about 91.8 at tt, set by the gate line
-     - the three rows above, added as powers
+     - SUM_FIGURE
+     - the rows above, added as powers
 
-The units are this note's subject. The gate line belongs to the next piece of
-work (a quiet reference or a filtered gate line), and ``snr_db`` of the array
-counts neither part until ``array_mc`` exists. Both stay on the pending list
-under ``tanlay:study:noise_budget``.
+The units now set the sum, and ``snr_db`` of the array counts neither part
+until ``array_mc`` exists. Both stay on the pending list under
+``tanlay:study:noise_budget``.
 
 The unit source
 ---------------
@@ -56,7 +55,7 @@ millivolts that the headroom leaves, a resistor is quieter per microampere
 than any transistor. The source transistor's own noise is cut by
 (1 + (gm + gmb) R)², which is about 11 here.
 
-.. list-table:: Unit, attempt 1 (the drawn design)
+.. list-table:: Unit as drawn
    :header-rows: 1
 
    * - Device
@@ -67,45 +66,58 @@ than any transistor. The source transistor's own noise is cut by
      - 46.4 kΩ at res_typ, 41.8 kΩ at res_bcs and 51.0 kΩ at res_wcs, so
        0.070 V at 1.5 µA. The bends keep the tile as wide as the source
    * - Source
-     - 80 x 4 µm, one device of eight 10 µm fingers
-     - gm/Id 29.6, (gm + gmb) R = 2.3
+     - 80 x 4 µm, thick oxide (``sg13_hv_nmos``), one device of eight 10 µm
+       fingers
+     - gm/Id 22.4, (gm + gmb) R = 2.1 at tt. Thin oxide (attempt 1 below)
+       ran at 29.6 and 2.3, but its gate current rules out a filtered gate
+       line (see Gate line)
    * - Cascode
      - 10 x 4 µm
      - gate VCAS
    * - VCAS replica (bias tile)
-     - a 2.15 x 10 µm diode on a copy of the unit resistor, fed with Iu
+     - two 4 x 10 µm diodes in series on a copy of the unit resistor, fed
+       with Iu
      - VCAS is one resistor drop and one diode VGS above VSS, so it follows
-       the resistor corner and the process
+       the resistor corner and the process. The study used one 2.15 x 10 µm
+       diode, which gives the same VCAS within 1 mV at tt
 
 The stack was sized with ``benches/unit_stack.py`` (schematic, all five
 process corners, the three resistor corners and both supplies) and then
 measured on the extracted cells by ``cell_dc`` and ``unit_fold``. The study's
-worst figures, with VSWH at its nominal 1.0 V:
+worst figures, with VSWH at its nominal 1.0 V, for the thick-oxide source
+(``benches/unit_stack.py --source hv``) and, for comparison, the thin-oxide
+source of attempt 1:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Worst
+     - Thick oxide, worst
+     - Thin oxide, worst
      - Where
      - Aim
    * - Source VDS - VDSAT at OUTA = 0.5 V
+     - 52.0 mV
      - 53.7 mV
      - ss, res_wcs
      - 50 mV
    * - Cascode VDS - VDSAT at OUTA = 0.5 V
      - 56.0 mV
+     - 56.0 mV
      - ss, res_wcs
      - 50 mV
    * - Compliance, 0.5 to 0.7 V
+     - 0.0075% (B subcell)
      - 0.042% (B subcell)
      - ff, res_bcs
      - 0.05%
    * - σ of one unit, 200 samples of the kit's mismatch
-     - 0.217% (0.228% from the Pelgrom coefficients)
-     - res_bcs, every process corner
+     - 0.311% (0.322% from the Pelgrom coefficients)
+     - 0.217% (0.228%)
+     - res_bcs, ff
      - 0.25%
    * - Units SNR, folded
+     - 99.70 dB
      - 99.85 dB
      - ss, res_bcs
      - 103 dB
@@ -263,6 +275,160 @@ stepping stones to it:
 The next attempts named by the study are the wider switch, and a supply
 budget that frees current for the units once the logic is cut to its share
 (issue "array_tran and the logic's share of the supply").
+
+Gate line
+---------
+
+The reference tiles set the gate voltage of every unit at once, so their
+relative current noise multiplies the signal. With four degenerated tiles on
+thin oxide it came to about 92 dB, the largest part of the budget. We tried the
+two ways of the plan.
+
+Attempt 2 added reference tiles. ``benches/gate_line_tiles.sp`` holds the
+four-tile bias tile with its reference tiles drawn as one tile of multiplicity
+``tiles`` and IREF scaled with them, and reads the in-band noise of VBN with
+the array's 144 stacks on it, times the slope of a unit's current against its
+gate. Written netlist, every corner and both supplies (the supply column is
+the tile's current from VDD with IREF):
+
+.. list-table:: Attempt 2, more reference tiles
+   :header-rows: 1
+
+   * - Tiles
+     - IREF (µA)
+     - Gate line (dB)
+     - Supply with IREF (µA)
+   * - 4 (the design before this attempt)
+     - 6
+     - 91.68 (ss, 1.32 V) to 92.37 (ff, 1.32 V)
+     - 22.8 to 27.8
+   * - 16
+     - 24
+     - 95.17 (ss, 1.32 V) to 96.38 (ff, 1.32 V)
+     - 40.8 to 45.8
+   * - 24
+     - 36
+     - 95.77 (ss, 1.32 V) to 97.25 (ff, 1.32 V)
+     - 52.8 to 57.8
+
+Four times the tiles bought 3.5 dB rather than 6 dB, because the follower,
+the PMOS mirror and the VCAS replica add noise of their own, and 30 µA more
+supply puts the array further over the supply row. Attempt 2 was dropped.
+
+Attempt 3 filters the gate line, which is the design now drawn. The unit
+source has thick oxide (``sg13_hv_nmos``, 80 x 4 µm), whose gate draws no
+current worth counting, so the array's gate line VBN can hang on the
+reference through a resistance of tens of GΩ. The pieces are:
+
+.. list-table:: Attempt 3, the filtered gate line
+   :header-rows: 1
+
+   * - Part
+     - Drawn as
+     - Why
+   * - Reference
+     - four unit tiles, diode-connected at their cascode drain, gate on IREF
+     - with the thick-oxide source the gate sits at 0.59 to 0.69 V, high
+       enough for the cascode, so the old follower and its zero are gone
+   * - Filter
+     - ``sg13_hv_pmos`` 10 x 0.45 µm from IREF to VBN, gate and source on IREF
+     - 16 to 275 GΩ over the corners (the device alone at 0.65 V), with the
+       array's gate capacitance a corner far below 1 Hz
+   * - Bypass
+     - ``sg13_hv_pmos`` 20 x 0.45 µm across the filter, gate BYG
+     - 4 to 20 kΩ while BYG is low (a 10 µm device alone read 9 to 40 kΩ),
+       so VBN follows IREF during power-up
+   * - Well of both
+     - an NWell tied to IREF, in an opening of the array's nBuLay
+     - the drains on VBN see no junction bias once the line has settled
+   * - Timer
+     - a 0.3 x 10 µm PMOS from the mirror into 16 thick-oxide capacitors of
+       10 x 10 µm, two inverters to BYG
+     - opens the bypass 90 to 158 µs after power-up, after the line settled
+   * - Quiet VCAS feed
+     - a third unit leg into a PMOS mirror of 20 x 8 µm devices, each
+       degenerated by an rppd of about 0.2 V to VDD, and the VCAS replica as
+       two 4 x 10 µm diodes in series
+     - see below
+
+Thin oxide must not touch VBN. A 2 x 0.13 µm thin-oxide PMOS as the bypass,
+off with its gate at VDD, drew 0.07 to 1.1 pA of gate current from the line
+(the device alone, five corners), which the filter turns into tens of millivolts. A
+thick-oxide PMOS with its well at VDD leaked 2 to 4 fA from its drain junction
+and, with body effect, made the filter 5 to 270 TΩ, a shift of tens to
+hundreds of millivolts. Hence the well at IREF.
+
+The filter alone, with the tile's old mirror, read only 93.2 dB at tt. VCAS
+carried 61 µV of in-band noise, mostly flicker of the mirror's 10 x 2 µm PMOS,
+and each source's drain overlap couples its drain, which follows VCAS, onto
+the floating line, 4.9% of it at L = 4 µm. Steps from there, written netlist,
+tt and 1.08 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Gate line (dB)
+   * - Filter, old mirror
+     - 93.2
+   * - Source 80 x 8 µm (coupling halved)
+     - 98.8
+   * - Source 80 x 4 µm, mirror diode and VCAS feed 20 x 8 µm
+     - 100.3
+   * - VCAS fed from its own degenerated mirror
+     - 104.4
+   * - and the VCAS replica as two diodes in series
+     - 105.3
+
+The 8 µm source was the better line (106.0 dB with the quiet feed) and the
+better σ (0.216% against 0.31%), but it made the array 1077.6 x 845.7 µm
+against 629.6 x 830.3 µm, with its source margin 44.1 mV at ss and res_wcs,
+and the extraction time would have pushed CI past its hour. A 40 x 8 µm
+source of the same area kept the width but its margin sum fell to 87.4 mV in
+moderate inversion (``benches/unit_stack.py --source hv``). Both were
+dropped.
+
+.. list-table:: Attempt 3 as drawn, 27 °C, least and most of the ten runs
+   :header-rows: 1
+
+   * - Figure
+     - Written netlist
+     - Extracted tile
+   * - Gate line, in band (dB)
+     - 104.57 (ff, 1.08 V) to 105.50 (ss, 1.32 V)
+     - GATE_RANGE
+   * - DC shift of VBN against the reference gate (µV)
+     - -43.2 (fs, 1.08 V) to +66.0 (ss, 1.08 V)
+     - SHIFT_RANGE
+   * - Unit current within 0.1% after power-up (µs)
+     - 22.9 (sf, 1.08 V) to 48.2 (fs, 1.32 V)
+     - SETTLE_RANGE
+   * - Bypass opens (µs)
+     - 90.0 (ff, 1.08 V) to 157.5 (ss, 1.32 V)
+     - BYPASS_RANGE
+   * - Tile's own supply, IREF not counted (µA)
+     - 14.2 (ss, 1.08 V) to 17.2 (ff, 1.32 V)
+     - IDD_RANGE
+
+The written figures come from ``signoff sim signoff/dacarray.toml bias
+--schematic --at vdd=1.08,1.32`` and the extracted ones from ``signoff run
+signoff/dacarray.toml``. The σ of one unit with the thick-oxide source is
+0.273 to 0.311% over the process and resistor corners (200 fixed-seed
+samples of the kit's mismatch, ``benches/unit_stack.py --source hv``),
+against 0.196 to 0.217% with thin oxide. The row allows 0.5%, and the element
+mismatch part of the budget keeps its margin. The source and cascode margins
+of that study are 52.0 and 56.0 mV at ss and res_wcs.
+
+The gate line figure was checked once by a second simulation,
+``benches/gate_line_check.sp`` (written tile, tt, 1.08 V). It reads the
+in-band current noise of a unit on VBN and of a unit on a quiet source at the
+same gate voltage, and takes the difference: 104.59 dB, against the bench's
+105.27 dB from the line's voltage times the slope.
+
+Attempt 3 meets neither 110 dB nor misses the SNR row by itself: its best
+figure is GATE_WORST, about 5 dB short, and the units' folded noise now sets
+the sum. Two levers are left on the line: the 8 µm source, if the array can
+afford the area, and a quieter VCAS diode.
 
 Cost of one Monte Carlo sample
 ------------------------------

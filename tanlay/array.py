@@ -184,8 +184,8 @@ class DacArray(Primitive):
             # switches, then the logic of every cell, with the row's clock buffer first
             switches, nlogic, plogic = [], [], []
             buffer = renamed(self.buffer.devices(), "CB%d" % number, {"A": "CLK", "Y": "CLK%d" % number})
-            nlogic += [device for device in buffer if device.kind == "nmos"]
-            plogic += [device for device in buffer if device.kind == "pmos"]
+            nlogic += [device for device in buffer if device.kind in engine.BAND_KINDS["nmos"]]
+            plogic += [device for device in buffer if device.kind in engine.BAND_KINDS["pmos"]]
             for instance, group, data in cells:
                 cell, mapping = by_cell[instance]
                 for part_prefix, part, part_mapping in cell.parts():
@@ -195,8 +195,8 @@ class DacArray(Primitive):
                     if part is cell.steering:
                         switches += devices
                     else:
-                        nlogic += [device for device in devices if device.kind == "nmos"]
-                        plogic += [device for device in devices if device.kind == "pmos"]
+                        nlogic += [device for device in devices if device.kind in engine.BAND_KINDS["nmos"]]
+                        plogic += [device for device in devices if device.kind in engine.BAND_KINDS["pmos"]]
             bands.append(engine.Band("nmos", switches, "VSS"))
             bands.append(engine.Band("nmos", nlogic, "VSS"))
             bands.append(engine.Band("pmos", plogic, "VDD"))
@@ -209,11 +209,15 @@ class DacArray(Primitive):
     def subckts(self):
         return self.hierarchical_subckts()
 
-    def rings(self, width, height):
-        """The inner ptap ring, the NWell ring over nBuLay and the outer ptap ring around a drawing."""
+    def rings(self, width, height, holes=()):
+        """The inner ptap ring, the NWell ring over nBuLay and the outer ptap ring around a drawing.
+
+        holes are the wells that sit at another net than VDD, which the nBuLay
+        leaves out.
+        """
         inner = GuardRing((-RING_CLEARANCE, -RING_CLEARANCE, round_up(width) + RING_CLEARANCE,
                            round_up(height) + RING_CLEARANCE), clearance=0)
-        isolation = GuardRing(inner.outer, clearance=ISOLATION_CLEARANCE, kind="nwell")
+        isolation = GuardRing(inner.outer, clearance=ISOLATION_CLEARANCE, kind="nwell", holes=tuple(holes))
         outer = GuardRing(isolation.outer, clearance=ISOLATION_CLEARANCE)
         return inner, isolation, outer
 
@@ -228,7 +232,8 @@ class DacArray(Primitive):
         drawn = engine.draw(self.cell_name, self.bands(), labelled, templates, edges=self.edges(),
                             edge_reach=reach, buses=[OUTPUT_BUS], straps=("VSS",))
         design = drawn.design
-        inner, isolation, outer = self.rings(drawn.width, drawn.height)
+        holes = [box for net, box in drawn.wells if net != "VDD"]
+        inner, isolation, outer = self.rings(drawn.width, drawn.height, holes)
         for ring in (inner, isolation, outer):
             ring.draw(design)
         drawn.ring = outer

@@ -9,7 +9,8 @@ LU.b but not LU.a, so this check stands in for it.
 
 rules: the array's own layout rules. A closed ptap ring encloses every device,
 a closed NWell ring with its tie encloses that ring, nBuLay covers the inside of
-the NWell ring and ends under it, a second ptap ring encloses the NWell ring,
+the NWell ring but for openings around NWell islands and ends under it, a second
+ptap ring encloses the NWell ring,
 and every active unit tile has dummy tiles beyond it on all four sides.
 """
 import os
@@ -20,6 +21,7 @@ import klayout.db as kdb
 
 from . import tech
 from .gds import NAME_PROPERTY
+from .guardring import HOLE_MARGIN
 from .primitives.analog import CascodeMirror
 
 
@@ -137,8 +139,11 @@ def _ring_findings(layout, top, name):
     if buried.is_empty():
         findings.append("%s: no nBuLay under the array" % name)
     elif well is not None:
-        if not (kdb.Region(well[1]) - buried).is_empty():
-            findings.append("%s: nBuLay does not cover everything inside the NWell ring" % name)
+        # an NWell island may stand in an opening of its own, as the bias tile's filter well does
+        islands = kdb.Region([polygon for polygon in nwell.each() if _inside(polygon.bbox(), well[1])])
+        if not (kdb.Region(well[1]) - buried - islands.sized(HOLE_MARGIN)).is_empty():
+            findings.append("%s: nBuLay does not cover everything inside the NWell ring but the openings "
+                            "around NWell islands" % name)
         if not (buried - kdb.Region(well[0])).is_empty():
             findings.append("%s: nBuLay reaches past the NWell ring" % name)
 

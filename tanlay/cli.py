@@ -13,7 +13,7 @@ from .netlist import NetlistError
 from .array import DacArray
 from .placement import PlacementError
 from .primitives import CascodeMirror, PrimitiveError, RtzCell
-from .primitives.analog import UNIT_FINGERS, UNIT_L, UNIT_RESISTOR, UNIT_W
+from .primitives.analog import SOURCE_KINDS, UNIT_FINGERS, UNIT_L, UNIT_OXIDE, UNIT_RESISTOR, UNIT_W
 from .primitives.bias import BiasTile
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -124,7 +124,8 @@ def command_cell(args):
         raise UsageError("--segments must be 1 or more, not %d" % segments)
     fingers = whole(args.fingers, "--fingers")
     unit = dict(unit_w=microns_to_nm(args.unit_w, "--unit-w"), unit_l=microns_to_nm(args.unit_l, "--unit-l"),
-                segments=segments, cascode=args.cascode, fingers=fingers, resistor=resistor_option(args.resistor))
+                segments=segments, cascode=args.cascode, fingers=fingers, resistor=resistor_option(args.resistor),
+                oxide=args.oxide)
     if args.kind == "bias":
         # the bias tile's reference tiles copy the unit tile of the cells it feeds
         if args.weight is not None:
@@ -201,6 +202,8 @@ def parser():
                       help="unit source length, um, split into segments of 10 um or less")
     cell.add_argument("--segments", default=None, help="segments of the unit source (default: fewest of 10 um or less)")
     cell.add_argument("--fingers", default=str(UNIT_FINGERS), help="fingers of each source segment")
+    cell.add_argument("--oxide", default=UNIT_OXIDE, choices=sorted(SOURCE_KINDS),
+                      help="gate oxide of the unit source (default %s)" % UNIT_OXIDE)
     cell.add_argument("--resistor", default=",".join(um_text(value) for value in UNIT_RESISTOR[:2]) + ",%d"
                       % UNIT_RESISTOR[2],
                       help="rppd under the source as W,L,BENDS (L of one of BENDS + 1 segments, um); none for none")

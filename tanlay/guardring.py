@@ -1,6 +1,7 @@
 """Guard rings drawn as boxes into a laygo2 Design: a ptap ring, and an NWell ring over an nBuLay box."""
 from dataclasses import dataclass
 
+import klayout.db as kdb
 import numpy as np
 from laygo2.object.physical import Rect
 
@@ -16,6 +17,9 @@ GRID = 10
 # NWell beyond the ntap on both sides, and how far inside the NWell's outer edge the nBuLay box ends
 NWELL_ENCLOSURE = 500
 NBULAY_INSET = 400
+# nBuLay kept this far from a well that sits at another net: NBL.c asks 3.2 um of p-well to the nBuLay
+# that the ntap PCell draws 0.26 um past its well, and NBL.d 2.2 um to the well itself
+HOLE_MARGIN = 3500
 
 KINDS = ("ptap", "nwell")
 
@@ -36,6 +40,7 @@ class GuardRing:
     region: tuple
     clearance: int = 1000
     kind: str = "ptap"
+    holes: tuple = ()
 
     def __post_init__(self):
         if self.kind not in KINDS:
@@ -100,6 +105,30 @@ class GuardRing:
         x0, y0, x1, y1 = self.outer
         return (x0 + NBULAY_INSET, y0 + NBULAY_INSET, x1 - NBULAY_INSET, y1 - NBULAY_INSET)
 
+    def buried_boxes(self):
+        """The nBuLay as boxes, with an opening HOLE_MARGIN around each box in holes.
+
+        An NWell over nBuLay joins it, so a well that sits at another net than
+        the ring's must stand in an opening of its own.
+        """
+        whole = self.buried()
+        if whole is None:
+            return []
+        region = kdb.Region(kdb.Box(*whole))
+        for hole in self.holes:
+            x0, y0, x1, y1 = hole
+            opening = kdb.Box(x0 - HOLE_MARGIN, y0 - HOLE_MARGIN, x1 + HOLE_MARGIN, y1 + HOLE_MARGIN)
+            if not kdb.Box(*whole).contains(opening.p1) or not kdb.Box(*whole).contains(opening.p2):
+                raise RingError("the opening around %s does not fit inside the nBuLay" % (hole,))
+            region -= kdb.Region(opening)
+        boxes = []
+        for polygon in region.decompose_trapezoids_to_region(kdb.TrapezoidDecompositionMode.TD_htrapezoids.to_i()).each():
+            if not polygon.is_box():
+                raise RingError("the nBuLay around the openings is not made of boxes")
+            box = polygon.bbox()
+            boxes.append((box.left, box.bottom, box.right, box.top))
+        return sorted(boxes)
+
     def contacts(self):
         """Contact boxes along the middle of each side, one pitch apart, none doubled at corners."""
         half = tech.CONT // 2
@@ -134,7 +163,8 @@ class GuardRing:
         else:
             for box in self.sides(grow=self.well_enclosure):
                 add("NWell", box)
-            add("nBuLay", self.buried())
+            for box in self.buried_boxes():
+                add("nBuLay", box)
         for box in self.sides(width=METAL_WIDTH):
             add("Metal1", box)
         for box in self.contacts():

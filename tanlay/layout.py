@@ -34,15 +34,26 @@ MIN_WIRE = tech.METAL_AREA // tech.METAL_WIDTH + 1
 
 # gaps between the actives of neighbouring items in a row, by their kinds
 # (rppd: its pSD, SalBlock and EXTBlock reach 0.2 um past the body, and two SalBlocks need 0.42 um (Sal.b))
+# The nmosHV PCell draws ThickGateOx 0.27 um past its active (TGO.a). Two thick-oxide neighbours at the
+# thin-oxide gap overlap their ThickGateOx by 0.12 um, so it merges and TGO.e (0.86 um) has no gap to judge.
 ACTIVE_GAP = {
     ("nmos", "nmos"): 420,
     ("pmos", "pmos"): 360,
     ("rppd", "rppd"): 1000,
     ("nmos", "rppd"): 600,
     ("rppd", "nmos"): 600,
+    ("nmoshv", "nmoshv"): 420,   # merged ThickGateOx (TGO.a, TGO.e)
+    ("nmoshv", "nmos"): 540,     # TGO.a 0.27 + TGO.b 0.27
+    ("nmos", "nmoshv"): 540,     # TGO.a 0.27 + TGO.b 0.27
+    ("nmoshv", "rppd"): 600,     # Sal.d 0.20 past the rppd's reach, which also meets pSD.j1 (0.40)
+    ("rppd", "nmoshv"): 600,     # Sal.d 0.20 past the rppd's reach, which also meets pSD.j1 (0.40)
+    ("pmoshv", "pmoshv"): 360,   # merged ThickGateOx, as for nmoshv
+    ("pmoshv", "pmos"): 540,     # TGO.a 0.27 + TGO.b 0.27
+    ("pmos", "pmoshv"): 540,     # TGO.a 0.27 + TGO.b 0.27
 }
 # kinds that a band of each kind may hold
-BAND_KINDS = {"nmos": ("nmos", "rppd"), "pmos": ("pmos",)}
+BAND_KINDS = {"nmos": ("nmos", "nmoshv", "rppd"), "pmos": ("pmos", "pmoshv")}
+# also clears ThickGateOx beside a tie (TGO.a 0.27 + TGO.b 0.27)
 TIE_ACTIVE_GAP = 600
 # no active farther than this from a tie of its row, 5 um inside LU.a and LU.b
 TIE_REACH = tech.LATCHUP_MAX - 5000
@@ -91,18 +102,26 @@ class Device:
         if self.kind == "rppd":
             tech.check_resistor(self.w, self.l, self.count)
         else:
-            tech.check_fingers(self.w, self.l, self.count)
+            tech.check_fingers(self.w, self.l, self.count, self.kind)
 
 
 @dataclass
 class Band:
+    """A row of devices of one well kind with its ties; clearance is extra room above and below
+    the row, and indent the x at which the row starts."""
     kind: str
     devices: list
     tie: str
+    clearance: int = 0
+    indent: int = 0
 
     def __post_init__(self):
         if self.kind not in TIE_VARIANT:
             raise LayoutError("band kind must be nmos or pmos, not %r" % self.kind)
+        for label, value in (("clearance", self.clearance), ("indent", self.indent)):
+            if not isinstance(value, int) or value < 0 or value % tech.GRID_STEP:
+                raise LayoutError("band %s must be a whole number of nm, 0 or more, on the %d nm grid, not %r"
+                                  % (label, tech.GRID_STEP, value))
         for device in self.devices:
             if device.kind not in BAND_KINDS[self.kind]:
                 raise LayoutError("%s is %s in a %s band" % (device.name, device.kind, self.kind))
@@ -146,6 +165,7 @@ class Plan:
     baselines: list = field(default_factory=list)
     track_y: dict = field(default_factory=dict)
     height: int = 0
+    wells: list = field(default_factory=list)
 
     @property
     def channel_count(self):
@@ -168,6 +188,7 @@ class Drawn:
     variants: set = field(default_factory=set)
     straps: list = field(default_factory=list)
     stacks: int = 0
+    wells: list = field(default_factory=list)
 
 
 def variants_of(bands):
@@ -211,7 +232,7 @@ def _place_row(band, templates):
     """Places one band's devices left to right with ties, returns the placed items and the row's end."""
     tie = tech.variant_name(*TIE_VARIANT[band.kind])
     items = []
-    cursor = 0
+    cursor = band.indent
     last_tie_right = None
 
     def width_of(variant):
@@ -416,6 +437,7 @@ def _stack_bands(plan):
     """Step 5: each band's baseline and the y of its tracks, bottom up."""
     floor = 0
     for index, items in enumerate(plan.rows):
+        floor += plan.bands[index].clearance
         sd_channel, gate_channel = 2 * index, 2 * index + 1
         height = max(plan.templates[item.variant]["active"][1][1] for item in items)
         base = floor - FIRST_SD_TRACK + tech.TRACK_PITCH * max(plan.counts[sd_channel] - 1, 0)
@@ -425,8 +447,8 @@ def _stack_bands(plan):
         for net, track in plan.tracks[gate_channel].items():
             plan.track_y[(gate_channel, net)] = base + height + FIRST_GATE_TRACK + tech.TRACK_PITCH * track
         top = base + height + FIRST_GATE_TRACK + tech.TRACK_PITCH * max(plan.counts[gate_channel] - 1, 0)
-        floor = top + CHANNEL_GAP
-    plan.height = floor - CHANNEL_GAP + EXTENSION
+        floor = top + CHANNEL_GAP + plan.bands[index].clearance
+    plan.height = floor - CHANNEL_GAP - plan.bands[-1].clearance + EXTENSION
 
 
 def _draw_pads(design, grid12, item, pins, x_pin, base, top):
@@ -475,9 +497,12 @@ def _draw_devices(plan, design, place_grid, grid12):
             _draw_pads(design, grid12, item, plan.templates[item.variant]["pins"], x_pin, base, top)
         if band.kind == "pmos":
             margin = tech.NWELL_ACTIVE_ENCLOSURE
+            if any(item.device and item.device.kind in tech.THICK_KINDS for item in items):
+                margin = tech.NWELL_THICK_ACTIVE_ENCLOSURE
             left = min(item.x + plan.templates[item.variant]["active"][0][0] for item in items) - margin
             right = max(item.x + plan.templates[item.variant]["active"][1][0] for item in items) + margin
             box(design, "NWell", left, base - margin, right, base + row_height + margin)
+            plan.wells.append((band.tie, (left, base - margin, right, base + row_height + margin)))
 
 
 def _draw_routes(plan, design, grid23, grid34):
@@ -594,6 +619,7 @@ def draw(name, bands, ports, templates, label_layer="Metal3", probes=None, edges
         devices=sum(len(band.devices) for band in bands),
         ties=sum(1 for item in placed if item.kind == "tie"),
         bands=plan.baselines, tracks=plan.counts, spines=plan.spines, straps=strap_rows, stacks=stacks,
+        wells=plan.wells,
         variants={item.device.key if item.device else TIE_VARIANT[band.kind]
                   for band, items in zip(bands, plan.rows) for item in items},
     )

@@ -1,7 +1,7 @@
 """SPICE netlist writer shared by every primitive."""
 from . import tech
 
-MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+MODELS = {"nmos": "sg13_lv_nmos", "nmoshv": "sg13_hv_nmos", "pmos": "sg13_lv_pmos", "pmoshv": "sg13_hv_pmos"}
 
 
 class NetlistError(Exception):
@@ -25,7 +25,7 @@ def device_line(device):
             device.name, device.d, device.s, device.b, um(device.w), um(device.l), device.count)
     if device.kind not in MODELS:
         raise NetlistError("%s: unknown device kind %r" % (device.name, device.kind))
-    tech.check_fingers(device.w, device.l, device.count)
+    tech.check_fingers(device.w, device.l, device.count, device.kind)
     return "XM%s %s %s %s %s %s w=%s l=%s ng=%d m=1" % (
         device.name, device.d, device.g, device.s, device.b, MODELS[device.kind], um(device.w), um(device.l),
         device.count)

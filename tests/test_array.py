@@ -5,6 +5,7 @@ import pytest
 from tanlay import cli
 from tanlay.array import DacArray
 from tanlay.primitives import PrimitiveError
+from tanlay.primitives.bias import split_fingers
 
 
 @pytest.fixture(scope="module")
@@ -71,16 +72,17 @@ def test_tile_rows_are_framed_by_dummy_rows(array):
 def test_device_count(array):
     count = sum(len(band.devices) for band in array.bands())
     cells = 16 * 112 + 8 * 94
-    # the bias tile's PMOS wider than 2 um are drawn as fingers of 2 um (1.25 um for the 2.5 um one)
-    bias = len(array.bias.devices()) - 15 + 14 * 5 + 2
+    # the bias tile's PMOS wider than 2 um are drawn as fingers of 2 um or less
+    bias = sum(len(split_fingers([device])) if device.kind in ("pmos", "pmoshv") else 1
+               for device in array.bias.devices())
     assert count == cells + 4 * 4 + 3 * array.dummy_count() + bias
 
 
 def test_bias_tile_sits_in_the_middle(array):
     bands = array.bands()
     rows = [index for index, band in enumerate(bands) if any(device.name.startswith("BIAS") for device in band.devices)]
-    # the resistors, the rest of the NMOS circuit, two capacitor bands and the PMOS
-    assert rows == list(range(rows[0], rows[0] + 5))
+    # the resistors, the rest of the NMOS circuit, two capacitor bands around the filter's well, and the PMOS
+    assert rows == list(range(rows[0], rows[0] + 6))
     assert abs((rows[0] + rows[-1]) / 2 - (len(bands) - 1) / 2) < 2
 
 
@@ -182,12 +184,13 @@ def test_check_command_stops_at_a_rule_finding(tmp_path, capsys):
     layout.write(str(tmp_path / "lone.gds"))
     (tmp_path / "lone.toml").write_text("")
     assert cli.main(["check", str(tmp_path)]) == 2
-    assert "no nmos_w" in capsys.readouterr().err
+    assert "no nmoshv_w" in capsys.readouterr().err
 
 
 def test_pmos_that_splits_off_grid_fails():
     from tanlay.primitives.bias import split_fingers
     from tanlay.primitives.base import Device
 
+    # 4.01 um splits only into 401 fingers of 10 nm, below the kit's least width
     with pytest.raises(PrimitiveError):
-        split_fingers([Device("P", "pmos", 2010, 1000, "D", "G", "S", "VDD")])
+        split_fingers([Device("P", "pmos", 4010, 1000, "D", "G", "S", "VDD")])

@@ -5,7 +5,7 @@ from tanlay import CascodeMirror, RtzCell
 from tanlay.netlist import um
 
 BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
-DEVICE = re.compile(r"^(X\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_nmos\s+w=(\S+)\s+l=(\S+)\s+ng=(\d+)", re.M)
+DEVICE = re.compile(r"^(X\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_[lh]v_nmos\s+w=(\S+)\s+l=(\S+)\s+ng=(\d+)", re.M)
 RESISTOR = re.compile(r"^(X\w+)\s+\S+\s+\S+\s+\S+\s+rppd\s+w=(\S+)\s+l=(\S+)\s+b=(\d+)", re.M)
 
 
@@ -39,7 +39,8 @@ def test_vcas_replica_matches_the_bias_tile():
     from tanlay.primitives.bias import BiasTile
     bias = BiasTile()
     found = devices("bias_standin.sp")
-    assert found["XVCD"] == (um(bias.vcas_diode[0]), um(bias.vcas_diode[1]), 1)
+    for index in range(2):
+        assert found["XVCD%d" % index] == (um(bias.vcas_diode[0]), um(bias.vcas_diode[1]), 1)
     assert found["XVCR"] == unit_resistor(bias.tile)
 
 

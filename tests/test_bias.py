@@ -13,7 +13,7 @@ from tanlay.primitives.bias import PMOS_FINGER, REFERENCE_SOURCE, BiasTile
 BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
 bench = load("bias_tile")
 
-LINE = re.compile(r"^(X\w+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) w=([0-9.]+)u l=([0-9.]+)u ng=(\d+) m=1$")
+LINE = re.compile(r"^(X\w+) (\S+) (\S+) (\S+) (\S+) (sg13_[lh]v_[np]mos) w=([0-9.]+)u l=([0-9.]+)u ng=(\d+) m=1$")
 RESISTOR_LINE = re.compile(r"^(XR\w+) (\S+) (\S+) (\S+) rppd w=([0-9.]+)u l=([0-9.]+)u b=(\d+) m=1$")
 
 
@@ -49,8 +49,9 @@ def test_ports(text):
 def test_every_line_is_a_kit_mos_within_limits(text):
     found = lines(text)
     resistors = resistor_lines(text)
-    # four reference tiles, the two legs and the VCAS replica each hold one resistor
-    assert len(resistors) == 7
+    # four reference tiles, the three legs and the VCAS replica each hold one resistor, and the
+    # quiet mirror's two PMOS one each
+    assert len(resistors) == 10
     assert len(found) + len(resistors) == len(BiasTile().devices())
     for name, _, _, _, _, _, width, length in found:
         assert tech.MIN_FINGER_WIDTH <= width <= tech.MAX_SIZE, name
@@ -60,15 +61,46 @@ def test_every_line_is_a_kit_mos_within_limits(text):
 
 def test_bulks(text):
     for name, _, _, _, bulk, model, _, _ in lines(text):
-        assert bulk == ("VSS" if model == "sg13_lv_nmos" else "VDD"), name
+        if model == "sg13_hv_pmos":
+            assert bulk == "IREF", name
+        else:
+            assert bulk == ("VSS" if model.endswith("nmos") else "VDD"), name
 
 
 def test_capacitors_are_nmos_on_vss(text):
-    caps = [line for line in lines(text) if line[0].startswith(("XMCZ", "XMCC", "XMCS"))]
-    assert {line[2] for line in caps} == {"ZC", "VCAS", "VSWH"}
-    for name, drain, _, source, bulk, model, width, length in caps:
-        assert (drain, source, bulk, model) == ("VSS", "VSS", "VSS", "sg13_lv_nmos"), name
+    caps = [line for line in lines(text) if line[0].startswith(("XMCC", "XMCS", "XMCT"))]
+    assert {line[2] for line in caps} == {"VCAS", "VSWH", "TM"}
+    for name, drain, gate, source, bulk, model, width, length in caps:
+        oxide = "sg13_hv_nmos" if gate == "TM" else "sg13_lv_nmos"
+        assert (drain, source, bulk, model) == ("VSS", "VSS", "VSS", oxide), name
         assert width <= tech.MAX_SIZE and length <= tech.MAX_SIZE
+
+
+def test_gate_line_touches_only_thick_oxide_in_a_well_at_iref(text):
+    # a thin gate or a biased junction on VBN would pull the filtered line off by its leakage
+    on_line = [line for line in lines(text) if "VBN" in line[1:5]]
+    assert {line[0] for line in on_line} == {"XMLF", "XMLB"}
+    for name, drain, gate, source, bulk, model, _, length in on_line:
+        assert (drain, source, bulk, model) == ("VBN", "IREF", "IREF", "sg13_hv_pmos"), name
+    assert {line[2] for line in on_line} == {"IREF", "BYG"}
+
+
+def test_reference_is_diode_connected_on_iref(text):
+    sources = [line for line in lines(text) if line[0].startswith(("XMR", "XMLEG", "XMSINK")) and "_S" in line[0]]
+    assert len(sources) == 6
+    assert {(line[2], line[5]) for line in sources} == {("IREF", "sg13_hv_nmos")}
+
+
+def test_timer_charges_thick_oxide_and_drives_the_bypass(text):
+    found = {line[0]: line for line in lines(text)}
+    assert found["XMTP0"][1:4] == ("TM", "PG", "VDD")
+    assert found["XMTI1N"][1:3] == ("TMB", "TM") and found["XMTI2N"][1:3] == ("BYG", "TMB")
+    assert found["XMLB"][2] == "BYG"
+
+
+def test_thin_oxide_unit_is_refused():
+    with pytest.raises(PrimitiveError, match="thick-oxide"):
+        BiasTile(tile=CascodeMirror(oxide="thin"))
 
 
 def test_reference_tiles_equal_the_cells_unit_tile():
@@ -76,7 +108,7 @@ def test_reference_tiles_equal_the_cells_unit_tile():
     cell_tile = RtzCell(1).tile
     for index in range(4):
         prefix = "R%d" % index
-        mapping = {"OUT": "IREF", "VBN": "VBN", "VCAS": "VCAS"}
+        mapping = {"OUT": "IREF", "VBN": "IREF", "VCAS": "VCAS"}
         expected = renamed(cell_tile.devices(), prefix, mapping)
         found = [device for device in tile.devices() if device.name.startswith(prefix + "_")]
         assert found == expected
@@ -94,25 +126,36 @@ def test_reference_follows_a_changed_unit():
 
 def test_mirror_feed_has_no_vcas_cascode():
     legs = [device for device in BiasTile().devices() if device.name.startswith(("LEG_", "SINK_"))]
-    assert [device.kind for device in legs] == ["rppd", "nmos"] * 2
-    assert {device.g for device in legs if device.kind == "nmos"} == {"VBN"}
+    assert [device.kind for device in legs] == ["rppd", "nmoshv"] * 2
+    assert {device.g for device in legs if device.kind == "nmoshv"} == {"IREF"}
     assert "PG" in {device.d for device in legs}
 
 
 def test_vcas_replica():
     bias = BiasTile()
-    diode, resistor = [device for device in bias.devices() if device.name.startswith("VC_")]
-    assert (diode.kind, diode.w, diode.l, diode.d, diode.g, diode.s) == (
-        "nmos", 2150, 10000, "VCAS", "VCAS", "VCASDEG")
+    upper, lower, resistor = [device for device in bias.devices() if device.name.startswith("VC_")]
+    assert (upper.kind, upper.w, upper.l, upper.d, upper.g, upper.s) == ("nmos", 4000, 10000, "VCAS", "VCAS", "VCM")
+    assert (lower.kind, lower.w, lower.l, lower.d, lower.g, lower.s) == (
+        "nmos", 4000, 10000, "VCM", "VCAS", "VCASDEG")
     assert (resistor.kind, resistor.w, resistor.l, resistor.count) == ("rppd",) + bias.tile.resistor
     assert (resistor.d, resistor.s) == ("VCASDEG", "VSS")
 
 
 def test_vcas_feed_is_its_own_width():
-    bias = BiasTile(vcas_feed_w=9000)
+    bias = BiasTile(vcas_feed_w=19000)
     feeds = [device for device in bias.devices() if device.name == "PC"]
-    assert [(device.w, device.d, device.g) for device in feeds] == [(9000, "VCAS", "PG")]
-    assert {device.w for device in bias.devices() if device.name in ("PD", "PZ", "PT")} == {bias.pmos[0]}
+    assert [(device.w, device.l, device.d, device.g) for device in feeds] == [(19000, 8000, "VCAS", "PQ")]
+    assert [device.w for device in bias.devices() if device.name == "QD"] == [bias.quiet_pmos[0]]
+    assert {device.w for device in bias.devices() if device.name in ("PD", "PT", "PS0")} == {bias.pmos[0]}
+
+
+def test_quiet_mirror_is_degenerated_and_fed_by_its_own_leg():
+    devices = {device.name: device for device in BiasTile().devices()}
+    assert (devices["QD"].d, devices["QD"].g, devices["QD"].s) == ("PQ", "PQ", "QDS")
+    assert (devices["PC"].s, devices["QD_R"].d, devices["QD_R"].s) == ("PCS", "QDS", "VDD")
+    assert (devices["PC_R"].d, devices["PC_R"].s) == ("PCS", "VDD")
+    assert devices["QD_R"].kind == devices["PC_R"].kind == "rppd"
+    assert devices["QLEG_S0"].d == "PQ" and devices["QLEG_S0"].g == "IREF"
 
 
 def test_vcas_replica_needs_a_unit_resistor():
@@ -125,19 +168,20 @@ def test_reference_source_net_exists():
     assert REFERENCE_SOURCE in nets
 
 
-@pytest.mark.parametrize("changes", [{"zero": (1400, 10010)}, {"sense": (290, 10000)}, {"follower": (10010, 1000)},
-                                     {"pmos": (10000, 120)}, {"vcas_diode": (295, 10000)},
-                                     {"vcas_diode": (2150, 10010)}, {"vcas_feed_w": 290}, {"vcas_feed_w": 10010}])
+@pytest.mark.parametrize("changes", [{"sense": (290, 10000)}, {"line_filter": (10000, 440)}, {"bypass": (20000, 440)},
+                                     {"pmos": (10000, 120)}, {"vcas_diode": (295, 10000)}, {"timer": (300, 10010)},
+                                     {"vcas_diode": (2150, 10010)}, {"vcas_feed_w": 290}, {"vcas_feed_w": 20005}])
 def test_size_just_past_a_limit_fails(changes):
     with pytest.raises(tech.TechError):
         BiasTile(**changes).netlist()
 
 
 def test_sizes_at_the_limits_pass():
-    BiasTile(zero=(1400, 10000), sense=(300, 10000), follower=(10000, 1000), pmos=(10000, 130)).netlist()
+    BiasTile(sense=(300, 10000), line_filter=(300, 450), bypass=(20000, 450), timer=(300, 10000),
+             pmos=(10000, 130), vcas_feed_w=20000).netlist()
 
 
-@pytest.mark.parametrize("changes", [{"zero_caps": 0}, {"vswh_sources": 0}, {"shunt_ratio": 11},
+@pytest.mark.parametrize("changes", [{"timer_caps": 0}, {"timer_stages": 0}, {"vswh_sources": 0}, {"shunt_ratio": 11},
                                      {"tile": CascodeMirror(cascode=False)}])
 def test_bad_counts_fail(changes):
     with pytest.raises(PrimitiveError):
@@ -152,7 +196,7 @@ def test_shunt_half_past_ten_um_fails():
 # the bench deck
 
 DECK = (BENCHES / "bias_tile.sp").read_text()
-DEVICE = re.compile(r"^(X\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_nmos\s+w=(\S+)\s+l=(\S+)\s+ng=(\d+)\s+m=(\d+)", re.M)
+DEVICE = re.compile(r"^(X\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_[lh]v_nmos\s+w=(\S+)\s+l=(\S+)\s+ng=(\d+)\s+m=(\d+)", re.M)
 
 
 def test_deck_tiles_match_the_unit():
@@ -194,8 +238,9 @@ def test_deck_probes_no_device_inside_the_tile():
 def readings(**changes):
     """A clean run: every aim met with room to spare."""
     values = {name: 1.0 for name in bench.NAMES}
-    values.update(unit_error_pct=-0.05, unit_end_error=1e-5, overshoot_pct=3.0, droop_mv=18.0,
-                  source_margin_mv=75.0, cascode_margin_mv=70.0, step_gain=1.0, load_ua=3.9, settle_us=10.0)
+    values.update(unit_error_pct=-0.05, unit_end_error=1e-5, droop_mv=18.0, source_margin_mv=75.0,
+                  cascode_margin_mv=70.0, load_ua=3.9, settle_us=50.0, bypass_us=110.0, slope_per_v=7.0,
+                  gate_snr_db=112.0)
     values.update(changes)
     return values
 
@@ -216,8 +261,10 @@ def test_clean_run_meets_every_aim():
 @pytest.mark.parametrize("name, inside, outside", [
     ("unit_error_pct", 0.1999, 0.2001),
     ("unit_error_pct", -0.1999, -0.2001),
-    ("unit_end_error", 0.00999, 0.01001),
-    ("overshoot_pct", 14.99, 15.01),
+    ("unit_end_error", 0.000999, 0.001001),
+    ("settle_us", 109.9, 110.1),
+    ("bypass_us", 50.1, 49.9),
+    ("gate_snr_db", 110.01, 109.99),
     ("droop_mv", 24.99, 25.01),
     ("source_margin_mv", 50.01, 49.99),
     ("cascode_margin_mv", 50.01, 49.99),
@@ -229,8 +276,8 @@ def test_each_aim_just_past_its_limit(name, inside, outside):
 
 
 @pytest.mark.parametrize("name, inside, outside", [
-    ("step_gain", 0.901, 0.899),
-    ("step_gain", 1.099, 1.101),
+    ("slope_per_v", 3.01, 2.99),
+    ("slope_per_v", 19.99, 20.01),
     ("load_ua", 3.01, 2.99),
     ("load_ua", 4.49, 4.51),
 ])
@@ -279,7 +326,7 @@ def test_post_prints_the_figures_of_a_clean_run(tmp_path, capsys):
 @pytest.mark.parametrize("name, outside, figure", [
     ("unit_error_pct", 0.2001, "unit_error_pct = 0.2001"),
     ("unit_error_pct", -0.2001, "unit_error_pct = -0.2001"),
-    ("overshoot_pct", 15.01, "overshoot_pct = 15.01"),
+    ("gate_snr_db", 109.99, "gate_snr_db = 109.99"),
     ("droop_mv", 25.01, "droop_mv = 25.01"),
     ("cascode_margin_mv", 49.99, "stack_margin_mv = 49.99"),
 ])
@@ -292,10 +339,10 @@ def test_post_reports_a_log_just_past_each_aim(tmp_path, capsys, name, outside, 
 
 def test_post_fails_on_a_missing_figure(tmp_path, capsys):
     values = readings()
-    del values["overshoot_pct"]
+    del values["gate_snr_db"]
     assert run_post(tmp_path, values) == 1
     captured = capsys.readouterr()
-    assert captured.out == "" and "no reading overshoot_pct" in captured.err
+    assert captured.out == "" and "no reading gate_snr_db" in captured.err
 
 
 @pytest.mark.parametrize("line", ["droop_mv = failed", "droop_mv = 1.8e+01mV", "droop_mv ="])
@@ -323,8 +370,9 @@ def test_post_fails_without_a_log(tmp_path, capsys, monkeypatch):
 def test_bands_hold_every_device_with_the_pmos_as_fingers():
     tile = BiasTile()
     bands = tile.bands()
-    # the resistors, the other NMOS, two capacitor bands and the PMOS
-    assert [band.kind for band in bands] == ["nmos", "nmos", "nmos", "nmos", "pmos"]
+    # the resistors, the other NMOS, two capacitor bands around the filter's well, and the PMOS
+    assert [band.kind for band in bands] == ["nmos", "nmos", "nmos", "pmos", "nmos", "pmos"]
+    assert [band.tie for band in bands[3:]] == ["IREF", "VSS", "VDD"]
     assert {device.kind for device in bands[0].devices} == {"rppd"}
     assert all(device.w <= PMOS_FINGER for device in bands[-1].devices)
     widths = {}
@@ -336,9 +384,9 @@ def test_bands_hold_every_device_with_the_pmos_as_fingers():
 
 
 def test_capacitor_bands_hold_only_capacitors():
-    for band in BiasTile().bands()[2:4]:
+    for band in (BiasTile().bands()[2], BiasTile().bands()[4]):
         assert {(device.d, device.s) for device in band.devices} == {("VSS", "VSS")}
-        assert {device.g for device in band.devices} <= {"ZC", "VCAS", "VSWH"}
+        assert {device.g for device in band.devices} <= {"TM", "VCAS", "VSWH"}
 
 
 def test_prefix_renames_inner_nets_only():

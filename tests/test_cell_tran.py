@@ -143,7 +143,7 @@ def test_both_cell_benches_include_the_one_bias_stand_in(deck):
     text = (ROOT / "benches" / deck).read_text()
     assert text.count(".include $ROOT/benches/bias_standin.sp\n") == 1
     assert bias_lines(deck) == []
-    assert len(bias_lines("bias_standin.sp")) == 17
+    assert len(bias_lines("bias_standin.sp")) == 18
 
 
 # figures of the post script
@@ -457,8 +457,9 @@ def test_non_return_to_zero_cell_reads_isi(bench, tmp_path):
     (tmp_path / "cells.spice").write_text(non_return_to_zero())
     models = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
     body = DECK.read_text().split("\n", 1)[1]
-    deck = "rtz_c without return to zero\n.lib %s mos_tt\n.lib %s res_typ\n.param vdd=%g\n.include cells.spice\n%s" % (
-        models / "cornerMOSlv.lib", models / "cornerRES.lib", VDD, body)
+    deck = ("rtz_c without return to zero\n.lib %s mos_tt\n.lib %s mos_tt\n.lib %s res_typ\n.param vdd=%g\n"
+            ".include cells.spice\n%s") % (models / "cornerMOSlv.lib", models / "cornerMOShv.lib", models / "cornerRES.lib",
+                                          VDD, body)
     ngspice(tmp_path, deck)
     figures = bench.figures(bench.read_waveforms(tmp_path / "cell_tran.txt"))
     assert figures["c_isi_pct"] > 1.0

@@ -80,6 +80,7 @@ def test_command_exit_codes(tmp_path, capsys):
 
 from tanlay.check import layout_rules  # noqa: E402
 from tanlay.gds import NAME_PROPERTY  # noqa: E402
+from tanlay.guardring import HOLE_MARGIN  # noqa: E402
 
 UNIT = "unit_cell"
 
@@ -130,8 +131,16 @@ def _array_gds(path, grid, ring="closed"):
               "buried_just_short": kdb.Box(-3995, -5600, right + 4600, top_y + 4600),
               "short_buried": kdb.Box(-3000, -3000, right + 4600, top_y + 4600),
               "wide_buried": kdb.Box(-6500, -5600, right + 4600, top_y + 4600)}
+    # an NWell island at another net, in an opening of the nBuLay
+    island = kdb.Box(1000, 1000, 2000, 1500)
+    openings = {"island": HOLE_MARGIN, "bare_opening": HOLE_MARGIN, "wide_opening": HOLE_MARGIN + 10}
     if ring != "no_buried":
-        shapes("nBuLay").insert(buried.get(ring, buried["closed"]))
+        nbl = kdb.Region(buried.get(ring, buried["closed"]))
+        if ring in openings:
+            nbl -= kdb.Region(island.enlarged(openings[ring], openings[ring]))
+        shapes("nBuLay").insert(nbl)
+    if ring in ("island", "wide_opening"):
+        shapes("NWell").insert(island)
 
     # outer ptap ring
     if ring != "no_outer":
@@ -152,7 +161,7 @@ def _framed(rows, columns):
     return grid
 
 
-@pytest.mark.parametrize("ring", ["closed", "buried_at_edge"])
+@pytest.mark.parametrize("ring", ["closed", "buried_at_edge", "island"])
 def test_framed_array_is_clean(tmp_path, ring):
     assert layout_rules(_array_gds(tmp_path / "a.gds", _framed(2, 3), ring=ring), UNIT) == []
 
@@ -167,6 +176,8 @@ def test_framed_array_is_clean(tmp_path, ring):
     ("no_buried", "no nBuLay"),
     ("short_buried", "nBuLay does not cover"),
     ("buried_just_short", "nBuLay does not cover"),
+    ("bare_opening", "nBuLay does not cover"),
+    ("wide_opening", "nBuLay does not cover"),
     ("buried_just_past", "nBuLay reaches past"),
     ("wide_buried", "nBuLay reaches past"),
     ("no_outer", "no outer ptap ring"),

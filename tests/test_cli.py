@@ -67,7 +67,8 @@ def test_build_rtz_c(tmp_path, capsys):
     (["--resistor", "0.5,0.5,1"], lambda cell: cell.tile.resistor == (500, 500, 1)),
     (["--resistor", "none"], lambda cell: cell.tile.resistor is None),
     (["--unit-w", "10", "--fingers", "1"], lambda cell: (cell.tile.unit_w, cell.tile.fingers) == (10000, 1)),
-    (["--unit-w", "40", "--fingers", "4"], lambda cell: cell.tile.source_variant == "nmos_w40000_l4000_ng4"),
+    (["--unit-w", "40", "--fingers", "4"], lambda cell: cell.tile.source_variant == "nmoshv_w40000_l4000_ng4"),
+    (["--oxide", "thin"], lambda cell: cell.tile.source_variant == "nmos_w80000_l4000_ng8"),
 ])
 def test_accepts_just_inside(stub_build, tmp_path, extra, check):
     assert cli.main(["cell", "rtz", "--out", str(tmp_path / "out")] + extra) == 0
@@ -94,6 +95,8 @@ def test_accepts_just_inside(stub_build, tmp_path, extra, check):
     ["--fingers", "3"],
     ["--fingers", "x"],
     ["--unit-w", "40.04", "--fingers", "4"],
+    ["--oxide", "medium"],
+    ["--oxide"],
 ], ids=" ".join)
 def test_refuses_bad_value(tmp_path, capsys, extra):
     out = tmp_path / "out"
@@ -138,7 +141,8 @@ def test_refuses_out_that_is_a_file(tmp_path, capsys):
 def test_build_bias_tile(tmp_path, capsys):
     out = tmp_path / "bias_tile"
     assert cli.main(["cell", "bias", "--name", "bias_tile", "--out", str(out)]) == 0
-    assert "bias_tile: 133 devices" in capsys.readouterr().out
+    drawn = sum(len(band.devices) for band in BiasTile().bands())
+    assert "bias_tile: %d devices" % drawn in capsys.readouterr().out
     assert sorted(os.listdir(out)) == ["bias_tile.gds", "bias_tile.spice", "bias_tile.toml", "tech"]
 
     layout = kdb.Layout()

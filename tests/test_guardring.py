@@ -2,7 +2,7 @@ import klayout.db as kdb
 import pytest
 
 from tanlay import tech
-from tanlay.guardring import ACTIVE_WIDTH, GuardRing, RingError
+from tanlay.guardring import ACTIVE_WIDTH, HOLE_MARGIN, GuardRing, RingError
 
 
 def region(boxes):
@@ -98,3 +98,26 @@ def test_array_rings_nest_a_micrometre_apart():
     assert kdb.Box(*inner.outer).inside(well_hole)
     assert kdb.Box(*isolation.outer).inside(kdb.Box(*outer.inner))
     assert kdb.Box(*isolation.buried()).inside(kdb.Box(*isolation.outer))
+
+
+# openings in the nBuLay for wells at another net
+
+def test_opening_leaves_the_margin_around_the_well():
+    well = (20000, 20000, 40000, 30000)
+    ring = GuardRing((0, 0, 100000, 100000), clearance=1000, kind="nwell", holes=(well,))
+    buried = region(ring.buried_boxes())
+    opening = kdb.Box(*well).enlarged(HOLE_MARGIN, HOLE_MARGIN)
+    assert ((region([ring.buried()]) - buried) ^ kdb.Region(opening)).is_empty()
+    assert buried.count() == 1 and next(buried.each()).holes() == 1
+
+
+def test_ring_without_openings_is_one_box():
+    ring = GuardRing((0, 0, 100000, 100000), clearance=1000, kind="nwell")
+    assert ring.buried_boxes() == [ring.buried()]
+
+
+@pytest.mark.parametrize("well", [(-1000, 20000, 10000, 30000), (20000, 20000, 40000, 100700)])
+def test_opening_past_the_buried_layer_fails(well):
+    ring = GuardRing((0, 0, 100000, 100000), clearance=1000, kind="nwell", holes=(well,))
+    with pytest.raises(RingError, match="does not fit"):
+        ring.buried_boxes()

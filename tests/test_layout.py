@@ -7,7 +7,7 @@ from tanlay.layout import ACTIVE_GAP, Band, Device, LayoutError, _assign_tracks,
 from tanlay.primitives import RtzCell
 
 NARROW = Device("N", "nmos", 500, 130, "D", "G", "S", "VSS")
-WIDE = Device("W", "nmos", 80000, 4000, "D", "G", "S", "VSS", 8)
+WIDE = Device("W", "nmoshv", 80000, 4000, "D", "G", "S", "VSS", 8)
 LOGIC_P = Device("P", "pmos", 1000, 130, "D", "G", "S", "VDD")
 DELAY_P = Device("Q", "pmos", 1000, 2000, "D", "G", "S", "VDD")
 
@@ -98,7 +98,8 @@ def test_default_rows_within_latchup(templates, weight):
 def test_rows_within_latchup_in_both_orders(templates, pattern):
     for order in (pattern, pattern[::-1]):
         devices = numbered(order)
-        band = Band(devices[0].kind, devices, "VSS" if devices[0].kind == "nmos" else "VDD")
+        kind = "pmos" if devices[0].kind == "pmos" else "nmos"
+        band = Band(kind, devices, "VSS" if kind == "nmos" else "VDD")
         items, _ = _place_row(band, templates)
         assert items[0].kind == "tie" and items[-1].kind == "tie"
         assert [item.device for item in items if item.kind != "tie"] == devices
@@ -114,8 +115,9 @@ def test_row_of_every_length_within_latchup(templates):
 def test_row_items_do_not_overlap(templates):
     items, _ = _place_row(Band("nmos", numbered([WIDE, NARROW] * 4), "VSS"), templates)
     spans = [active_span(templates, item.variant, item.x) for item in items]
-    for (_, right), (left, _) in zip(spans, spans[1:]):
-        assert left - right >= ACTIVE_GAP[("nmos", "nmos")]
+    kinds = ["nmos" if item.kind == "tie" else item.device.kind for item in items]
+    for (_, right), (left, _), pair in zip(spans, spans[1:], zip(kinds, kinds[1:])):
+        assert left - right >= ACTIVE_GAP[pair]
 
 
 def test_band_refuses_other_kind():

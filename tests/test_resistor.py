@@ -56,7 +56,7 @@ def test_degenerated_unit_netlist():
     lines = CascodeMirror(unit_w=40000, unit_l=8000, fingers=4, resistor=(1000, 12000, 27)).netlist().splitlines()
     body = [line for line in lines if line.startswith("X")]
     assert body == ["XRR DEG VSS VSS rppd w=1u l=12u b=27 m=1",
-                    "XMS0 SRC VBN DEG VSS sg13_lv_nmos w=40u l=8u ng=4 m=1",
+                    "XMS0 SRC VBN DEG VSS sg13_hv_nmos w=40u l=8u ng=4 m=1",
                     "XMC OUT VCAS SRC VSS sg13_lv_nmos w=10u l=4u ng=1 m=1"]
 
 
@@ -75,7 +75,7 @@ def test_resistor_only_in_nmos_bands():
 
 
 def test_resistor_gaps_in_a_row(templates):
-    source = Device("S", "nmos", 80000, 4000, "D", "G", "S", "VSS", 8)
+    source = Device("S", "nmoshv", 80000, 4000, "D", "G", "S", "VSS", 8)
     for devices in ([RPPD, source], [source, RPPD]):
         items, _ = _place_row(Band("nmos", devices, "VSS"), templates)
         first, second = items[1], items[2]

@@ -158,7 +158,7 @@ def test_klayout_path_without_kit(tmp_path, monkeypatch):
 # loading templates
 
 def test_load_committed(templates):
-    assert "nmos_w80000_l4000_ng8" in templates and "rppd_w1000_l4790_b29" in templates
+    assert "nmoshv_w80000_l4000_ng8" in templates and "rppd_w1000_l4790_b29" in templates
 
 
 @pytest.mark.parametrize("case", ["templates_garbled.yaml", "templates_no_devices.yaml"])

@@ -79,6 +79,12 @@ def test_pelgrom_of_the_source_alone():
     assert bench.pelgrom_sigma_pct(20, 0.0, 1, 10, 10, 1, 100, 0) == pytest.approx(expected, rel=1e-12)
 
 
+def test_pelgrom_of_a_thick_oxide_source():
+    # the kit's hv coefficients: 7 mV um, 0.5 % um, 3 nm of width and length
+    expected = 100 * math.sqrt((20 * 7e-3 / 10) ** 2 + (0.5e-2 / 10) ** 2 + (3e-3 / 10) ** 2 + (3e-3 / 10) ** 2)
+    assert bench.pelgrom_sigma_pct(20, 0.0, 1, 10, 10, 1, 100, 0, "hv") == pytest.approx(expected, rel=1e-12)
+
+
 def test_pelgrom_of_the_resistor_alone():
     # a huge loop gain leaves the resistor of 1.006 x 100 um
     expected = 100 * math.sqrt((1.5e-2 / math.sqrt(100.6)) ** 2 + (0.01 / 10 / 1.006) ** 2
@@ -217,6 +223,28 @@ def test_fingers_follow_the_parameter():
     fingers = [line for line in text.splitlines() if line.startswith("XS")]
     assert [line.split()[0] for line in fingers] == ["XS0", "XS1", "XS2", "XS3"]
     assert "source_w=40u source_l=8u source_fingers=4" in text
+
+
+def test_thick_oxide_source_deck():
+    text = bench.deck_text(bench.DECK.read_text(), "ss", "res_typ", 1.08, 200, (0.6, 0.5), source="hv")
+    lines = text.splitlines()
+    assert ".lib cornerMOShv.lib mos_ss_mismatch" in lines and ".lib cornerMOSlv.lib mos_ss_mismatch" in lines
+    fingers = [line for line in lines if line.startswith("XS")]
+    assert fingers and all(" sg13_hv_nmos " in line for line in fingers)
+    assert "xs0.nsg13_lv_nmos" not in text and "@n.xc.xs0.nsg13_hv_nmos[vdss]" in text
+    # the cascode and switches stay thin oxide
+    assert "@n.xc.xcas.nsg13_lv_nmos[vdss]" in text and " sg13_hv_nmos " not in text.split("XCAS", 1)[1].split("\n", 1)[0]
+
+
+def test_unknown_source_oxide_fails():
+    with pytest.raises(BenchError, match="no source oxide"):
+        bench.deck_text(bench.DECK.read_text(), "tt", "res_typ", 1.08, source="nokit")
+
+
+def test_deck_without_a_thick_oxide_line_fails():
+    template = bench.DECK.read_text().replace(".lib cornerMOShv.lib mos_tt\n", "")
+    with pytest.raises(BenchError, match="each MOS oxide"):
+        bench.deck_text(template, "tt", "res_typ", 1.08)
 
 
 @pytest.mark.parametrize("settings, message", [({"res_length": "9u"}, "no .param res_length"),

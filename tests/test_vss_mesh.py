@@ -121,6 +121,31 @@ def test_stacks_run_from_the_resistor_through_the_fingers(degenerated):
     }
 
 
+def test_thick_oxide_reference_on_its_own_gate_is_still_a_stack(degenerated):
+    # the filtered design: reference tiles and legs with thick-oxide sources gated by IREF
+    text = degenerated
+    for name in ("X13", "X14", "X15", "X16", "X31", "X32"):
+        line = next(line for line in text.splitlines() if line.startswith(name + " "))
+        text = text.replace(line, line.replace(" vbn ", " iref ").replace("sg13_lv_nmos", "sg13_hv_nmos"))
+    netlist = extracted.read(text, "dacarray")
+    found = {stack.resistor.name: summary(stack) for stack in extracted.stacks(extracted.current_path(netlist))}
+    assert found["X12"] == (["X13", "X14", "X15", "X16"], ["X17"], "iref", "VSS__label1xt4")
+    assert found["X30"] == (["X31", "X32"], [], "xbias_pg", "VSS__label1xt6")
+    _, tiles, references, _ = vss_mesh.classify(netlist, **COUNTS)
+    assert [stack.label() for stack in references] == ["X12"] and len(tiles) == 2
+
+
+def test_current_path_keeps_resistors_to_vdd_under_kept_pmos(degenerated):
+    # the quiet mirror's PMOS source sits on an rppd to VDD; a resistor between two inner nets does not count
+    extra = ("X90 vcas xbias_pq xbias_pcs vdd sg13_lv_pmos w=10u l=8u\n"
+             "X91 xbias_pcs vdd__a_1_2n3 VSS rppd l=4.79u w=0.5u b=43 ps=0.18u postsim=1\n"
+             "X92 xbias_pcs xbias_other VSS rppd l=4.79u w=0.5u b=43 ps=0.18u postsim=1\n")
+    text = degenerated.replace(".ends", extra + ".ends", 1)
+    assert text != degenerated
+    kept = {device.name for device in extracted.current_path(extracted.read(text, "dacarray"))}
+    assert {"X90", "X91"} <= kept and "X92" not in kept
+
+
 def test_a_finger_on_another_gate_stops_the_stack(degenerated):
     text = degenerated.replace("X3 net_10_20__a_1_1t2 vbn ", "X3 net_10_20__a_1_1t2 vcas ")
     netlist = extracted.read(text, "dacarray")

@@ -6,10 +6,13 @@ from .. import tech
 from .base import Primitive, PrimitiveError, mos, resistor
 
 
-# the unit: an rppd of 46 kOhm under a source of eight 10 um fingers in weak inversion, under the cascode
+# The unit: an rppd of 46 kOhm under a thick-oxide source of eight 10 um fingers in weak inversion,
+# under the cascode. Thick oxide keeps the gate line free of gate current, so it can be filtered.
 UNIT_W = 80000
 UNIT_L = 4000
 UNIT_FINGERS = 8
+UNIT_OXIDE = "thick"
+SOURCE_KINDS = {"thin": "nmos", "thick": "nmoshv"}
 UNIT_RESISTOR = (1000, 4790, 29)
 CASCODE_W = 10000
 CASCODE_L = 4000
@@ -52,10 +55,14 @@ class CascodeMirror(Primitive):
     ports = ("OUT", "VBN", "VCAS", "VSS")
 
     def __init__(self, unit_w=UNIT_W, unit_l=UNIT_L, segments=None, cascode=True, cascode_w=CASCODE_W,
-                 cascode_l=CASCODE_L, fingers=UNIT_FINGERS, resistor=UNIT_RESISTOR):
+                 cascode_l=CASCODE_L, fingers=UNIT_FINGERS, resistor=UNIT_RESISTOR, oxide=UNIT_OXIDE):
+        if oxide not in SOURCE_KINDS:
+            raise PrimitiveError("the source oxide is thin or thick, not %r" % (oxide,))
+        self.oxide = oxide
+        self.source_kind = SOURCE_KINDS[oxide]
         self.unit_w, self.unit_l = unit_w, unit_l
         self.segments, self.segment_l = split_length(unit_l, segments)
-        tech.check_fingers(unit_w, self.segment_l, fingers)
+        tech.check_fingers(unit_w, self.segment_l, fingers, self.source_kind)
         self.fingers = fingers
         self.cascode = cascode
         self.cascode_w, self.cascode_l = cascode_w, cascode_l
@@ -77,12 +84,14 @@ class CascodeMirror(Primitive):
             name += "_r%d_%d_%d" % self.resistor
         if self.cascode:
             name += "_c%d_%d" % (self.cascode_w, self.cascode_l)
+        if self.oxide == "thick":
+            name += "_hv"
         return name
 
     @property
     def source_variant(self):
         """Template of a source segment, by which the layout rule check finds the unit tiles."""
-        return tech.variant_name("nmos", self.unit_w, self.segment_l, self.fingers)
+        return tech.variant_name(self.source_kind, self.unit_w, self.segment_l, self.fingers)
 
     @property
     def ports_used(self):
@@ -100,7 +109,7 @@ class CascodeMirror(Primitive):
             below = "DEG"
         for index in range(self.segments):
             above = top if index == self.segments - 1 else "N%d" % (index + 1)
-            devices.append(mos("S%d" % index, "nmos", self.unit_w, self.segment_l, above, "VBN", below,
+            devices.append(mos("S%d" % index, self.source_kind, self.unit_w, self.segment_l, above, "VBN", below,
                                fingers=self.fingers))
             below = above
         if self.cascode:

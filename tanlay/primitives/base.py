@@ -76,8 +76,8 @@ class Primitive:
 def mos(name, kind, width, length, drain, gate, source, bulk=None, fingers=1):
     """A MOS of total width W, drawn as one device with that many fingers."""
     if bulk is None:
-        bulk = "VSS" if kind == "nmos" else "VDD"
-    tech.check_fingers(width, length, fingers)
+        bulk = "VDD" if kind in ("pmos", "pmoshv") else "VSS"
+    tech.check_fingers(width, length, fingers, kind)
     return Device(name, kind, width, length, drain, gate, source, bulk, fingers)
 
 

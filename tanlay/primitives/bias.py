@@ -8,6 +8,11 @@ from .analog import CascodeMirror, tile_bands
 from .base import Device, Primitive, PrimitiveError, mos, renamed, resistor
 
 REFERENCE_TILES = 4
+# The filter's well at IREF stands in an opening of the array's nBuLay, 3.5 um wider than the well,
+# and every active over the nBuLay needs 1.24 um more (nmosi.b), so its band keeps this much room
+# from its neighbours and from the inner ptap ring on its left.
+WELL_CLEARANCE = 3000
+WELL_INDENT = 5000
 REFERENCE_SOURCE = "R0_SRC"
 CAP_SIZE = 10000
 PMOS_FINGER = 2000
@@ -16,43 +21,56 @@ PMOS_FINGER = 2000
 class BiasTile(Primitive):
     """VBN, VCAS and VSWH for the array, with IREF as the only input.
 
-    Four unit tiles sink IREF, and a source follower from their cascode drain
-    drives VBN. A PMOS mirror fed by an uncascoded unit source supplies the
-    VCAS replica and the VSWH shunt regulator, which holds VSWH one sense-diode
-    drop above the reference tiles' cascode source. The replica is a long
-    diode on a copy of the unit's resistor, so VCAS follows the resistor's
-    corner as well as the process.
+    Four unit tiles, diode-connected at their cascode drain, sink IREF, so
+    their gate sits at the IREF pin. The array's gate line VBN hangs on that
+    node through a thick-oxide pseudo-resistor of tens to hundreds of GOhm,
+    which with the gate capacitance of the array filters the reference's noise
+    out of the band. A thick-oxide bypass shorts the filter for about 60 to
+    150 us after power-up, until a slow timer on the PMOS mirror flips. Every
+    device on VBN has thick oxide and a zero-biased junction, so the line
+    draws no current worth a millivolt through the filter.
+
+    A PMOS mirror fed by an uncascoded unit source supplies the VCAS replica
+    and the VSWH shunt regulator, which holds VSWH one sense-diode drop above
+    the reference tiles' cascode source. The replica is a long diode on a copy
+    of the unit's resistor, so VCAS follows the resistor's corner as well as
+    the process. Its mirror pair is long, because VCAS noise reaches the
+    filtered line through the sources' drain overlap.
     """
 
     ports = ("IREF", "VBN", "VCAS", "VSWH", "VDD", "VSS")
 
-    def __init__(self, tile=None, follower=(10000, 1000), follower_load=(10000, 1000),
-                 shift=(2500, 1000), zero_gate=(10000, 2000), zero=(1400, 2000), zero_caps=8,
-                 pmos=(10000, 2000), vcas_diode=(2150, 10000), vcas_feed_w=9150, vcas_caps=8, sense=(330, 10000),
-                 pair=(10000, 1000), pair_load=(1000, 1000), shunt=(1000, 1000), shunt_ratio=12,
-                 shunt_bias_w=2500, vswh_sources=8, vswh_caps=16, name="bias_tile"):
+    def __init__(self, tile=None, pmos=(10000, 2000), quiet_pmos=(20000, 8000), quiet_resistor=(500, 4790, 43),
+                 vcas_diode=(4000, 10000), vcas_feed_w=20000, vcas_caps=8, sense=(330, 10000), pair=(10000, 1000),
+                 pair_load=(1000, 1000), shunt=(1000, 1000), shunt_ratio=12, shunt_bias_w=2500, vswh_sources=7,
+                 vswh_caps=16, line_filter=(10000, 450), bypass=(20000, 450), timer=(300, 10000), timer_stages=1,
+                 timer_caps=16, name="bias_tile"):
         self.tile = tile or CascodeMirror()
         if not self.tile.cascode:
             raise PrimitiveError("the reference tiles need their cascode")
+        if self.tile.oxide != "thick":
+            raise PrimitiveError("the filtered gate line needs thick-oxide unit sources, whose gates do not leak")
         self.unit_source = CascodeMirror(self.tile.unit_w, self.tile.unit_l, self.tile.segments, cascode=False,
-                                         fingers=self.tile.fingers, resistor=self.tile.resistor)
+                                         fingers=self.tile.fingers, resistor=self.tile.resistor,
+                                         oxide=self.tile.oxide)
         if self.tile.resistor is None:
             raise PrimitiveError("the VCAS replica copies the unit's resistor, and this unit has none")
         tech.check_size(*vcas_diode)
         self.vcas_diode = vcas_diode
-        tech.check_size(vcas_feed_w, pmos[1])
+        tech.check_resistor(*quiet_resistor)
+        self.quiet_resistor = quiet_resistor
         self.vcas_feed_w = vcas_feed_w
-        self.follower, self.follower_load = follower, follower_load
-        self.shift, self.zero_gate, self.zero = shift, zero_gate, zero
-        self.pmos, self.sense, self.pair, self.pair_load, self.shunt = pmos, sense, pair, pair_load, shunt
+        self.pmos, self.quiet_pmos = pmos, quiet_pmos
+        self.sense, self.pair, self.pair_load, self.shunt = sense, pair, pair_load, shunt
         self.shunt_bias_w = shunt_bias_w
-        for label, count in (("zero_caps", zero_caps), ("vcas_caps", vcas_caps), ("vswh_caps", vswh_caps),
-                             ("vswh_sources", vswh_sources)):
+        self.line_filter, self.bypass, self.timer = line_filter, bypass, timer
+        for label, count in (("vcas_caps", vcas_caps), ("vswh_caps", vswh_caps), ("vswh_sources", vswh_sources),
+                             ("timer_caps", timer_caps), ("timer_stages", timer_stages)):
             if not isinstance(count, int) or count < 1:
                 raise PrimitiveError("%s must be a whole number of 1 or more" % label)
         if not isinstance(shunt_ratio, int) or shunt_ratio < 2 or shunt_ratio % 2:
             raise PrimitiveError("the shunt is drawn in two halves, so its ratio must be even")
-        self.zero_caps, self.vcas_caps, self.vswh_caps = zero_caps, vcas_caps, vswh_caps
+        self.vcas_caps, self.vswh_caps, self.timer_caps, self.timer_stages = vcas_caps, vswh_caps, timer_caps, timer_stages
         self.shunt_ratio, self.vswh_sources = shunt_ratio, vswh_sources
         self.name = name
 
@@ -61,26 +79,34 @@ class BiasTile(Primitive):
         return self.name
 
     def parts(self):
-        parts = [("R%d" % index, self.tile, {"OUT": "IREF", "VBN": "VBN", "VCAS": "VCAS"})
+        parts = [("R%d" % index, self.tile, {"OUT": "IREF", "VBN": "IREF", "VCAS": "VCAS"})
                  for index in range(REFERENCE_TILES)]
         # Both legs run without a VCAS cascode, so the mirror starts while VCAS is still at 0
-        parts.append(("LEG", self.unit_source, {"OUT": "PG", "VBN": "VBN"}))
-        parts.append(("SINK", self.unit_source, {"OUT": "SN", "VBN": "VBN"}))
+        parts.append(("LEG", self.unit_source, {"OUT": "PG", "VBN": "IREF"}))
+        parts.append(("SINK", self.unit_source, {"OUT": "SN", "VBN": "IREF"}))
+        parts.append(("QLEG", self.unit_source, {"OUT": "PQ", "VBN": "IREF"}))
         return parts
 
     def replica(self):
-        """VCAS one unit-resistor drop and one diode VGS above VSS, fed with the unit current."""
-        return [mos("VC_D", "nmos", *self.vcas_diode, "VCAS", "VCAS", "VCASDEG"),
+        """VCAS one unit-resistor drop and one diode VGS above VSS, fed with the unit current.
+
+        The diode is two long devices in series, because its flicker noise is
+        the largest part of the gate line's noise once the feed is quiet.
+        """
+        width, length = self.vcas_diode
+        return [mos("VC_D0", "nmos", width, length, "VCAS", "VCAS", "VCM"),
+                mos("VC_D1", "nmos", width, length, "VCM", "VCAS", "VCASDEG"),
                 resistor("VC_R", *self.tile.resistor, "VCASDEG", "VSS")]
 
     def devices(self):
         devices = []
         for prefix, part, mapping in self.parts():
             devices += renamed(part.devices(), prefix, mapping)
-        return devices + self.replica() + self.loop() + self.mirror() + self.regulator() + self.capacitors()
+        return (devices + self.replica() + self.line() + self.timer_devices() + self.mirror() + self.regulator()
+                + self.capacitors())
 
     def bands(self, prefix=None):
-        """The circuit's NMOS, the MOS capacitors in two bands, then the PMOS drawn as fingers.
+        """The circuit's NMOS, the MOS capacitors in two bands, the filter's well at IREF, then the PMOS.
 
         The array draws the tile with these bands under the prefix BIAS, so
         the cell on its own is the layout that the array holds.
@@ -89,14 +115,16 @@ class BiasTile(Primitive):
         if prefix:
             devices = renamed(devices, prefix, {port: port for port in self.ports})
         capacitors = [device for device in devices
-                      if device.kind == "nmos" and device.d == device.s == device.b == "VSS" != device.g]
-        circuit = [device for device in devices if device.kind != "pmos" and device not in capacitors]
+                      if device.kind in ("nmos", "nmoshv") and device.d == device.s == device.b == "VSS" != device.g]
+        circuit = [device for device in devices if device.kind in engine.BAND_KINDS["nmos"]
+                   and device not in capacitors]
+        line = split_fingers([device for device in devices if device.kind == "pmoshv"])
         pmos = split_fingers([device for device in devices if device.kind == "pmos"])
         half = (len(capacitors) + 1) // 2
         bands = tile_bands(circuit)
-        for chunk in (capacitors[:half], capacitors[half:]):
-            if chunk:
-                bands.append(engine.Band("nmos", chunk, "VSS"))
+        bands.append(engine.Band("nmos", capacitors[:half], "VSS"))
+        bands.append(engine.Band("pmos", line, "IREF", clearance=WELL_CLEARANCE, indent=WELL_INDENT))
+        bands.append(engine.Band("nmos", capacitors[half:], "VSS"))
         bands.append(engine.Band("pmos", pmos, "VDD"))
         return bands
 
@@ -113,25 +141,51 @@ class BiasTile(Primitive):
                                  layer=["TopMetal1", "text"], text="VSS"))
         return drawn
 
-    def loop(self):
-        """Follower from the reference drain to VBN and the zero that keeps the loop stable."""
-        return [
-            mos("F", "nmos", *self.follower, "VDD", "IREF", "VBN"),
-            mos("FL", "nmos", *self.follower_load, "VBN", "VBN", "VSS"),
-            # ZS copies the follower's VGS, so ZQ sits at the IREF pin and Z sees
-            # ZG's drive whatever the corner and supply. With its gate on VDD, Z
-            # was nearly off at ss and 1.08 V and the loop rang.
-            mos("ZS", "nmos", *self.shift, "ZQ", "ZQ", "VBN"),
-            mos("ZG", "nmos", *self.zero_gate, "ZB", "ZB", "ZQ"),
-            mos("Z", "nmos", *self.zero, "IREF", "ZB", "ZC"),
-        ]
+    def line(self):
+        """The gate-line filter and its bypass, thick-oxide PMOS in a well at IREF.
+
+        The well and both sources sit at IREF, so the drains on VBN have no
+        junction bias once the line has settled.
+        """
+        return [mos("LF", "pmoshv", *self.line_filter, "VBN", "IREF", "IREF", "IREF",
+                    fingers=fingers_for(self.line_filter[0])),
+                mos("LB", "pmoshv", *self.bypass, "VBN", "BYG", "IREF", "IREF", fingers=fingers_for(self.bypass[0]))]
+
+    def timer_devices(self):
+        """Power-up timer: a few nA from the PMOS mirror into thick-oxide capacitors, then two inverters.
+
+        The bypass gate BYG stays low until the capacitors pass the first
+        inverter's threshold. Thick oxide keeps their gate current from
+        stalling the few nA that charge them.
+        """
+        width, length = self.timer
+        devices = []
+        above = "VDD"
+        for index in range(self.timer_stages):
+            below = "TM" if index == self.timer_stages - 1 else "TQ%d" % index
+            devices.append(mos("TP%d" % index, "pmos", width, length, below, "PG", above))
+            above = below
+        devices += [mos("TI1P", "pmos", 600, 130, "TMB", "TM", "VDD"),
+                    mos("TI1N", "nmos", 300, 130, "TMB", "TM", "VSS"),
+                    mos("TI2P", "pmos", 600, 130, "BYG", "TMB", "VDD"),
+                    mos("TI2N", "nmos", 300, 130, "BYG", "TMB", "VSS")]
+        return devices
 
     def mirror(self):
+        """The PMOS mirror of the regulator and timer, and the quiet one that feeds the VCAS replica.
+
+        VCAS noise reaches the filtered line through the sources' drain
+        overlap, so the replica's feed has a mirror of its own, long and
+        degenerated by rppd resistors to VDD, fed by a third leg.
+        """
         width, length = self.pmos
+        quiet_w, quiet_l = self.quiet_pmos
         devices = [
+            mos("QD", "pmos", quiet_w, quiet_l, "PQ", "PQ", "QDS", fingers=fingers_for(quiet_w)),
+            resistor("QD_R", *self.quiet_resistor, "QDS", "VDD"),
+            mos("PC", "pmos", self.vcas_feed_w, quiet_l, "VCAS", "PQ", "PCS", fingers=fingers_for(self.vcas_feed_w)),
+            resistor("PC_R", *self.quiet_resistor, "PCS", "VDD"),
             mos("PD", "pmos", width, length, "PG", "PG", "VDD"),
-            mos("PC", "pmos", self.vcas_feed_w, length, "VCAS", "PG", "VDD"),
-            mos("PZ", "pmos", width, length, "ZB", "PG", "VDD"),
             mos("PT", "pmos", width, length, "TT", "PG", "VDD"),
             # standing current of the shunt diode, so the pair balances at the nominal load
             mos("PB", "pmos", self.shunt_bias_w, length, "SO", "PG", "VDD"),
@@ -157,11 +211,17 @@ class BiasTile(Primitive):
 
     def capacitors(self):
         devices = []
-        for prefix, node, count in (("CZ", "ZC", self.zero_caps), ("CC", "VCAS", self.vcas_caps),
-                                    ("CS", "VSWH", self.vswh_caps)):
+        for prefix, node, count in (("CC", "VCAS", self.vcas_caps), ("CS", "VSWH", self.vswh_caps)):
             devices += [mos("%s%d" % (prefix, index), "nmos", CAP_SIZE, CAP_SIZE, "VSS", node, "VSS")
                         for index in range(count)]
+        devices += [mos("CT%d" % index, "nmoshv", CAP_SIZE, CAP_SIZE, "VSS", "TM", "VSS")
+                    for index in range(self.timer_caps)]
         return devices
+
+
+def fingers_for(width):
+    """Fewest fingers of the kit's 10 um or less for a device of this total width."""
+    return -(-width // tech.MAX_SIZE)
 
 
 def split_fingers(devices, limit=PMOS_FINGER):
@@ -175,11 +235,14 @@ def split_fingers(devices, limit=PMOS_FINGER):
         if device.w <= limit:
             result.append(device)
             continue
+        # fewest equal fingers of limit or less on the 10 nm grid
         count = -(-device.w // limit)
-        width = -(-device.w // count // 10) * 10
-        if width * count != device.w:
-            raise PrimitiveError("%s of %d nm does not split into %d equal fingers on the 10 nm grid" % (
-                device.name, device.w, count))
+        while device.w % (count * 10) and count * 10 <= device.w:
+            count += 1
+        width = device.w // count
+        if width * count != device.w or width % 10 or width < tech.MIN_FINGER_WIDTH:
+            raise PrimitiveError("%s of %d nm does not split into equal fingers on the 10 nm grid" % (
+                device.name, device.w))
         for index in range(count):
             result.append(Device("%s_F%d" % (device.name, index), device.kind, width, device.l,
                                  device.d, device.g, device.s, device.b))

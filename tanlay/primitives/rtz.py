@@ -1,6 +1,6 @@
 """One dual return-to-zero DAC cell: two subcells, two retiming latches and their drivers."""
 from .. import layout as engine
-from .analog import (CASCODE_L, CASCODE_W, UNIT_FINGERS, UNIT_L, UNIT_RESISTOR, UNIT_W, CascodeMirror,
+from .analog import (CASCODE_L, CASCODE_W, UNIT_FINGERS, UNIT_L, UNIT_OXIDE, UNIT_RESISTOR, UNIT_W, CascodeMirror,
                      SteeringPair, tile_bands)
 from .base import Primitive, PrimitiveError, renamed
 from .digital import ClockDelay, PhaseGenerator, RetimingLatch, SwitchDriver
@@ -20,11 +20,11 @@ class RtzCell(Primitive):
 
     def __init__(self, weight=1, unit_w=UNIT_W, unit_l=UNIT_L, segments=None, cascode=True,
                  cascode_w=CASCODE_W, cascode_l=CASCODE_L, unit_switch_w=1000, delay_l=2000, name=None,
-                 fingers=UNIT_FINGERS, resistor=UNIT_RESISTOR):
+                 fingers=UNIT_FINGERS, resistor=UNIT_RESISTOR, oxide=UNIT_OXIDE):
         if not isinstance(weight, int) or weight < 1:
             raise PrimitiveError("weight must be a whole number of 1 or more")
         self.weight = weight
-        self.tile = CascodeMirror(unit_w, unit_l, segments, cascode, cascode_w, cascode_l, fingers, resistor)
+        self.tile = CascodeMirror(unit_w, unit_l, segments, cascode, cascode_w, cascode_l, fingers, resistor, oxide)
         self.steering = SteeringPair(weight, unit_switch_w)
         self.latch = RetimingLatch()
         self.delay = ClockDelay(delay_l=delay_l)
@@ -83,8 +83,8 @@ class RtzCell(Primitive):
             target = switches if part is self.steering else logic
             target += renamed(part.devices(), prefix, mapping)
         bands.append(engine.Band("nmos", switches, "VSS"))
-        bands.append(engine.Band("nmos", [d for d in logic if d.kind == "nmos"], "VSS"))
-        bands.append(engine.Band("pmos", [d for d in logic if d.kind == "pmos"], "VDD"))
+        bands.append(engine.Band("nmos", [d for d in logic if d.kind in engine.BAND_KINDS["nmos"]], "VSS"))
+        bands.append(engine.Band("pmos", [d for d in logic if d.kind in engine.BAND_KINDS["pmos"]], "VDD"))
         return bands
 
     def probes(self):

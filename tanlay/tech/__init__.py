@@ -64,8 +64,12 @@ ROUTING_GRIDS = {
     "m2m3": {"vertical": "Metal2", "horizontal": "Metal3", "via": "tl_via2"},
     "m3m4": {"vertical": "Metal4", "horizontal": "Metal3", "via": "tl_via3"},
 }
-PINS = {"nmos": ("S", "D", "G"), "pmos": ("S", "D", "G"), "rppd": ("PLUS", "MINUS"), "ptap1": ("B",),
-        "ntap1": ("B",)}
+PINS = {"nmos": ("S", "D", "G"), "nmoshv": ("S", "D", "G"), "pmos": ("S", "D", "G"), "pmoshv": ("S", "D", "G"),
+        "rppd": ("PLUS", "MINUS"), "ptap1": ("B",), "ntap1": ("B",)}
+MOS_KINDS = ("nmos", "nmoshv", "pmos", "pmoshv")
+THICK_KINDS = ("nmoshv", "pmoshv")
+# NWell enclosure of P+ active in ThickGateOx (NW.c1)
+NWELL_THICK_ACTIVE_ENCLOSURE = 620
 
 # device limits of the kit's models and PCells
 MIN_LENGTH = 130
@@ -73,6 +77,12 @@ MIN_FINGER_WIDTH = 300
 MAX_SIZE = 10000
 SIZE_GRID = 10
 MAX_FINGERS = 64
+
+# Thick-oxide MOS (sg13_hv_nmos and sg13_hv_pmos, PCells nmosHV and pmosHV): longer gates (Gat.a3), same
+# widths and finger counts. pmosHV takes 0.40 um, and the stricter 0.45 um of nmosHV stands for both.
+HV_MIN_LENGTH = 450
+HV_MIN_FINGER_WIDTH = 300
+HV_MAX_SIZE = 10000
 
 # rppd limits of the kit's PCell; bends must be odd here, so both contacts land on the bottom
 RPPD_MIN_SIZE = 500
@@ -108,22 +118,33 @@ def variant_name(kind, width, length, count=None):
     return name
 
 
-def check_size(width, length):
+def size_limits(kind):
+    """(least finger width, least length, largest size) of a MOS kind, nm."""
+    if kind in THICK_KINDS:
+        return HV_MIN_FINGER_WIDTH, HV_MIN_LENGTH, HV_MAX_SIZE
+    if kind in MOS_KINDS:
+        return MIN_FINGER_WIDTH, MIN_LENGTH, MAX_SIZE
+    raise TechError("%r is not a MOS kind" % (kind,))
+
+
+def check_size(width, length, kind="nmos"):
     """Refuse a MOS size outside the kit's models and PCells."""
-    for label, value, low in (("W", width, MIN_FINGER_WIDTH), ("L", length, MIN_LENGTH)):
-        if value < low or value > MAX_SIZE:
-            raise TechError("%s = %g um is outside %g to %g um" % (label, value / 1000, low / 1000, MAX_SIZE / 1000))
+    min_width, min_length, max_size = size_limits(kind)
+    for label, value, low in (("W", width, min_width), ("L", length, min_length)):
+        if value < low or value > max_size:
+            raise TechError("%s %s = %g um is outside %g to %g um" % (
+                kind, label, value / 1000, low / 1000, max_size / 1000))
         if value % SIZE_GRID:
             raise TechError("%s = %g um is not on the 10 nm grid" % (label, value / 1000))
 
 
-def check_fingers(width, length, fingers):
+def check_fingers(width, length, fingers, kind="nmos"):
     """Refuse a MOS whose fingers fall outside the kit's sizes."""
     if isinstance(fingers, bool) or not isinstance(fingers, int) or not 1 <= fingers <= MAX_FINGERS:
         raise TechError("finger count must be a whole number from 1 to %d, not %r" % (MAX_FINGERS, fingers))
     if width % (fingers * SIZE_GRID):
         raise TechError("W = %g um does not split into %d fingers on the 10 nm grid" % (width / 1000, fingers))
-    check_size(width // fingers, length)
+    check_size(width // fingers, length, kind)
 
 
 def check_resistor(width, length, bends):
@@ -140,8 +161,9 @@ def check_resistor(width, length, bends):
 
 def limits():
     """The size limits as the template generator takes them."""
-    return "%d,%d,%d,%d,%d,%d,%d,%d" % (MIN_FINGER_WIDTH, MIN_LENGTH, MAX_SIZE, SIZE_GRID, MAX_FINGERS,
-                                        RPPD_MIN_SIZE, RPPD_MAX_SIZE, RPPD_MAX_BENDS)
+    return ",".join(str(value) for value in (
+        MIN_FINGER_WIDTH, MIN_LENGTH, MAX_SIZE, SIZE_GRID, MAX_FINGERS, RPPD_MIN_SIZE, RPPD_MAX_SIZE, RPPD_MAX_BENDS,
+        HV_MIN_FINGER_WIDTH, HV_MIN_LENGTH, HV_MAX_SIZE))
 
 
 def generate_templates(variants, out_dir):

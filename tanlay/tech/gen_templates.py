@@ -1,7 +1,8 @@
 # Device templates for tanlay, drawn from the kit's SG13_dev PCells.
 # Run in klayout -zz with KLAYOUT_PATH at the kit's KLayout folder:
 #   klayout -zz -r tanlay/tech/gen_templates.py -rd variants=VARIANTS.txt -rd out=DIR \
-#       -rd limits=MIN_WIDTH,MIN_LENGTH,MAX_SIZE,SIZE_GRID,MAX_FINGERS,RPPD_MIN,RPPD_MAX,RPPD_MAX_BENDS
+#       -rd limits=MIN_WIDTH,MIN_LENGTH,MAX_SIZE,SIZE_GRID,MAX_FINGERS,RPPD_MIN,RPPD_MAX,RPPD_MAX_BENDS,\
+#                  HV_MIN_WIDTH,HV_MIN_LENGTH,HV_MAX_SIZE
 # The limits come from tanlay.tech, in nm, because this script cannot import it.
 # A variant line is KIND W L [COUNT]: COUNT is a MOS's fingers (default 1) or an rppd's bends.
 import os
@@ -17,7 +18,14 @@ def fail(message):
     sys.exit(1)
 
 
-KINDS = ("nmos", "pmos", "rppd", "ptap1", "ntap1")
+KINDS = ("nmos", "nmoshv", "pmos", "pmoshv", "rppd", "ptap1", "ntap1")
+MOS_KINDS = ("nmos", "nmoshv", "pmos", "pmoshv")
+THICK_KINDS = ("nmoshv", "pmoshv")
+# the SG13_dev PCell of each kind
+PCELLS = {"nmos": "nmos", "nmoshv": "nmosHV", "pmos": "pmos", "pmoshv": "pmosHV", "rppd": "rppd", "ptap1": "ptap1",
+          "ntap1": "ntap1"}
+THICK_GATE_OX = (44, 0)
+LIMIT_COUNT = 11
 
 
 def read_limits(text):
@@ -26,15 +34,18 @@ def read_limits(text):
         values = [int(value) for value in (text or "").split(",")]
     except ValueError:
         fail("garbled limits %r" % text)
-    if len(values) != 8 or min(values) <= 0:
-        fail("limits must be eight positive whole numbers, not %r" % text)
+    if len(values) != LIMIT_COUNT or min(values) <= 0:
+        fail("limits must be %d positive whole numbers, not %r" % (LIMIT_COUNT, text))
     return values
 
 
 def size_error(kind, width, length, count, limits):
     """Why the PCell would not draw this variant as tanlay places it, or None."""
-    min_width, min_length, max_size, size_grid, max_fingers, rppd_min, rppd_max, rppd_bends = limits
-    if kind in ("nmos", "pmos"):
+    (min_width, min_length, max_size, size_grid, max_fingers, rppd_min, rppd_max, rppd_bends,
+     hv_min_width, hv_min_length, hv_max_size) = limits
+    if kind in THICK_KINDS:
+        min_width, min_length, max_size = hv_min_width, hv_min_length, hv_max_size
+    if kind in MOS_KINDS:
         if not 1 <= count <= max_fingers or width % (count * size_grid):
             return "%d fingers of W = %d nm are not whole fingers on a %d nm grid" % (count, width, size_grid)
         for label, value, low in (("W", width // count, min_width), ("L", length, min_length)):
@@ -119,13 +130,13 @@ def main():
         if layout.cell(name) is not None:
             continue
         params = {"w": "%gu" % (width / 1000.0), "l": "%gu" % (length / 1000.0)}
-        if kind in ("nmos", "pmos"):
+        if kind in MOS_KINDS:
             params["ng"] = count
         if kind == "rppd":
             params["b"] = count
-        pcell = layout.create_cell(kind, "SG13_dev", params)
+        pcell = layout.create_cell(PCELLS[kind], "SG13_dev", params)
         if pcell is None:
-            fail("the kit has no SG13_dev PCell %r (is KLAYOUT_PATH set?)" % kind)
+            fail("the kit has no SG13_dev PCell %r (is KLAYOUT_PATH set?)" % PCELLS[kind])
         static = layout.cell(layout.convert_cell_to_static(pcell.cell_index()))
         static.name = name
 
@@ -149,7 +160,12 @@ def main():
                 fail("%s: the PCell drew no Metal1 or Activ" % name)
             body = max(active, key=lambda box: box.area())
             pins = {}
-            if kind in ("nmos", "pmos"):
+            if kind in THICK_KINDS:
+                # the engine spaces thick-oxide devices by this box
+                oxide = layer_boxes(layout, static, *THICK_GATE_OX)
+                if len(oxide) != 1 or not oxide[0].contains(body.p1) or not oxide[0].contains(body.p2):
+                    fail("%s: expected one ThickGateOx box around the active" % name)
+            if kind in MOS_KINDS:
                 if len(metal) != count + 1:
                     fail("%s: expected %d Metal1 strips, found %d" % (name, count + 1, len(metal)))
                 gates = [box for box in poly if box.width() == length]

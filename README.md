@@ -39,20 +39,25 @@ open items and its wall time.
 
 ## Building a cell and the array
 
-    tanlay cell rtz --weight 4 --unit-w 80 --unit-l 4 --fingers 8 --resistor 1,4.79,29 --cascode --name rtz_b --out build/rtz_b
+    tanlay cell rtz --weight 4 --unit-w 80 --unit-l 4 --oxide thick --fingers 8 --resistor 1,4.79,29 --cascode --name rtz_b --out build/rtz_b
 
 writes `rtz_b.gds`, `rtz_b.spice`, the device templates it used (`tech/`) and `rtz_b.toml`,
 a signoff configuration for that folder (`signoff run build/rtz_b/rtz_b.toml --only drc,lvs,pex`
 from the project's root). The unit tile is an rppd resistor of `--resistor W,L,BENDS` (L is one
 of BENDS + 1 segments, BENDS odd; `none` leaves it out), a source of `--unit-w` by `--unit-l` um
-drawn with `--fingers` fingers, and the cascode. The values above are the defaults. A source
+drawn with `--fingers` fingers in thick (`sg13_hv_nmos`) or thin (`sg13_lv_nmos`) `--oxide`, and
+the cascode. The values above are the defaults. A source
 longer than 10 um is split into the fewest equal series segments of 10 um or less, or into
 `--segments N`. Sizes outside the kit's models and PCells (a finger or length over 10 um, a
 finger under 0.3 um, L under 0.13 um, an rppd under 0.5 um, anything off the 10 nm grid) are
-refused.
+refused. Thick-oxide devices (kinds `nmoshv` and `pmoshv`, the kit's `sg13_hv_nmos` and
+`sg13_hv_pmos` drawn by its `nmosHV` and `pmosHV` PCells) share the bands of their type and need
+L of 0.45 um or more. They are placed 0.54 um from thin-oxide actives because of their
+ThickGateOx (TGO.a and TGO.b).
 
 The array's bias tile can be drawn on its own, with the bands that it has in the array and
-reference tiles and a VCAS replica that copy the unit tile of the same options:
+reference tiles and a VCAS replica that copy the unit tile of the same options. It needs the
+thick-oxide source, because it filters the gate line through tens of GΩ:
 
     tanlay cell bias --name bias_tile --out build/bias_tile
 
