@@ -340,46 +340,60 @@ and their loads of 3.6 to 4.1 µA suggest that they lost some pulses too.
      - Aim
    * - VBN (V)
      - 0.593 (ff) to 0.685 (ss)
-     - VBN_X
+     - 0.593 (ff) to 0.686 (ss)
      -
    * - VSWH, unloaded (V)
      - 0.918 (ff, 1.08 V) to 1.033 (ss, 1.32 V)
-     - VSWH_X
+     - 0.919 (ff, 1.08 V) to 1.034 (ss, 1.32 V)
      - about 1.0
    * - Unit current error against IREF / 4 (%)
      - -0.033 (fs, 1.08 V) to +0.039 (ss, 1.08 V)
-     - UNIT_X
+     - +0.135 (fs, 1.08 V) to +0.272 (ss, 1.32 V)
      - within 0.2
    * - VSWH droop under the drivers' load (mV)
-     - DROOP_W
-     - DROOP_X
+     - 16.8 to 18.0
+     - 40.7 (ff, 1.08 V) to 44.1 (ss, 1.32 V)
      - 25 or less
    * - Source and cascode margin of an ``rtz_c`` stack on the live VSWH (mV)
-     - MARGIN_W
-     - MARGIN_X
+     - 50.7 (ss, 1.08 V) to 54.7
+     - 50.7 (ss, 1.08 V) to 54.8 (ff, 1.32 V)
      - 50 or more
    * - Gate line, in band (dB)
      - 104.57 (ff, 1.08 V) to 105.50 (ss, 1.32 V)
-     - GATE_X
+     - 104.37 (ff, 1.08 V) to 105.47 (ss, 1.32 V)
      - 110 or more
    * - Unit current within 0.1% after power-up (µs)
      - 22.9 to 48.2
-     - SETTLE_X
+     - 22.8 to 45.7, and 175.1 at ss and 1.32 V
      -
    * - Bypass opens (µs)
      - 90.0 to 157.5
-     - BYPASS_X
+     - 102.7 to 175.4
      -
    * - Tile's own supply, IREF not counted (µA)
      - 14.2 to 17.2
-     - IDD_X
+     - 14.0 to 17.2
      - 18 or less
 
 The written figures of the droop and the stack margin in this table were
 read before the bench's step was cut to 1 ns; the others come from ``signoff
 sim signoff/dacarray.toml bias --schematic --at vdd=1.08,1.32`` and the
-extracted ones from ``signoff run signoff/dacarray.toml``. We did not run
-mismatch, other temperatures or the tile inside the extracted array.
+extracted ones from ``signoff run signoff/dacarray.toml`` (the commit of the
+filtered gate line). We did not run mismatch, other temperatures or the tile
+inside the extracted array.
+
+After extraction the tile misses three of its aims. The unit error is
++0.21 and +0.27% at sf and 1.08 V and at ss and 1.32 V, against 0.04% on the
+written netlist, so most of it comes from the tile's own wiring, as with the
+earlier tiles. The droop is 41 to 44 mV against 25 mV at every corner, as
+before the filter (31.6 to 49.3 mV), mostly across the resistance of the
+tile's VSWH wiring between its sources and the pin where the bench draws the
+drivers' edges. Inside the array the drivers draw VSWH along its spine, so the
+figure does not yet say how the array sees the tile. The gate line misses
+110 dB by about 5 dB (see the noise notes). At ss and 1.32 V VBN sits
+0.18 mV above the reference, so the unit current stays 0.09% from its
+operating point after the bypass opens, and the settling figure there is the
+moment the bypass opened.
 
 Simulation cost
 ---------------

@@ -202,10 +202,11 @@ The plan was fixed for each, and no limit was eased.
        and one independent run checks the weights.
      - ``unit_fold`` at every corner, ``benches/unit_fold_check.py`` once,
        and the noise pair of ``array_mc``
-     - Covered for the units. ``unit_fold`` reads 99.96 to 99.99 dB on the
-       extracted cells against our 103 dB aim (a stretch row, unmet and
-       listed), and the drawn unit folds only 0.2 dB because its short
-       source keeps the degeneration working up to 30 MHz. The tone-transfer
+     - Covered for the units. ``unit_fold`` reads 99.81 to 99.83 dB on the
+       extracted cells with the thick-oxide source (99.96 to 99.99 dB with
+       thin oxide) against our 103 dB aim (a stretch row, unmet and listed),
+       and the drawn unit folds only about 0.2 dB because its short source
+       keeps the degeneration working up to 30 MHz. The tone-transfer
        check agrees with the weights within 0.010 dB. The noise pair of
        ``array_mc`` is open with that bench.
    * - 12
@@ -317,15 +318,17 @@ comes from these commands, run in this order from the repository root:
        must source about 4 µA, and its decoupling must absorb the charge of
        each edge. The bias tile is not built, so the case stays open with it.
 
-Since this table was written, the bias tile has been designed on its written
-netlist and drawn into the array (see the array notes). It feeds its PMOS
-mirror from an uncascoded copy of the unit source, so it starts from zero: in
-``benches/bias_tile.py`` the unit current settles to 1% within 8.6 to 11.1 µs
-after VDD and IREF ramp from zero, at every corner and both supplies. Its
-VSWH shunt regulator was designed for the drivers' load of about 4 µA with
-25 mV of droop allowed, and droops by 17.2 to 19.3 mV. Cases 2 and 3 stay on
-the pending list until the same figures are read after extraction and the
-array's DC benches draw the drivers' load from VSWH.
+Since this table was written, the bias tile has been drawn into the array
+and signed off after extraction (see the array notes). It feeds its PMOS
+mirrors from uncascoded copies of the unit source, so it starts from zero:
+on the extracted tile the unit current comes within 0.1% of its operating
+point 22.8 to 45.7 µs after VDD and IREF ramp from zero, and the gate-line
+filter's bypass opens 102.7 to 175.4 µs after, at every corner and both
+supplies (at ss and 1.32 V the line is still 0.09% off when the bypass
+opens). Its VSWH shunt regulator was designed for the drivers' load of about
+4 µA with 25 mV of droop allowed, and droops by 40.7 to 44.1 mV after
+extraction. Case 3 stays on the pending list until the array's DC benches
+draw the drivers' load from VSWH.
 
 Two limits of the noise figures are worth knowing. The 98.0 dB for the units
 counts each active unit's noise as if it reached the output unchanged. In the

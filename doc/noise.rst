@@ -30,15 +30,15 @@ SNR row asks for 100 dB, so each part has a target that leaves the sum about
      - ``python -m model.study mismatch`` (the modulator and mismatch study)
    * - Units, folded
      - 103 or more
-     - 99.96 to 99.99 at the five corners, extracted cells
+     - 99.81 to 99.83 at the five corners, extracted cells
      - ``unit_fold`` in ``signoff run signoff/dacarray.toml``
    * - Gate line, filtered (attempt 3 below)
      - 110 or more
-     - GATE_EXTRACTED
+     - 104.37 (ff, 1.08 V) to 105.47 (ss), extracted bias tile
      - ``gate_snr_db`` of the bench ``bias`` in ``signoff run signoff/dacarray.toml``
    * - Sum
      - 101.5 or more
-     - SUM_FIGURE
+     - about 98.5 to 98.7 at the five corners, set by the units
      - the rows above, added as powers
 
 The units now set the sum, and ``snr_db`` of the array counts neither part
@@ -138,32 +138,40 @@ at 15 points from 47 Hz to 30 kHz and at the first five odd harmonics, and
 counts the harmonics past the ninth at the ninth's density. VBN and VCAS are
 ideal sources there, so only the unit's own devices count.
 
-The short source keeps the degeneration working well into the clock band. The
-density at 6.1, 18.4 and 30.7 MHz is 1.04, 1.53 and 1.97 times its value at
-10 kHz (tt, extracted), and the folded power is 1.04 times the plain in-band
-power, so folding costs 0.2 dB. The probe of the plan (a 40 x 8 µm source on
-90 kΩ) rose 1.7, 3.7 and 4.6 times and lost 1.9 dB to folding.
+The short source keeps the degeneration working well into the clock band.
+With the thin-oxide source of attempt 1 the density at 6.1, 18.4 and 30.7 MHz
+was 1.04, 1.53 and 1.97 times its value at 10 kHz (tt, extracted), and the
+folded power 1.04 times the plain in-band power, so folding cost 0.2 dB. The
+thick-oxide source folds about as much (1.03 times at tt, extracted). The
+probe of the plan (a 40 x 8 µm source on 90 kΩ) rose 1.7, 3.7 and 4.6 times
+and lost 1.9 dB to folding.
 
-.. list-table:: ``unit_fold`` on the extracted cells, 1.08 V (``signoff sim``, per corner)
+.. list-table:: ``unit_fold`` on the extracted cells with the thick-oxide source, 1.08 V (``signoff run``)
    :header-rows: 1
 
    * - Corner
      - Folded noise per unit, C / B (pA)
      - ``units_snr_db``
+     - Thin oxide, attempt 1
    * - tt
-     - 50.52 / 50.55
+     - 51.42 / 51.48
+     - 99.820
      - 99.976
    * - ss
-     - 50.61 / 50.66
+     - 51.49 / 51.55
+     - 99.806
      - 99.958
    * - ff
-     - 50.46 / 50.50
+     - 51.37 / 51.42
+     - 99.829
      - 99.986
    * - sf
-     - 50.56 / 50.60
+     - 51.45 / 51.50
+     - 99.815
      - 99.969
    * - fs
-     - 50.49 / 50.53
+     - 51.40 / 51.45
+     - 99.823
      - 99.980
 
 The weights were checked once by a second method that does not use them.
@@ -243,10 +251,11 @@ already misses its aim.
 Attempts
 --------
 
-Attempt 1 is the drawn design above: 99.96 dB on the extracted cells against
-the 103 dB part, and the gate line at 92.6 dB still dominates the sum. The
-sizing study's own runs (``benches/unit_stack.py`` with ``--set``) are the
-stepping stones to it:
+Attempt 1 was the unit above with a thin-oxide source: 99.96 dB on the
+extracted cells against the 103 dB part, with the gate line at 92.6 dB
+dominating the sum. The thick-oxide source that the filtered gate line needs
+reads 99.81 to 99.83 dB. The sizing study's own runs (``benches/unit_stack.py``
+with ``--set``) are the stepping stones to attempt 1:
 
 .. list-table::
    :header-rows: 1
@@ -313,7 +322,15 @@ the tile's current from VDD with IREF):
 
 Four times the tiles bought 3.5 dB rather than 6 dB, because the follower,
 the PMOS mirror and the VCAS replica add noise of their own, and 30 µA more
-supply puts the array further over the supply row. Attempt 2 was dropped.
+supply puts the array further over the supply row. The same tile ran the bias
+bench of that time, written netlist, 1.08 V, five corners, with the settling
+band narrowed to 0.1%: the unit current settled in 8.9 to 13.4 µs (16 tiles)
+and 8.9 to 13.6 µs (24 tiles, both worst at ss), the tile's own supply besides
+IREF was 16.8 to 20.9 µA, and the unit error +0.09 to +0.18%. VBN is the
+reference's own gate, so there is no DC shift, and the σ of one unit is that
+of the thin-oxide source, 0.196 to 0.217%. The loop was not compensated again
+for the larger reference, and its IREF-step overshoot rose to 10.2% (16 tiles,
+ss) and 13.9% (24 tiles, ff). Attempt 2 was dropped.
 
 Attempt 3 filters the gate line, which is the design now drawn. The unit
 source has thick oxide (``sg13_hv_nmos``, 80 x 4 µm), whose gate draws no
@@ -396,19 +413,19 @@ dropped.
      - Extracted tile
    * - Gate line, in band (dB)
      - 104.57 (ff, 1.08 V) to 105.50 (ss, 1.32 V)
-     - GATE_RANGE
+     - 104.37 (ff, 1.08 V) to 105.47 (ss, 1.32 V)
    * - DC shift of VBN against the reference gate (µV)
      - -43.2 (fs, 1.08 V) to +66.0 (ss, 1.08 V)
-     - SHIFT_RANGE
+     - -26.0 (fs, 1.08 V) to +183.3 (ss, 1.32 V)
    * - Unit current within 0.1% after power-up (µs)
      - 22.9 (sf, 1.08 V) to 48.2 (fs, 1.32 V)
-     - SETTLE_RANGE
+     - 22.8 (sf, 1.08 V) to 45.7 (fs, 1.32 V), and 175.1 at ss and 1.32 V (see below)
    * - Bypass opens (µs)
      - 90.0 (ff, 1.08 V) to 157.5 (ss, 1.32 V)
-     - BYPASS_RANGE
+     - 102.7 (ff, 1.08 V) to 175.4 (ss, 1.32 V)
    * - Tile's own supply, IREF not counted (µA)
      - 14.2 (ss, 1.08 V) to 17.2 (ff, 1.32 V)
-     - IDD_RANGE
+     - 14.0 (ss, 1.08 V) to 17.2 (ff, 1.32 V)
 
 The written figures come from ``signoff sim signoff/dacarray.toml bias
 --schematic --at vdd=1.08,1.32`` and the extracted ones from ``signoff run
@@ -425,10 +442,20 @@ in-band current noise of a unit on VBN and of a unit on a quiet source at the
 same gate voltage, and takes the difference: 104.59 dB, against the bench's
 105.27 dB from the line's voltage times the slope.
 
-Attempt 3 meets neither 110 dB nor misses the SNR row by itself: its best
-figure is GATE_WORST, about 5 dB short, and the units' folded noise now sets
-the sum. Two levers are left on the line: the 8 µm source, if the array can
-afford the area, and a quieter VCAS diode.
+At ss and 1.32 V the extracted tile holds VBN 0.18 mV above the reference,
+0.13% of the unit current. The bypass keeps the line at the reference until
+it opens, so the unit current is more than 0.1% from its operating point
+until then, and after 250 µs it is 0.09% from it. The rest of the way takes
+the filter's time constant of seconds. The shift depends on the supply
+(-4.7 µV at ss and 1.08 V), so it comes from a current of a femtoampere or
+so into the line that grows with VDD, most likely through the bypass, whose
+gate sits at VDD. A narrower bypass is the first thing to try there.
+
+Attempt 3 is kept: it is about 9 dB better on the line than attempt 2 with
+24 tiles and draws 36 to 43 µA less. It still misses 110 dB, its best figure
+at the worst corner being 104.37 dB (ff, 1.08 V), and the units' folded
+noise now sets the sum. Two levers are left on the line: the 8 µm source, if
+the array can afford its area, and a quieter VCAS diode.
 
 Cost of one Monte Carlo sample
 ------------------------------
