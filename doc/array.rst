@@ -72,9 +72,10 @@ and its nBuLay, and ``DacArray.rings()`` nests the three.
 
 The bias tile's filter well sits at IREF, not VDD, so it must not touch the
 nBuLay. The engine reports every NWell it draws with its net, and the array
-leaves an opening in the nBuLay 3.5 µm around each well that is not at VDD:
-NBL.c asks 3.2 µm of p-well to the nBuLay that the ntap PCell draws 0.26 µm
-past its well, and NBL.d 2.2 µm to the well itself. The p-well in the opening
+leaves an opening in the nBuLay 3.5 µm around each well that is not at VDD.
+NBL.d asks 2.2 µm of p-well between the nBuLay and the well, and NBL.c 3.2 µm
+to the nBuLay under the well, which the ntap PCell draws. With 2.5 µm the DRC
+found NBL.c errors, with 3.5 µm none. The p-well in the opening
 joins the substrate, so the isolation has one hole of about 35 x 10 µm, where
 both sides are VSS anyway. Our layout rule check accepts an opening only
 around an NWell island. LVS saw IREF and VDD shorted through the nBuLay

@@ -10,8 +10,8 @@ LU.b but not LU.a, so this check stands in for it.
 rules: the array's own layout rules. A closed ptap ring encloses every device,
 a closed NWell ring with its tie encloses that ring, nBuLay covers the inside of
 the NWell ring but for openings around NWell islands and ends under it, a second
-ptap ring encloses the NWell ring,
-and every active unit tile has dummy tiles beyond it on all four sides.
+ptap ring encloses the NWell ring, and every active unit tile has dummy tiles
+beyond it on all four sides.
 """
 import os
 import re

@@ -17,8 +17,9 @@ GRID = 10
 # NWell beyond the ntap on both sides, and how far inside the NWell's outer edge the nBuLay box ends
 NWELL_ENCLOSURE = 500
 NBULAY_INSET = 400
-# nBuLay kept this far from a well that sits at another net: NBL.c asks 3.2 um of p-well to the nBuLay
-# that the ntap PCell draws 0.26 um past its well, and NBL.d 2.2 um to the well itself
+# nBuLay kept this far from a well that sits at another net. NBL.d asks 2.2 um of p-well between them,
+# and NBL.c 3.2 um to the nBuLay under the well, which the ntap PCell draws; at 2.5 um the DRC found
+# NBL.c errors about 0.26 um beyond the well's edge, at 3.5 um none.
 HOLE_MARGIN = 3500
 
 KINDS = ("ptap", "nwell")

@@ -25,17 +25,16 @@ class BiasTile(Primitive):
     their gate sits at the IREF pin. The array's gate line VBN hangs on that
     node through a thick-oxide pseudo-resistor of tens to hundreds of GOhm,
     which with the gate capacitance of the array filters the reference's noise
-    out of the band. A thick-oxide bypass shorts the filter for about 60 to
-    150 us after power-up, until a slow timer on the PMOS mirror flips. Every
+    out of the band. A thick-oxide bypass shorts the filter for about 100 to
+    180 us after power-up, until a slow timer on the PMOS mirror flips. Every
     device on VBN has thick oxide and a zero-biased junction, so the line
-    draws no current worth a millivolt through the filter.
+    draws almost no current through the filter.
 
-    A PMOS mirror fed by an uncascoded unit source supplies the VCAS replica
-    and the VSWH shunt regulator, which holds VSWH one sense-diode drop above
-    the reference tiles' cascode source. The replica is a long diode on a copy
-    of the unit's resistor, so VCAS follows the resistor's corner as well as
-    the process. Its mirror pair is long, because VCAS noise reaches the
-    filtered line through the sources' drain overlap.
+    A PMOS mirror fed by an uncascoded unit source supplies the VSWH shunt
+    regulator, which holds VSWH one sense-diode drop above the reference
+    tiles' cascode source, and the timer. A quiet mirror of its own feeds the
+    VCAS replica, two long diodes on a copy of the unit's resistor, so VCAS
+    follows the resistor's corner as well as the process.
     """
 
     ports = ("IREF", "VBN", "VCAS", "VSWH", "VDD", "VSS")
@@ -70,7 +69,8 @@ class BiasTile(Primitive):
                 raise PrimitiveError("%s must be a whole number of 1 or more" % label)
         if not isinstance(shunt_ratio, int) or shunt_ratio < 2 or shunt_ratio % 2:
             raise PrimitiveError("the shunt is drawn in two halves, so its ratio must be even")
-        self.vcas_caps, self.vswh_caps, self.timer_caps, self.timer_stages = vcas_caps, vswh_caps, timer_caps, timer_stages
+        self.vcas_caps, self.vswh_caps = vcas_caps, vswh_caps
+        self.timer_caps, self.timer_stages = timer_caps, timer_stages
         self.shunt_ratio, self.vswh_sources = shunt_ratio, vswh_sources
         self.name = name
 
