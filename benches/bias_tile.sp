@@ -111,12 +111,13 @@ print line_noise_uv gate_snr_db
 
 * the drivers clocked, from the operating point
 save all @n.xks0.nsg13_hv_nmos[vdss] @n.xkc.nsg13_lv_nmos[vdss]
-tran 1n 9u 0 1n
+tran 1n 5.5u 0 1n
 let idle = load - 10n
 
-* VSWH over periods 18 to 48 after the drivers start
-let from = load + 18 * period
-let to = load + 48 * period
+* VSWH over periods 8 to 26 after the drivers start. Periods 18 to 48 read 0.1 mV more droop on
+* the extracted tile at fs and 1.32 V and took half as long again.
+let from = load + 8 * period
+let to = load + 26 * period
 meas tran vswh_mean avg v(vswh) from=$&from to=$&to
 meas tran vswh_min min v(vswh) from=$&from to=$&to
 meas tran vswh_max max v(vswh) from=$&from to=$&to

@@ -380,8 +380,10 @@ The written figures of the droop and the stack margin in this table were
 read before the bench's step was cut to 1 ns; the others come from ``signoff
 sim signoff/dacarray.toml bias --schematic --at vdd=1.08,1.32`` and the
 extracted ones from ``signoff run signoff/dacarray.toml`` (the commit of the
-filtered gate line). We did not run mismatch, other temperatures or the tile
-inside the extracted array.
+filtered gate line), which read VSWH over periods 18 to 48 after the drivers
+start. The bench now reads periods 8 to 26, which costs a third less and read
+0.1 mV less droop on the extracted tile at fs and 1.32 V. We did not run
+mismatch, other temperatures or the tile inside the extracted array.
 
 After extraction the tile misses three of its aims. The unit error is
 +0.21 and +0.27% at sf and 1.08 V and at ss and 1.32 V, against 0.04% on the
