@@ -161,7 +161,7 @@ def main():
             body = max(active, key=lambda box: box.area())
             pins = {}
             if kind in THICK_KINDS:
-                # the engine spaces thick-oxide devices by this box
+                # the engine's gaps for thick oxide assume this one box around the active (TGO.a)
                 oxide = layer_boxes(layout, static, *THICK_GATE_OX)
                 if len(oxide) != 1 or not oxide[0].contains(body.p1) or not oxide[0].contains(body.p2):
                     fail("%s: expected one ThickGateOx box around the active" % name)
