@@ -13,7 +13,7 @@ from .netlist import NetlistError
 from .array import DacArray
 from .placement import PlacementError
 from .primitives import CascodeMirror, PrimitiveError, RtzCell
-from .primitives.analog import SOURCE_KINDS, UNIT_FINGERS, UNIT_L, UNIT_OXIDE, UNIT_RESISTOR, UNIT_W
+from .primitives.analog import SOURCE_KINDS, UNIT_L, UNIT_OXIDE, UNIT_RESISTOR, UNIT_W
 from .primitives.bias import BiasTile
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -122,7 +122,7 @@ def command_cell(args):
     segments = None if args.segments is None else whole(args.segments, "--segments")
     if segments is not None and segments < 1:
         raise UsageError("--segments must be 1 or more, not %d" % segments)
-    fingers = whole(args.fingers, "--fingers")
+    fingers = None if args.fingers is None else whole(args.fingers, "--fingers")
     unit = dict(unit_w=microns_to_nm(args.unit_w, "--unit-w"), unit_l=microns_to_nm(args.unit_l, "--unit-l"),
                 segments=segments, cascode=args.cascode, fingers=fingers, resistor=resistor_option(args.resistor),
                 oxide=args.oxide)
@@ -201,7 +201,8 @@ def parser():
     cell.add_argument("--unit-l", default=um_text(UNIT_L),
                       help="unit source length, um, split into segments of 10 um or less")
     cell.add_argument("--segments", default=None, help="segments of the unit source (default: fewest of 10 um or less)")
-    cell.add_argument("--fingers", default=str(UNIT_FINGERS), help="fingers of each source segment")
+    cell.add_argument("--fingers", default=None,
+                      help="fingers of each source segment (default: fewest of 10 um or less for --unit-w)")
     cell.add_argument("--oxide", default=UNIT_OXIDE, choices=sorted(SOURCE_KINDS),
                       help="gate oxide of the unit source (default %s)" % UNIT_OXIDE)
     cell.add_argument("--resistor", default=",".join(um_text(value) for value in UNIT_RESISTOR[:2]) + ",%d"

@@ -57,6 +57,26 @@ def test_build_rtz_c(tmp_path, capsys):
     assert 'layout = "%s"' % (out / "rtz_c.gds") in (out / "rtz_c.toml").read_text()
 
 
+# the first command of the examples, whose width alone sets the fingers
+
+FIRST_EXAMPLE = ["cell", "rtz", "--unit-w", "2.0", "--unit-l", "4.0", "--cascode"]
+
+
+def test_first_example_command(tmp_path, capsys):
+    out = tmp_path / "rtz4x"
+    assert cli.main(FIRST_EXAMPLE + ["--out", str(out)]) == 0
+    spice = (out / "rtz_w1.spice").read_text()
+    assert "XMS0 SRC VBN DEG VSS sg13_hv_nmos w=2u l=4u ng=1 m=1\n" in spice
+    assert spice == RtzCell(1, unit_w=2000, unit_l=4000, fingers=1, name="rtz_w1").netlist()
+
+
+def test_first_example_with_eight_fingers_fails(tmp_path, capsys):
+    out = tmp_path / "rtz4x"
+    assert cli.main(FIRST_EXAMPLE + ["--fingers", "8", "--out", str(out)]) == 2
+    assert capsys.readouterr().err == "tanlay: error: nmoshv W = 0.25 um is outside 0.3 to 10 um\n"
+    assert os.listdir(tmp_path) == []
+
+
 # values just inside the limits
 
 @pytest.mark.parametrize("extra, check", [
@@ -69,6 +89,10 @@ def test_build_rtz_c(tmp_path, capsys):
     (["--unit-w", "10", "--fingers", "1"], lambda cell: (cell.tile.unit_w, cell.tile.fingers) == (10000, 1)),
     (["--unit-w", "40", "--fingers", "4"], lambda cell: cell.tile.source_variant == "nmoshv_w40000_l4000_ng4"),
     (["--oxide", "thin"], lambda cell: cell.tile.source_variant == "nmos_w80000_l4000_ng8"),
+    (["--unit-w", "10.01"], lambda cell: cell.tile.fingers == 7),
+    (["--unit-w", "10.02"], lambda cell: cell.tile.fingers == 2),
+    (["--unit-w", "0.3"], lambda cell: cell.tile.fingers == 1),
+    ([], lambda cell: cell.tile.fingers == 8),
 ])
 def test_accepts_just_inside(stub_build, tmp_path, extra, check):
     assert cli.main(["cell", "rtz", "--out", str(tmp_path / "out")] + extra) == 0
@@ -84,7 +108,9 @@ def test_accepts_just_inside(stub_build, tmp_path, extra, check):
     ["--weight", "two"],
     ["--unit-l", "20.02", "--segments", "2"],
     ["--segments", "0"],
-    ["--unit-w", "10.01"],
+    ["--unit-w", "10.01", "--fingers", "8"],
+    ["--unit-w", "10.09"],
+    ["--unit-w", "0.29"],
     ["--unit-w", "nan"],
     ["--kit", "nokit"],
     ["--resistor", "0.49,12,27"],

@@ -44,6 +44,20 @@ def split_length(total, segments=None):
     return segments, length
 
 
+def split_width(total, kind="nmos"):
+    """Fewest equal fingers of the kit's largest finger width or less, on the 10 nm grid, for total width (nm)."""
+    least_width, _, largest = tech.size_limits(kind)
+    if total <= 0:
+        raise PrimitiveError("unit width must be positive")
+    if total % tech.SIZE_GRID:
+        raise PrimitiveError("unit width %g um is not on the 10 nm grid" % (total / 1000))
+    for count in range(math.ceil(total / largest), min(total // least_width, tech.MAX_FINGERS) + 1):
+        if total % (count * tech.SIZE_GRID) == 0:
+            return count
+    raise PrimitiveError("%s W = %g um does not split into at most %d equal fingers of %g to %g um on the 10 nm grid"
+                         % (kind, total / 1000, tech.MAX_FINGERS, least_width / 1000, largest / 1000))
+
+
 class CascodeMirror(Primitive):
     """One unit tile: an optional rppd to VSS, the source (a series stack of segments, each drawn with
     fingers) and an optional cascode.
@@ -62,6 +76,8 @@ class CascodeMirror(Primitive):
         self.source_kind = SOURCE_KINDS[oxide]
         self.unit_w, self.unit_l = unit_w, unit_l
         self.segments, self.segment_l = split_length(unit_l, segments)
+        if fingers is None:
+            fingers = split_width(unit_w, self.source_kind)
         tech.check_fingers(unit_w, self.segment_l, fingers, self.source_kind)
         self.fingers = fingers
         self.cascode = cascode

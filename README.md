@@ -45,10 +45,14 @@ writes `rtz_b.gds`, `rtz_b.spice`, the device templates it used (`tech/`) and `r
 a signoff configuration for that folder (`signoff run build/rtz_b/rtz_b.toml --only drc,lvs,pex`
 from the project's root). The unit tile is an rppd resistor of `--resistor W,L,BENDS` (L is one
 of BENDS + 1 segments, BENDS odd; `none` leaves it out), a source of `--unit-w` by `--unit-l` um
-drawn with `--fingers` fingers in thick (`sg13_hv_nmos`) or thin (`sg13_lv_nmos`) `--oxide`, and
-the cascode. The values above are the defaults. A source
-longer than 10 um is split into the fewest equal series segments of 10 um or less, or into
-`--segments N`. Sizes outside the kit's models and PCells (a finger or length over 10 um, a
+in thick (`sg13_hv_nmos`) or thin (`sg13_lv_nmos`) `--oxide`, and the cascode. The values above
+are the defaults. The source is drawn as the fewest equal fingers of 10 um or less, or as
+`--fingers N`, and a source longer than 10 um is split into the fewest equal series segments of
+10 um or less, or into `--segments N`. A smaller unit needs no more than its size:
+
+    tanlay cell rtz --unit-w 2.0 --unit-l 4.0 --cascode --out build/rtz4x
+
+Sizes outside the kit's models and PCells (a finger or length over 10 um, a
 finger under 0.3 um, L under 0.13 um, an rppd under 0.5 um, anything off the 10 nm grid) are
 refused. Thick-oxide devices (kinds `nmoshv` and `pmoshv`, the kit's `sg13_hv_nmos` and
 `sg13_hv_pmos` drawn by its `nmosHV` and `pmosHV` PCells) share the bands of their type and need
