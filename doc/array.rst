@@ -195,9 +195,21 @@ Checks of our own
   uncovered, or nBuLay that reaches past the ring;
 * no outer ptap ring around the NWell ring;
 * any active unit-source segment without a dummy segment to its left, to its
-  right, below and above it.
+  right, below and above it, within its own band of tiles.
 
 The device instances carry their names as a GDS property for the last check.
+From each active segment the check follows the nearest segment on each side
+until it meets a dummy. A gap wider than the segment's longer side (35.9 µm)
+ends the walk, because the dummies past it belong to another row of cells.
+In the array that ``make array`` draws, the widest gap inside a row of cells
+is 14.3 µm and the rows are 55.8 µm apart, so
+deleting the dummy band between two rows is reported. A segment whose name
+is neither an active tile, a dummy nor a device of the bias tile fails the
+check, and so does a layout with no active tile. The bias tile's reference
+devices R0 to R3 have the unit's size but no dummies around them, and they
+are not checked. Their mismatch and any edge effect move every unit alike,
+which is a gain error that ``gain_error`` counts, not a mismatch between
+elements.
 ``tanlay check build/dacarray`` runs the same check and then ``signoff run
 --only drc,lvs`` on the folder's configuration.
 ``tests/faults/ring_deleted.patch`` leaves the inner ptap ring out, and the

@@ -5,14 +5,16 @@
 
 latchup: every P+ active in NWell lies within 20 um of an NWell tie inside the
 same NWell (the kit's LU.a). signoff's DRC runs the kit's deck, which checks
-LU.b but not LU.a, so this check stands in for it.
+LU.b but not LU.a, so this check stands in for it. A layout without Activ,
+NWell or pSD fails, because there would be nothing to check.
 
 rules: the array's own layout rules. A closed ptap ring encloses every device,
 a closed NWell ring with its tie encloses that ring, nBuLay covers the inside of
 the NWell ring but for openings around NWell islands and ends under it, a second
 ptap ring encloses the NWell ring, and every active unit tile has dummy tiles
-beyond it on all four sides.
+on all four sides within its own band of tiles.
 """
+import math
 import os
 import re
 import sys
@@ -52,6 +54,23 @@ def _region(layout, cell, name):
     return region
 
 
+# sides of the polygon that stands in for the circle of the rule's reach
+REACH_SIDES = 32
+
+
+def reach_polygon(radius):
+    """A polygon of REACH_SIDES corners on a circle of radius (database units), rounded inwards.
+
+    Its reach is the full radius along the axes and diagonals and no less than
+    cos(pi / 32) of it in between, 0.096 um short of 20 um.
+    """
+    points = []
+    for index in range(REACH_SIDES):
+        angle = 2 * math.pi * index / REACH_SIDES
+        points.append(kdb.Point(int(radius * math.cos(angle)), int(radius * math.sin(angle))))
+    return kdb.Polygon(points)
+
+
 def nwell_latchup(path, limit_nm=tech.LATCHUP_MAX):
     """Returns a line per P+ active in NWell farther than limit_nm from an NWell tie."""
     layout, top = _read_top(path)
@@ -59,17 +78,22 @@ def nwell_latchup(path, limit_nm=tech.LATCHUP_MAX):
     active = _region(layout, top, "Activ")
     psd = _region(layout, top, "pSD")
     nwell = _region(layout, top, "NWell")
+    for name, region in (("Activ", active), ("NWell", nwell), ("pSD", psd)):
+        if region.is_empty():
+            raise CheckError("%s has no %s %s, so there is nothing to check for LU.a" % (
+                os.path.basename(path), name, tech.LAYERS[name]))
     p_active = (active & psd) & nwell
     ties = (active - psd) & nwell
     findings = []
     if p_active.is_empty():
         return findings
 
-    # reach of the ties, grown inside their own well
+    # reach of the ties, grown inside their own well; sized() would keep square corners and reach 28 um
+    circle = reach_polygon(limit_nm * scale)
     reach = kdb.Region()
     for well in nwell.each():
         own = kdb.Region(well)
-        reach += (ties & own).sized(int(round(limit_nm * scale))) & own
+        reach += (ties & own).minkowski_sum(circle) & own
     reach.merge()
     for polygon in (p_active - reach).each():
         box = polygon.bbox()
@@ -153,8 +177,34 @@ def _ring_findings(layout, top, name):
     return findings
 
 
+ACTIVE_TILE = re.compile(r"[A-Z]+\d+_T\d+(_S\d+)?")
+DUMMY_PREFIX = "DT"
+# The bias tile's reference and leg devices share the unit's size but stand in the bias tile's
+# own band with no dummies around them. Their mismatch and any edge effect move every unit alike,
+# a gain error that the gain_error row counts, and not the mismatch between elements that the
+# dummies protect.
+BIAS_PREFIX = "BIAS_"
+
+
+def _nearest(box, tiles, side):
+    """The nearest tile on one side of box, in its row or column, and the gap to it (nm)."""
+    if side in ("left", "right"):
+        line = [tile for tile in tiles if tile[1].bottom == box.bottom]
+    else:
+        line = [tile for tile in tiles if tile[1].left < box.right and box.left < tile[1].right]
+    gaps = {"left": lambda other: box.left - other.right, "right": lambda other: other.left - box.right,
+            "below": lambda other: box.bottom - other.top, "above": lambda other: other.bottom - box.top}[side]
+    beyond = [(gaps(other), label, other) for label, other in line if gaps(other) >= 0]
+    return min(beyond, key=lambda entry: entry[0]) if beyond else None
+
+
 def _dummy_findings(layout, top, name, unit_cell):
-    """Every active unit-source segment has dummy segments left, right, below and above it."""
+    """Every active unit-source segment has dummy segments left, right, below and above it.
+
+    From each active tile the nearest tile on each side is followed through its band until a
+    dummy is met. A gap wider than the tile's longer side ends the band, because a dummy past it
+    belongs to another band and shields nothing here.
+    """
     tiles = []
     for instance in top.each_inst():
         if instance.cell.name != unit_cell:
@@ -162,25 +212,33 @@ def _dummy_findings(layout, top, name, unit_cell):
         label = instance.property(NAME_PROPERTY)
         if label is None:
             raise CheckError("%s: a %s instance carries no name" % (name, unit_cell))
-        tiles.append((str(label), instance.bbox()))
+        label = str(label)
+        if not (label.startswith(DUMMY_PREFIX) or label.startswith(BIAS_PREFIX) or ACTIVE_TILE.fullmatch(label)):
+            raise CheckError("%s: %s instance %s is neither an active tile, a dummy tile nor a bias tile device" % (
+                name, unit_cell, label))
+        tiles.append((label, instance.bbox()))
     if not tiles:
         raise CheckError("%s has no %s instances to check" % (name, unit_cell))
+    active = [(label, box) for label, box in tiles if ACTIVE_TILE.fullmatch(label)]
+    if not active:
+        raise CheckError("%s has no active tile among its %d %s instances" % (name, len(tiles), unit_cell))
+
     findings = []
-    for label, box in tiles:
-        # the cells' own tiles only; the bias tile's devices of the same size are not unit tiles
-        if label.startswith("DT") or not re.match(r"[A-Z]+\d+_T\d+", label):
-            continue
-        row = [(other, other_box) for other, other_box in tiles if other_box.bottom == box.bottom]
-        column = [(other, other_box) for other, other_box in tiles
-                  if other_box.left < box.right and box.left < other_box.right]
-        sides = {
-            "left": [other for other, other_box in row if other_box.right <= box.left],
-            "right": [other for other, other_box in row if other_box.left >= box.right],
-            "below": [other for other, other_box in column if other_box.top <= box.bottom],
-            "above": [other for other, other_box in column if other_box.bottom >= box.top],
-        }
-        for side, others in sides.items():
-            if not any(other.startswith("DT") for other in others):
+    for label, box in active:
+        band_gap = max(box.width(), box.height())
+        for side in ("left", "right", "below", "above"):
+            current, shielded = box, False
+            while True:
+                nearest = _nearest(current, tiles, side)
+                if nearest is None or nearest[0] > band_gap:
+                    break
+                other_label, current = nearest[1], nearest[2]
+                if other_label.startswith(DUMMY_PREFIX):
+                    shielded = True
+                    break
+                if not ACTIVE_TILE.fullmatch(other_label):
+                    break
+            if not shielded:
                 where = "to its %s" % side if side in ("left", "right") else "%s it" % side
                 findings.append("%s: tile %s at (%.2f, %.2f) um has no dummy tile %s" % (
                     name, label, box.left * layout.dbu, box.bottom * layout.dbu, where))
