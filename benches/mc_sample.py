@@ -312,14 +312,16 @@ def noise_table(path):
     """(frequency, density) rows of one wrdata file."""
     if not path.exists():
         raise BenchError("ngspice wrote no %s" % path.name)
+    # the deck leaves wr_vecnames unset, so there is no header line to skip
     rows = []
-    for line in path.read_text().splitlines():
+    for index, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
-        if not words or not re.match(r"^[-+0-9.]", words[0]):
+        if not words:
             continue
         if len(words) != 2:
             raise BenchError("garbled line in %s: %s" % (path.name, line))
-        rows.append((number(words[0], "frequency in " + path.name), number(words[1], "noise in " + path.name)))
+        where = "at line %d of %s" % (index, path.name)
+        rows.append((number(words[0], "frequency " + where), number(words[1], "noise " + where)))
     if not rows:
         raise BenchError("%s holds no noise points" % path.name)
     return rows

@@ -70,6 +70,10 @@ def band_points(table, cell):
     indices = sorted(table)
     if indices != list(range(len(indices))):
         raise BenchError("the in-band sweep of rtz_%s misses a point" % cell)
+    for index in indices:
+        if table[index][1] <= 0:
+            raise BenchError("rtz_%s reads %g A/sqrt(Hz) at in-band point %d, not a positive noise" % (
+                cell, table[index][1], index))
     frequency = [table[index][0] for index in indices]
     density = [table[index][1] ** 2 for index in indices]
     if any(later <= earlier for earlier, later in zip(frequency, frequency[1:])):
@@ -77,8 +81,6 @@ def band_points(table, cell):
     if frequency[0] > BAND[0] * (1 + FREQUENCY_TOLERANCE) or frequency[-1] < BAND[1] * (1 - FREQUENCY_TOLERANCE):
         raise BenchError("the in-band sweep of rtz_%s covers %.4g to %.4g Hz, not %g to %g Hz" % (
             cell, frequency[0], frequency[-1], BAND[0], BAND[1]))
-    if min(density) <= 0:
-        raise BenchError("rtz_%s has an in-band density of zero" % cell)
     return frequency, density
 
 

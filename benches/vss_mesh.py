@@ -5,7 +5,7 @@ currents then drive the extracted VSS wiring alone, which is linear and so
 solves in one step.
 
 Run by signoff as a command bench on dacarray, or from the shell:
-    .venv/bin/python benches/vss_mesh.py NETLIST HEADER FOLDER
+    SIGNOFF_VDD=1.08 .venv/bin/python benches/vss_mesh.py NETLIST HEADER FOLDER
 """
 import math
 import os
@@ -201,7 +201,13 @@ def main(argv=None):
     else:
         print("usage: vss_mesh.py [NETLIST HEADER FOLDER]", file=sys.stderr)
         return 2
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.08"))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        vdd = math.nan
+    if not math.isfinite(vdd):
+        print("vss_mesh: SIGNOFF_VDD is not set to a number", file=sys.stderr)
+        return 2
     folder = pathlib.Path(folder)
     try:
         netlist = read(pathlib.Path(netlist_path).read_text(), CELL)

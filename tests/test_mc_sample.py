@@ -241,6 +241,12 @@ def test_noise_table(tmp_path):
     ("", "holds no noise points"),
     (" 4.7e+01  1.2e-12  3\n", "garbled line"),
     (" 4.7e+01  nan\n", "not finite"),
+    (" 4.7e+01  1.2e-12\n nan  nan\n", "frequency at line 2 of noise_diff_band.dat is not finite"),
+    (" 4.7e+01  1.2e-12\n inf  1.1e-12\n", "frequency at line 2 of noise_diff_band.dat is not finite"),
+    (" 4.7e+01  1.2e-12\n -nan  1.1e-12\n", "frequency at line 2 of noise_diff_band.dat is not finite"),
+    (" 4.7e+01  1.2e-12\n x  1.1e-12\n", "garbled frequency at line 2"),
+    # the deck does not set wr_vecnames, so a header of vector names is not expected either
+    (" frequency  onoise_spectrum\n 4.7e+01  1.2e-12\n", "garbled frequency at line 1"),
 ])
 def test_missing_or_garbled_noise_table_fails(tmp_path, text, message):
     path = tmp_path / "noise_diff_band.dat"

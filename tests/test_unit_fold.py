@@ -131,6 +131,16 @@ def test_zero_density_fails():
         unit_fold.figures(log_text(c_harmonic_noise_3=0.0), VDD)
 
 
+@pytest.mark.parametrize("name, value, message", [
+    ("c_band_noise_4", -1e-12, "rtz_c reads -1e-12 A/sqrt\\(Hz\\) at in-band point 4"),
+    ("b_band_noise_0", -2e-12, "rtz_b reads -2e-12 A/sqrt\\(Hz\\) at in-band point 0"),
+    ("c_band_noise_14", 0.0, "rtz_c reads 0 A/sqrt\\(Hz\\) at in-band point 14"),
+])
+def test_negative_or_zero_band_noise_fails(name, value, message):
+    with pytest.raises(unit_fold.BenchError, match=message):
+        unit_fold.figures(log_text(**{name: value}), VDD)
+
+
 def test_latch_just_below_threshold_voids():
     with pytest.raises(unit_fold.BenchError, match="latch"):
         unit_fold.figures(log_text(b_latch=0.8 * VDD - 1e-3), VDD)

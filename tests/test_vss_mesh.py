@@ -301,6 +301,20 @@ def test_command_without_environment_fails(monkeypatch, capsys):
     assert vss_mesh.main(["one", "two"]) == 2
 
 
-def test_command_with_missing_netlist_fails(tmp_path, capsys):
+def test_command_with_missing_netlist_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
     assert vss_mesh.main([str(tmp_path / "none.spice"), "header.spice", str(tmp_path)]) == 1
     assert "vss_mesh:" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("vdd", [None, "", "abc", "nan", "inf"])
+def test_command_without_a_supply_fails(cases, tmp_path, monkeypatch, capsys, vdd):
+    if vdd is None:
+        monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    netlist = os.path.join(cases, "extracted_small.spice")
+    assert vss_mesh.main([netlist, "header.spice", str(tmp_path)]) == 2
+    assert capsys.readouterr().err == "vss_mesh: SIGNOFF_VDD is not set to a number\n"
+    # it stops before writing anything for ngspice
+    assert list(tmp_path.iterdir()) == []
