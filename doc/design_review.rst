@@ -37,6 +37,9 @@ the specification's array benches is still open.
        inside the NWell ring over nBuLay. The kit deck that it runs has no
        LU.a, so our own check (``make latchup``) finds every P+ active in
        NWell farther than 20 µm from an NWell tie, and all three pass it.
+       It grows the ties by a 32-sided polygon inside a 20 µm circle, which
+       reaches 19.90 to 20 µm in every direction, and it fails a layout with
+       no Activ, NWell or pSD.
    * - 2
      - On the plan's own figures CI needed 64.5 minutes on two cores. The
        per-run times came from a netlist smaller than the array, and the
@@ -63,10 +66,16 @@ the specification's array benches is still open.
        noise is taken from bins 2 to 853.
      - The SNR script against the closed-form 133.3 dB of an ideal modulator,
        within 1 dB
-     - Covered. The model's SNR (``model.snr``) and ``benches/snr.py`` read
-       133.16 dB on the ideal -1 dBFS stream, 0.15 dB under the closed form,
-       from the model and from the Verilog stream of ``make stream``
-       (``tests/test_snr.py``), and a sine fit agrees with the signal power.
+     - Covered. In ``tests/test_snr.py``,
+       ``test_verilog_stream_meets_closed_form`` writes the -1 dBFS stream
+       with Icarus as ``make stream`` does and runs ``benches/snr.py`` on it
+       with the ideal currents of ``tests/cases/snr_currents.txt`` (6 µA in
+       every B subcell, 1.5 µA in every C subcell). It read 133.16 dB, 0.15 dB
+       under the closed form of 133.31 dB.
+       ``test_ideal_modulator_meets_closed_form`` holds the model's own
+       stream to the same 1 dB, and
+       ``test_sine_fit_agrees_with_the_signal_bins`` finds a sine fit within
+       0.1 dB of the signal power.
    * - 4
      - A stuck swapper was not certain to fail ``snr_yield``. In three
        independent models a stuck swapper in scrambler C still let 37 to 40 of

@@ -161,6 +161,32 @@ def test_scrambling_shapes_mismatch(snr_script, quiet):
     assert result["snr_db"] > result["snr_off_db"] + 10
 
 
+# the -1 dBFS stream of the Verilog, made as `make stream` makes it
+
+@pytest.fixture(scope="module")
+def verilog_stream(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("verilog")
+    image = folder / "tb_digital.vvp"
+    path = folder / "element_bits.txt"
+    sources = sorted(str(source) for source in (ROOT / "rtl").glob("*.v"))
+    done = subprocess.run(["iverilog", "-g2005", "-Wall", "-s", "tb_digital", "-o", str(image)] + sources,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    done = subprocess.run(["vvp", "-n", str(image), "+stream=%s" % path, "+clocks=%d" % (SETTLE + RECORD), "+tone"],
+                          capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "%d clocks of the -1 dBFS tone" % (SETTLE + RECORD) in done.stdout, done.stdout
+    return path
+
+
+def test_verilog_stream_meets_closed_form(snr_script, verilog_stream, capsys):
+    code, out, err = run_script(snr_script, capsys, "--log", CURRENTS, "--stream", verilog_stream)
+    assert code == 0, err
+    result = figures(out)
+    assert abs(result["snr_db"] - 133.3) <= 1.0, "snr_db = %.2f" % result["snr_db"]
+    assert result["snr_off_db"] == result["snr_db"]
+
+
 # failures
 
 def short_stream(tmp_path, clocks=100):
