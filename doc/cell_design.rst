@@ -338,3 +338,52 @@ run takes 35 to 60 s, one ``cell_tran`` run about 30 s and one ``unit_fold``
 run 35 to 60 s after extraction. The whole ``signoff run
 signoff/dacarray.toml`` with the degenerated unit took about 28 minutes of
 wall time, most of it the extraction of ``dacarray`` (1,328 s).
+
+CI on two cores
+---------------
+
+CI runs ``.ci/run`` on a clean clone with an empty HOME. The run of ebe71a0,
+pinned to two cores (``taskset -c 0,1``), ended green in 2,823 s, under the
+50-minute alarm. The unit tests (928, 450 s) run beside ``signoff``, whose
+groups took the times below. Bench times are the span of each run folder's
+files, so they include the wait for the second core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Runs
+     - Seconds
+   * - DRC of four cells
+     - 4
+     - 213
+   * - LVS of four cells
+     - 4
+     - 203
+   * - RC extraction of four cells
+     - 4
+     - 895
+   * - ``bias``
+     - 10
+     - 187 to 268 a run, 2,208 in all
+   * - ``cell_dc``
+     - 10
+     - 99 to 286 a run, 1,483 in all
+   * - ``cell_tran``
+     - 10
+     - 63 to 134 a run, 831 in all
+   * - ``unit_fold``
+     - 5
+     - 19 to 28 a run, 112 in all
+   * - ``vss_mesh``
+     - 5
+     - 20 to 26 a run, 121 in all
+   * - Benches together, on two cores
+     - 40
+     - 2,389
+   * - Faults (bias short, throwaway via, ring)
+     - 3
+     - 300
+
+The test of the -1 dBFS Verilog stream through ``benches/snr.py`` adds about
+23 s to the unit tests, nearly all of it Icarus writing 266,240 clocks.
