@@ -37,12 +37,20 @@ def read_readings(text, names):
     return readings
 
 
+def supply(value=None):
+    """VDD as given, or from SIGNOFF_VDD; None when it is missing, garbled or not finite."""
+    try:
+        vdd = float(value if value is not None else os.environ["SIGNOFF_VDD"])
+    except (KeyError, TypeError, ValueError):
+        return None
+    return vdd if math.isfinite(vdd) else None
+
+
 def post_main(tool, folder, vdd, figures):
     """A post script's run: figures(log text, VDD) from the run folder's run.log, printed as 'name = value'."""
     folder = folder or os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vdd = float(vdd if vdd is not None else os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
+    vdd = supply(vdd)
+    if vdd is None:
         print("%s: SIGNOFF_VDD is not set to a number" % tool, file=sys.stderr)
         return 2
     path = os.path.join(folder, "run.log")

@@ -16,7 +16,7 @@ import sys
 # the shared modules sit beside this script, and the tests load the script by its path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from extracted import NetlistError, base, current_path, read, stacks, tail_of  # noqa: E402
-from readings import BenchError, simulate  # noqa: E402
+from readings import BenchError, simulate, supply  # noqa: E402
 from write_netlists import spiceinit  # noqa: E402
 
 CELL = "dacarray"
@@ -201,11 +201,8 @@ def main(argv=None):
     else:
         print("usage: vss_mesh.py [NETLIST HEADER FOLDER]", file=sys.stderr)
         return 2
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        vdd = math.nan
-    if not math.isfinite(vdd):
+    vdd = supply()
+    if vdd is None:
         print("vss_mesh: SIGNOFF_VDD is not set to a number", file=sys.stderr)
         return 2
     folder = pathlib.Path(folder)

@@ -42,6 +42,14 @@ def test_post_main_without_supply_fails(tmp_path, capsys, monkeypatch):
     assert readings.post_main("tool", str(tmp_path), None, lambda text, vdd: {}) == 2
 
 
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf", ""])
+def test_post_main_with_a_supply_that_is_no_number_fails(tmp_path, capsys, monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_VDD", text)
+    (tmp_path / "run.log").write_text("a = 2\n")
+    assert readings.post_main("tool", str(tmp_path), None, lambda text, vdd: {"a": vdd}) == 2
+    assert capsys.readouterr().err == "tool: SIGNOFF_VDD is not set to a number\n"
+
+
 def test_post_main_fails_on_a_bench_error(tmp_path, capsys):
     (tmp_path / "run.log").write_text("garbled\n")
 
