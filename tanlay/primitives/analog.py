@@ -44,17 +44,19 @@ def split_length(total, segments=None):
     return segments, length
 
 
-def split_width(total, kind="nmos"):
-    """Fewest equal fingers of the kit's largest finger width or less, on the 10 nm grid, for total width (nm)."""
-    least_width, _, largest = tech.size_limits(kind)
+def split_width(total, kind="nmos", largest=None):
+    """Fewest equal fingers of largest (the kit's largest width by default) or less, on the 10 nm grid,
+    for total width (nm)."""
+    least_width, _, kit_largest = tech.size_limits(kind)
+    largest = largest or kit_largest
     if total <= 0:
-        raise PrimitiveError("unit width must be positive")
+        raise tech.TechError("%s W must be positive" % kind)
     if total % tech.SIZE_GRID:
-        raise PrimitiveError("unit width %g um is not on the 10 nm grid" % (total / 1000))
+        raise tech.TechError("%s W = %g um is not on the 10 nm grid" % (kind, total / 1000))
     for count in range(math.ceil(total / largest), min(total // least_width, tech.MAX_FINGERS) + 1):
         if total % (count * tech.SIZE_GRID) == 0:
             return count
-    raise PrimitiveError("%s W = %g um does not split into at most %d equal fingers of %g to %g um on the 10 nm grid"
+    raise tech.TechError("%s W = %g um does not split into at most %d equal fingers of %g to %g um on the 10 nm grid"
                          % (kind, total / 1000, tech.MAX_FINGERS, least_width / 1000, largest / 1000))
 
 

@@ -4,7 +4,7 @@ from laygo2.object.physical import Text
 
 from .. import layout as engine
 from .. import tech
-from .analog import CascodeMirror, tile_bands
+from .analog import CascodeMirror, split_width, tile_bands
 from .base import Device, Primitive, PrimitiveError, mos, renamed, resistor
 
 REFERENCE_TILES = 4
@@ -148,8 +148,9 @@ class BiasTile(Primitive):
         junction bias once the line has settled.
         """
         return [mos("LF", "pmoshv", *self.line_filter, "VBN", "IREF", "IREF", "IREF",
-                    fingers=fingers_for(self.line_filter[0])),
-                mos("LB", "pmoshv", *self.bypass, "VBN", "BYG", "IREF", "IREF", fingers=fingers_for(self.bypass[0]))]
+                    fingers=split_width(self.line_filter[0], "pmoshv")),
+                mos("LB", "pmoshv", *self.bypass, "VBN", "BYG", "IREF", "IREF",
+                    fingers=split_width(self.bypass[0], "pmoshv"))]
 
     def timer_devices(self):
         """Power-up timer: a few nA from the PMOS mirror into thick-oxide capacitors, then two inverters.
@@ -181,9 +182,10 @@ class BiasTile(Primitive):
         width, length = self.pmos
         quiet_w, quiet_l = self.quiet_pmos
         devices = [
-            mos("QD", "pmos", quiet_w, quiet_l, "PQ", "PQ", "QDS", fingers=fingers_for(quiet_w)),
+            mos("QD", "pmos", quiet_w, quiet_l, "PQ", "PQ", "QDS", fingers=split_width(quiet_w, "pmos")),
             resistor("QD_R", *self.quiet_resistor, "QDS", "VDD"),
-            mos("PC", "pmos", self.vcas_feed_w, quiet_l, "VCAS", "PQ", "PCS", fingers=fingers_for(self.vcas_feed_w)),
+            mos("PC", "pmos", self.vcas_feed_w, quiet_l, "VCAS", "PQ", "PCS",
+                fingers=split_width(self.vcas_feed_w, "pmos")),
             resistor("PC_R", *self.quiet_resistor, "PCS", "VDD"),
             mos("PD", "pmos", width, length, "PG", "PG", "VDD"),
             mos("PT", "pmos", width, length, "TT", "PG", "VDD"),
@@ -219,11 +221,6 @@ class BiasTile(Primitive):
         return devices
 
 
-def fingers_for(width):
-    """Fewest fingers of the kit's 10 um or less for a device of this total width."""
-    return -(-width // tech.MAX_SIZE)
-
-
 def split_fingers(devices, limit=PMOS_FINGER):
     """Draws a PMOS wider than limit as equal parallel fingers, which LVS merges again.
 
@@ -235,14 +232,11 @@ def split_fingers(devices, limit=PMOS_FINGER):
         if device.w <= limit:
             result.append(device)
             continue
-        # fewest equal fingers of limit or less on the 10 nm grid
-        count = -(-device.w // limit)
-        while device.w % (count * 10) and count * 10 <= device.w:
-            count += 1
+        try:
+            count = split_width(device.w, device.kind, limit)
+        except tech.TechError as error:
+            raise PrimitiveError("%s: %s" % (device.name, error))
         width = device.w // count
-        if width * count != device.w or width % 10 or width < tech.MIN_FINGER_WIDTH:
-            raise PrimitiveError("%s of %d nm does not split into equal fingers on the 10 nm grid" % (
-                device.name, device.w))
         for index in range(count):
             result.append(Device("%s_F%d" % (device.name, index), device.kind, width, device.l,
                                  device.d, device.g, device.s, device.b))
