@@ -6,7 +6,7 @@ SOURCES := $(wildcard tanlay/*.py tanlay/*/*.py)
 # the unit tile: rppd W,L,BENDS under a source of four fingers, and the cascode
 UNIT := --unit-w 80 --unit-l 4 --oxide thick --fingers 8 --resistor 1,4.79,29 --cascode
 
-.PHONY: all setup cells array templates stream latchup rules signoff test unit clean
+.PHONY: all setup cells array templates stream latchup rules signoff cell_dc test unit clean
 
 all: cells array templates stream
 
@@ -51,6 +51,10 @@ rules: array
 
 signoff: cells array templates latchup rules
 	signoff run signoff/dacarray.toml
+
+# the cells' own DC bench, a design bench since array_dc holds the compliance row in CI
+cell_dc: cells
+	signoff sim signoff/design.toml cell_dc
 
 # element-bit stream of the -1 dBFS tone for the SNR bench, 4,096 settling clocks and 2^18 recorded
 stream: build/stream/element_bits.txt

@@ -112,8 +112,12 @@ def instance(words, number, line):
     return Rppd(words[0], *pins, model, w, l, bends, line)
 
 
-def read(text, cell):
-    """The devices, rppd resistors, wire resistors and capacitors of subcircuit cell."""
+def read(text, cell, wiring=True):
+    """The devices, rppd resistors, wire resistors and capacitors of subcircuit cell.
+
+    Without wiring the wire resistors are only counted as words, not kept,
+    which is what a bench that collapses every net needs.
+    """
     if not text.strip():
         raise NetlistError("the netlist is empty")
     ports = None
@@ -121,6 +125,10 @@ def read(text, cell):
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if not line or line.startswith("*"):
+            continue
+        if not wiring and line[0] in "rR":
+            if line.count(" ") != 3:
+                raise NetlistError("line %d: garbled resistor: %s" % (number, line))
             continue
         words = line.split()
         head = words[0].lower()

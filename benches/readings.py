@@ -1,6 +1,7 @@
 """Readings printed by an ngspice deck as 'name = value', shared by the bench scripts."""
 import math
 import os
+import pathlib
 import re
 import subprocess
 import sys
@@ -76,3 +77,12 @@ def simulate(folder, name, text):
     if result.returncode != 0:
         raise BenchError("ngspice exited with %d, see %s.log" % (result.returncode, name))
     return log
+
+
+def spiceinit():
+    """The kit's .spiceinit with the kit named outright and one solver thread."""
+    kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    text = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    # PDK may name another kit in this shell, so it is not left to the environment
+    text = text.replace("$PDK/", "ihp-sg13g2/")
+    return text + "\nset num_threads=1\n"

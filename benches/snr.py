@@ -47,16 +47,35 @@ def read_currents(text):
 
 
 def element_weights(currents):
-    # each subcell carries the cell's bit for half a period
+    # each subcell carries the cell's bit for half a period, so a cell's weight is the mean of the two
     weights = {}
     for cell, count in (("b", B_LINES), ("c", C_LINES)):
-        weights[cell] = np.array([currents["i_%s%d_1" % (cell, index)] + currents["i_%s%d_2" % (cell, index)]
+        weights[cell] = np.array([(currents["i_%s%d_1" % (cell, index)] + currents["i_%s%d_2" % (cell, index)]) / 2
                                   for index in range(count)])
     return weights["b"], weights["c"]
 
 
+def plain_rows(lines):
+    """The bits of lines that hold nothing but 'DB DC', or None when any line holds more."""
+    width = B_LINES + 1 + C_LINES
+    if not lines or any(len(line) != width for line in lines):
+        return None
+    table = np.frombuffer("".join(lines).encode("ascii", "replace"), dtype=np.uint8).reshape(-1, width)
+    bits = np.delete(table, B_LINES, axis=1)
+    if np.any(table[:, B_LINES] != ord(" ")) or np.any((bits != ord("0")) & (bits != ord("1"))):
+        return None
+    bits = bits - ord("0")
+    return bits[:, B_LINES - 1::-1], bits[:, :B_LINES - 1:-1]
+
+
 def read_stream(text):
     """DB and DC, one row per clock with line 0 in column 0; '#' lines are skipped."""
+    lines = [line.strip() for line in text.splitlines()]
+    lines = [line for line in lines if line and not line.startswith("#")]
+    if len(lines) >= SETTLE + RECORD:
+        rows = plain_rows(lines)
+        if rows is not None:
+            return rows
     db, dc = [], []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
@@ -77,21 +96,33 @@ def bit_rows(strings, lines):
     return rows[:, ::-1]
 
 
-def figures(currents, db, dc, noise_density=0.0):
+def with_noise(result, noise_power, relative_noise):
+    """SNR in dB with an in-band noise power (A^2) and a noise that scales with the signal's power."""
+    return 10 * math.log10(result.signal / (result.noise + noise_power + relative_noise * result.signal))
+
+
+def figures(currents, db, dc, noise_density=0.0, noise_power=0.0, relative_noise=0.0):
+    """Figures of one sample; the output is the mean differential current of each period, in amperes."""
+    for value, what in ((noise_power, "noise power"), (relative_noise, "relative noise")):
+        if not math.isfinite(value) or value < 0:
+            raise BenchError("the %s %r is not a finite, non-negative number" % (what, value))
     b_weights, c_weights = element_weights(currents)
-    scrambled = snr(output(db, dc, b_weights, c_weights), noise_density).snr_db
+    scrambled = snr(output(db, dc, b_weights, c_weights), noise_density)
 
     # scramblers off: the thermometer lines of the same B and C
     tb = thermometer(db.sum(axis=1), B_LINES)
     tc = thermometer(dc.sum(axis=1), C_LINES)
-    off = snr(output(tb, tc, b_weights, c_weights), noise_density).snr_db
+    off = snr(output(tb, tc, b_weights, c_weights), noise_density)
 
     # the pass follows the figure as printed, to 0.01 dB
+    total = round(with_noise(scrambled, noise_power, relative_noise), 2)
     return {
-        "snr_db": round(scrambled, 2),
-        "snr_pass": int(round(scrambled, 2) >= PASS_DB),
-        "snr_off_db": round(off, 2),
+        "snr_db": total,
+        "snr_pass": int(total >= PASS_DB),
+        "snr_off_db": round(with_noise(off, noise_power, relative_noise), 2),
         "unit_current": currents["i_c0_1"],
+        "snr_mismatch_db": scrambled.snr_db,
+        "units_snr_db": (10 * math.log10(scrambled.signal / noise_power)) if noise_power > 0 else math.inf,
     }
 
 

@@ -11,8 +11,7 @@ import numpy as np
 # the bench scripts sit beside this one
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import unit_fold  # noqa: E402
-from readings import BenchError  # noqa: E402
-from write_netlists import spiceinit  # noqa: E402
+from readings import BenchError, spiceinit  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "unit_fold_check.sp")

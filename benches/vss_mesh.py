@@ -16,8 +16,7 @@ import sys
 # the shared modules sit beside this script, and the tests load the script by its path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from extracted import NetlistError, base, current_path, read, stacks, tail_of  # noqa: E402
-from readings import BenchError, simulate, supply  # noqa: E402
-from write_netlists import spiceinit  # noqa: E402
+from readings import BenchError, simulate, supply, spiceinit  # noqa: E402
 
 CELL = "dacarray"
 IREF = 6e-6

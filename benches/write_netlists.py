@@ -5,6 +5,9 @@ import sys
 
 from tanlay import CascodeMirror, RtzCell
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from readings import spiceinit  # noqa: E402,F401
+
 OUTPUT = pathlib.Path(__file__).resolve().parent.parent / "build" / "benches"
 
 
@@ -25,15 +28,6 @@ def unit_tile_wrapper():
     tile = CascodeMirror()
     ports = " ".join(tile.ports_used)
     return "\n.subckt unit_tile %s\nX1 %s %s\n.ends unit_tile\n" % (ports, ports, tile.cell_name)
-
-
-def spiceinit():
-    """The kit's .spiceinit with the kit named outright and one solver thread."""
-    kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    text = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    # PDK may name another kit in this shell, so it is not left to the environment
-    text = text.replace("$PDK/", "ihp-sg13g2/")
-    return text + "\nset num_threads=1\n"
 
 
 def main():

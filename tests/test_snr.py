@@ -15,9 +15,9 @@ SCRIPT = ROOT / "benches" / "snr.py"
 CASES = ROOT / "tests" / "cases"
 CURRENTS = CASES / "snr_currents.txt"
 
-# the hand-written log: every B subcell 6 uA and every C subcell 1.5 uA
-B_WEIGHT = 12e-6
-C_WEIGHT = 3e-6
+# the hand-written log: every B subcell 6 uA and every C subcell 1.5 uA, so the mean of each cell's pair
+B_WEIGHT = 6e-6
+C_WEIGHT = 1.5e-6
 NOISE_BINS = 847
 
 
@@ -268,3 +268,25 @@ def test_exit_code_from_the_command_line(tmp_path):
     assert result.returncode == 1
     assert result.stdout == ""
     assert len(result.stderr.splitlines()) == 1
+
+
+def test_added_noise_power_and_relative_noise(snr_script, quiet):
+    streams, _, y = quiet
+    currents = {name: (6e-6 if name.startswith("i_b") else 1.5e-6) for name in snr_script.current_names()}
+    clean = model.snr(y)
+    result = snr_script.figures(currents, streams.DB, streams.DC, noise_power=clean.signal * 1e-10)
+    assert result["snr_db"] == pytest.approx(10 * math.log10(clean.signal / (clean.noise + clean.signal * 1e-10)),
+                                             abs=0.006)
+    # a noise that scales with the signal reads the same as a power of that share
+    relative = snr_script.figures(currents, streams.DB, streams.DC, relative_noise=1e-10)
+    assert relative["snr_db"] == result["snr_db"]
+    assert result["units_snr_db"] == pytest.approx(100.0)
+    assert result["snr_mismatch_db"] == pytest.approx(clean.snr_db)
+
+
+@pytest.mark.parametrize("name, value", [("noise_power", -1e-20), ("relative_noise", float("nan"))])
+def test_bad_added_noise_fails(snr_script, quiet, name, value):
+    streams = quiet[0]
+    currents = {name: 1e-6 for name in snr_script.current_names()}
+    with pytest.raises(snr_script.BenchError, match="not a finite, non-negative number"):
+        snr_script.figures(currents, streams.DB, streams.DC, **{name: value})
