@@ -40,6 +40,13 @@ Drawing the array flat rather than from cell blocks lets the engine route
 every net in the same channels. The price is that the cells' own layouts are
 not reused, so the array is signed off on its own.
 
+The switch band of each row aligns its gates (``align_gates``), so each cell's
+six switches sit under that cell's own drivers. Packed at the left end of the
+row, as they were at first, the switches' gate tracks ran side by side for up
+to 290 µm and coupled 50 to 60 fF into each neighbour, and the 144 gate nets
+carried 10.6 pF of wiring instead of 0.8 pF. The price is that the OUTA, OUTB
+and DUMP tracks of each switch band now run about 300 µm along the row.
+
 Rings
 -----
 

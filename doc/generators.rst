@@ -59,7 +59,11 @@ need not be VDD. Unit tiles put their resistors in a band of their own below
 the MOS band, so a tile is about as wide as its source and cascode. A band
 can ask for extra room above and below (``clearance``) and start further
 right (``indent``), which the bias tile uses to keep its IREF well clear of the
-array's nBuLay. ``Drawn.wells`` lists every NWell with its net.
+array's nBuLay. A band with ``align_gates`` is placed after the others, and
+each of its devices moves right until it sits at the median x of its gate
+net's other terminals, with a tie beside it when the jump leaves the last tie
+out of reach. The array uses it to put each cell's switches under their own
+drivers. ``Drawn.wells`` lists every NWell with its net.
 
 Each band has a channel below it for sources and drains and a channel above it
 for gates. Every terminal rises on a Metal2 stub to its net's Metal3 track in

@@ -197,7 +197,9 @@ class DacArray(Primitive):
                     else:
                         nlogic += [device for device in devices if device.kind in engine.BAND_KINDS["nmos"]]
                         plogic += [device for device in devices if device.kind in engine.BAND_KINDS["pmos"]]
-            bands.append(engine.Band("nmos", switches, "VSS"))
+            # Each cell's switches go under its own drivers. Packed at the left end of the row, their
+            # gate tracks ran side by side for up to 290 um and coupled 50 to 60 fF into each other.
+            bands.append(engine.Band("nmos", switches, "VSS", align_gates=True))
             bands.append(engine.Band("nmos", nlogic, "VSS"))
             bands.append(engine.Band("pmos", plogic, "VDD"))
             if number == len(self.rows) // 2 - 1:

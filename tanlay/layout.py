@@ -108,12 +108,17 @@ class Device:
 @dataclass
 class Band:
     """A row of devices of one well kind with its ties; clearance is extra room above and below
-    the row, and indent the x at which the row starts."""
+    the row, and indent the x at which the row starts.
+
+    A band with align_gates is placed after the others, and each of its devices sits no further
+    left than the median x of its gate net's terminals in them, so that its gate wire stays short.
+    """
     kind: str
     devices: list
     tie: str
     clearance: int = 0
     indent: int = 0
+    align_gates: bool = False
 
     def __post_init__(self):
         if self.kind not in TIE_VARIANT:
@@ -228,9 +233,13 @@ def box(design, layer, x0, y0, x1, y1):
     design.append(Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"]))
 
 
-def _place_row(band, templates):
-    """Places one band's devices left to right with ties, returns the placed items and the row's end."""
+def _place_row(band, templates, targets=None):
+    """Places one band's devices left to right with ties, returns the placed items and the row's end.
+
+    targets maps device names to the x that the middle of their active should reach at least.
+    """
     tie = tech.variant_name(*TIE_VARIANT[band.kind])
+    targets = targets or {}
     items = []
     cursor = band.indent
     last_tie_right = None
@@ -239,13 +248,15 @@ def _place_row(band, templates):
         active = templates[variant]["active"]
         return active[1][0] - active[0][0]
 
-    def add(kind, variant, device):
+    def add(kind, variant, device, floor=None):
         nonlocal cursor, last_tie_right
         if items:
             if "tie" in (kind, items[-1].kind):
                 cursor += TIE_ACTIVE_GAP
             else:
                 cursor += ACTIVE_GAP[(kind, items[-1].kind)]
+        if floor is not None:
+            cursor = max(cursor, floor)
         items.append(Placed(kind, variant, device, cursor - templates[variant]["active"][0][0]))
         cursor += width_of(variant)
         if kind == "tie":
@@ -253,11 +264,19 @@ def _place_row(band, templates):
 
     add("tie", tie, None)
     for device in band.devices:
-        projected = cursor + ACTIVE_GAP[(device.kind, device.kind)] + width_of(device.variant)
+        floor = None
+        if device.name in targets:
+            floor = -(-(targets[device.name] - width_of(device.variant) // 2) // UNIT) * UNIT
+        step = cursor + ACTIVE_GAP[(device.kind, device.kind)]
+        start = step if floor is None else max(step, floor)
+        jumped = start > step
+        far = start + width_of(device.variant) - last_tie_right > TIE_REACH
         # a resistor has no active, so latch-up does not ask for a tie near it
-        if device.kind != "rppd" and items[-1].kind != "tie" and projected - last_tie_right > TIE_REACH:
-            add("tie", tie, None)
-        add(device.kind, device.variant, device)
+        if device.kind != "rppd" and (items[-1].kind != "tie" or jumped) and far:
+            # the tie goes right beside a device that jumps ahead, not at the end of the gap
+            tie_floor = floor - TIE_ACTIVE_GAP - width_of(tie) if jumped else None
+            add("tie", tie, None, tie_floor)
+        add(device.kind, device.variant, device, floor)
     add("tie", tie, None)
     return items, cursor
 
@@ -337,11 +356,37 @@ def _grids():
     return place_grid, routing["m1m2"], routing["m2m3"], routing["m3m4"]
 
 
+def _device_pins(templates, item):
+    """(net, x, lower) of every pin of a placed device, lower for a pin in the channel below its row."""
+    for pin, boxes in templates[item.variant]["pins"].items():
+        for pin_box in boxes:
+            x = item.x + (pin_box[0][0] + pin_box[1][0]) // 2
+            if pin in LOWER_PINS:
+                yield getattr(item.device, LOWER_PINS[pin]), x, True
+            else:
+                yield item.device.g, x, False
+
+
+def _gate_targets(plan, band):
+    """The median x of each device's gate net over the terminals of the rows placed so far."""
+    xs = {}
+    for items in plan.rows:
+        for item in items or ():
+            if item.device is not None:
+                for net, x, _ in _device_pins(plan.templates, item):
+                    xs.setdefault(net, []).append(x)
+    return {device.name: int(np.median(xs[device.g])) for device in band.devices if device.g in xs}
+
+
 def _place_rows(plan):
-    """Step 1: every band's row, left to right."""
-    for band in plan.bands:
-        items, right = _place_row(band, plan.templates)
-        plan.rows.append(items)
+    """Step 1: every band's row, left to right, the bands that align their gates last."""
+    plan.rows = [None] * len(plan.bands)
+    order = sorted(range(len(plan.bands)), key=lambda index: plan.bands[index].align_gates)
+    for index in order:
+        band = plan.bands[index]
+        targets = _gate_targets(plan, band) if band.align_gates else None
+        items, right = _place_row(band, plan.templates, targets)
+        plan.rows[index] = items
         plan.width = max(plan.width, right)
 
 
@@ -350,20 +395,17 @@ def _find_terminals(plan):
     for index, (band, items) in enumerate(zip(plan.bands, plan.rows)):
         sd_channel, gate_channel = 2 * index, 2 * index + 1
         for item in items:
-            pins = plan.templates[item.variant]["pins"]
-            centre = lambda pin_box: item.x + (pin_box[0][0] + pin_box[1][0]) // 2
             if item.kind == "tie":
-                plan.terminals.append(Terminal(band.tie, centre(pins["B"][0]), SD_PAD_Y, sd_channel))
+                pin_box = plan.templates[item.variant]["pins"]["B"][0]
+                x = item.x + (pin_box[0][0] + pin_box[1][0]) // 2
+                plan.terminals.append(Terminal(band.tie, x, SD_PAD_Y, sd_channel))
                 continue
             top = plan.templates[item.variant]["active"][1][1]
-            for pin, boxes in pins.items():
-                for pin_box in boxes:
-                    if pin in LOWER_PINS:
-                        net = getattr(item.device, LOWER_PINS[pin])
-                        plan.terminals.append(Terminal(net, centre(pin_box), SD_PAD_Y, sd_channel))
-                    else:
-                        plan.terminals.append(Terminal(item.device.g, centre(pin_box), top + GATE_VIA_ABOVE,
-                                                       gate_channel))
+            for net, x, lower in _device_pins(plan.templates, item):
+                if lower:
+                    plan.terminals.append(Terminal(net, x, SD_PAD_Y, sd_channel))
+                else:
+                    plan.terminals.append(Terminal(net, x, top + GATE_VIA_ABOVE, gate_channel))
     for terminal in plan.terminals:
         plan.channels_of.setdefault(terminal.net, set()).add(terminal.channel)
         plan.xs_of.setdefault(terminal.net, []).append(terminal.x)

@@ -3,7 +3,8 @@ from dataclasses import replace
 import pytest
 
 from tanlay import tech
-from tanlay.layout import ACTIVE_GAP, Band, Device, LayoutError, _assign_tracks, _place_row, draw
+from tanlay.layout import (ACTIVE_GAP, Band, Device, LayoutError, Plan, _assign_tracks, _device_pins,
+                           _place_row, _place_rows, draw)
 from tanlay.primitives import RtzCell
 
 NARROW = Device("N", "nmos", 500, 130, "D", "G", "S", "VSS")
@@ -127,6 +128,37 @@ def test_band_refuses_other_kind():
         Band("pmos", [NARROW], "VDD")
     with pytest.raises(LayoutError):
         Band("cmos", [], "VSS")
+
+
+# switches under their drivers
+
+def aligned_plan(templates, align):
+    """A switch whose gate driver is the last of a long row of drivers."""
+    drivers = numbered([NARROW] * 40)
+    drivers[-1] = replace(drivers[-1], d="Z")
+    switch = Device("SW", "nmos", 4000, 130, "OUT", "Z", "TAIL", "VSS")
+    plan = Plan("aligned", [Band("nmos", [switch], "VSS", align_gates=align), Band("nmos", drivers, "VSS")],
+                templates, {}, 0, ())
+    _place_rows(plan)
+    return plan
+
+
+def gate_xs(plan, net):
+    return [x for items in plan.rows for item in items if item.device
+            for pin_net, x, _ in _device_pins(plan.templates, item) if pin_net == net]
+
+
+def test_aligned_switch_sits_under_its_driver(templates):
+    plan = aligned_plan(templates, True)
+    switch, driver = sorted(gate_xs(plan, "Z"))
+    assert abs(switch - driver) <= 2000
+    assert worst_tie_distance(plan.rows[0], templates) <= tech.LATCHUP_MAX
+
+
+def test_unaligned_switch_stays_at_the_left(templates):
+    plan = aligned_plan(templates, False)
+    switch, driver = sorted(gate_xs(plan, "Z"))
+    assert driver - switch > 50000
 
 
 # a small two-band circuit
