@@ -6,6 +6,8 @@ from . import tech
 
 # GDS property attribute that carries a device instance's name, read by the layout rule check
 NAME_PROPERTY = 1
+# the kit's TEXT layer, where the PCells put their annotations
+ANNOTATION_LAYER = (63, 0)
 
 
 class GdsError(Exception):
@@ -27,11 +29,27 @@ def _via_cell(layout, level):
     return cell
 
 
+def _drop_annotations(layout):
+    """Removes the PCells' texts on TEXT ("nmos", "sub!", "rppd r=..."); shapes on that layer stay.
+
+    Magic reads each one as a label, and its resistance extraction scans the whole label list for
+    every tile that it adds to a net, so these texts made the array's extraction half as long again.
+    The kit's DRC finds npn13G2s, varicaps and ESD cells by their texts on this layer, so a cell
+    that places those must keep them.
+    """
+    index = layout.find_layer(*ANNOTATION_LAYER)
+    if index is None:
+        return
+    for cell in layout.each_cell():
+        cell.shapes(index).clear(kdb.Shapes.STexts)
+
+
 def write(design, path, device_gds):
     """Writes design as the one top cell of path; device cells come from device_gds."""
     layout = kdb.Layout()
     layout.dbu = 0.001
     layout.read(device_gds)
+    _drop_annotations(layout)
     vias = {"tl_via%d" % level: _via_cell(layout, level) for level in (1, 2, 3)}
     top = layout.create_cell(design.name)
 
