@@ -49,7 +49,7 @@ latchup: cells array
 rules: array
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m tanlay.check rules build/dacarray/dacarray.gds
 
-signoff: cells array templates latchup rules
+signoff: cells array templates stream latchup rules
 	signoff run signoff/dacarray.toml
 
 # the cells' own DC bench, a design bench since array_dc holds the compliance row in CI

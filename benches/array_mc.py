@@ -17,18 +17,17 @@ from extracted import NetlistError, read  # noqa: E402
 from readings import BenchError, simulate, supply, spiceinit  # noqa: E402
 import snr  # noqa: E402
 import trimmer  # noqa: E402
-from unit_fold import BAND, CLOCK, HARMONICS, TAIL_WEIGHT, band_power, harmonic_weight  # noqa: E402
+from unit_fold import BAND, CLOCK, HARMONICS, TAIL_WEIGHT, band_power, density_at, harmonic_weight  # noqa: E402
 
 CELL = "dacarray"
 STREAM = "build/stream/element_bits.txt"
 SUBCELL_PHASES = 2
 PROBE = re.compile(r"^i\((\w+)\)\s*=\s*(\S+)", re.IGNORECASE)
-# two points a decade, the last past the band edge
+# The difference runs from the band to past the ninth harmonic at five points a decade, and the densities
+# at the harmonics are read between points, which saves the operating point of a sweep of its own.
+DIFF_SWEEP = "dec 5 %g %g" % (BAND[0], 2 * HARMONICS[-1] * CLOCK)
 BAND_SWEEP = "dec 2 %g %g" % (BAND[0], 1000 * BAND[0])
-# band, harmonics and band again: the difference of OUTA and OUTB, then their sum
-SWEEPS = (("diff", "band", BAND_SWEEP),
-          ("diff", "harmonics", "lin %d %g %g" % (len(HARMONICS), HARMONICS[0] * CLOCK, HARMONICS[-1] * CLOCK)),
-          ("sum", "band", BAND_SWEEP))
+SWEEPS = (("diff", DIFF_SWEEP), ("sum", BAND_SWEEP))
 
 
 def deck(trimmed, header, vdd, nodeset):
@@ -42,9 +41,9 @@ def deck(trimmed, header, vdd, nodeset):
 
     lines += [".control", "set num_threads=1", "set wr_singlescale", "op"]
     lines += ["print i(v%s)" % probe for probe in trimmed["probes"]]
-    for index, (output, name, sweep) in enumerate(SWEEPS):
+    for index, (output, sweep) in enumerate(SWEEPS):
         lines += ["noise v(n%s) IIREF %s" % (output, sweep), "setplot noise%d" % (2 * index + 1),
-                  "wrdata noise_%s_%s.dat onoise_spectrum" % (output, name)]
+                  "wrdata noise_%s.dat onoise_spectrum" % output]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -90,24 +89,15 @@ def noise_table(path):
     return rows
 
 
-def in_band(rows, what):
+def spectrum(rows, what, highest):
+    """Frequencies and power densities of a sweep that must cover 47 Hz to highest."""
     frequency = [row[0] for row in rows]
     if any(later <= earlier for earlier, later in zip(frequency, frequency[1:])):
         raise BenchError("the frequencies of the %s do not rise" % what)
-    if frequency[0] > BAND[0] * 1.00001 or frequency[-1] < BAND[1] * 0.99999:
-        raise BenchError("the %s covers %.4g to %.4g Hz, not the band" % (what, frequency[0], frequency[-1]))
-    return band_power(frequency, [row[1] ** 2 for row in rows])
-
-
-def harmonic_densities(rows):
-    if len(rows) != len(HARMONICS):
-        raise BenchError("the harmonic sweep has %d points, not %d" % (len(rows), len(HARMONICS)))
-    densities = {}
-    for k, (frequency, noise) in zip(HARMONICS, rows):
-        if abs(frequency / (k * CLOCK) - 1) > 1e-5:
-            raise BenchError("harmonic %d is at %.6g Hz, not %.6g Hz" % (k, frequency, k * CLOCK))
-        densities[k] = noise ** 2
-    return densities
+    if frequency[0] > BAND[0] * 1.00001 or frequency[-1] < highest * 0.99999:
+        raise BenchError("the %s covers %.4g to %.4g Hz, not %.4g to %.4g Hz" % (
+            what, frequency[0], frequency[-1], BAND[0], highest))
+    return frequency, [row[1] ** 2 for row in rows]
 
 
 def noise_parts(tables, current_sum):
@@ -116,15 +106,18 @@ def noise_parts(tables, current_sum):
     At mid-scale the gate line moves OUTA and OUTB alike, so the difference
     carries the units alone and the sum adds the line at the full current.
     A subcell is on an output for half of every period: a quarter of its
-    band noise, and 2/(pi k)^2 of its density at each odd harmonic k.
+    band noise, and 2/(pi k)^2 of its density at each odd harmonic k, read
+    between the sweep's points on a power law.
     """
-    diff_band = in_band(tables[("diff", "band")], "band sweep of the difference")
-    sum_band = in_band(tables[("sum", "band")], "band sweep of the sum")
-    harmonics = harmonic_densities(tables[("diff", "harmonics")])
+    frequency, density = spectrum(tables["diff"], "sweep of the difference", HARMONICS[-1] * CLOCK)
+    diff_band = band_power(frequency, density)
+    harmonics = {k: density_at(frequency, density, k * CLOCK) for k in HARMONICS}
+    sum_band = band_power(*spectrum(tables["sum"], "sweep of the sum", BAND[1]))
     width = BAND[1] - BAND[0]
     folded = sum(harmonic_weight(k) * harmonics[k] for k in HARMONICS) + TAIL_WEIGHT * harmonics[HARMONICS[-1]]
     units = SUBCELL_PHASES * (diff_band / 4 + width * folded)
-    if sum_band <= diff_band:
+    # two sweeps of different points integrate an equal density to within rounding
+    if sum_band <= diff_band * (1 + 1e-9):
         raise BenchError("the sum of the outputs is no noisier than their difference (%.4g <= %.4g A^2)" % (
             sum_band, diff_band))
     gate = (sum_band - diff_band) / current_sum ** 2
@@ -160,8 +153,7 @@ def main(argv=None):
         nodeset = trimmer.read_nodeset(simulate(folder, "array_mc_bias", text), nets)
         log = simulate(folder, "array_mc", deck(trimmed, header, vdd, nodeset))
         currents = trimmer.subcell_currents(probe_currents(log), trimmed)
-        tables = {(output, name): noise_table(folder / ("noise_%s_%s.dat" % (output, name)))
-                  for output, name, _ in SWEEPS}
+        tables = {output: noise_table(folder / ("noise_%s.dat" % output)) for output, _ in SWEEPS}
         on_outputs = sum(current for tail, current in currents.items() if trimmed["steering"][tail] != "dump")
         units, gate = noise_parts(tables, on_outputs)
 

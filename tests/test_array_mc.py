@@ -11,11 +11,12 @@ def table(path, rows):
     return array_mc.noise_table(path)
 
 
-def tables(tmp_path, diff=1e-12, total=2e-12, harmonic=1e-12):
-    band = [(47.0 * 10 ** (index / 2), value) for index in range(7) for value in [None]]
-    return {("diff", "band"): table(tmp_path / "d.dat", [(f, diff) for f, _ in band]),
-            ("sum", "band"): table(tmp_path / "s.dat", [(f, total) for f, _ in band]),
-            ("diff", "harmonics"): table(tmp_path / "h.dat", [(k * CLOCK, harmonic) for k in (1, 3, 5, 7, 9)])}
+def tables(tmp_path, diff=1e-12, total=2e-12, harmonic=None):
+    """White noise of the difference from 47 Hz to 110 MHz, or another density from 1 MHz up."""
+    steps = [47.0 * 10 ** (index / 5) for index in range(33)]
+    rows = [(f, harmonic if harmonic and f > 1e6 else diff) for f in steps]
+    return {"diff": table(tmp_path / "d.dat", rows),
+            "sum": table(tmp_path / "s.dat", [(47.0 * 10 ** (index / 2), total) for index in range(7)])}
 
 
 def test_white_noise_folds_to_its_in_band_power(tmp_path):
@@ -38,17 +39,21 @@ def test_a_sum_no_noisier_than_the_difference_fails(tmp_path, total):
         array_mc.noise_parts(tables(tmp_path, total=total), current_sum=1e-4)
 
 
-def test_a_band_sweep_short_of_the_band_fails(tmp_path):
+@pytest.mark.parametrize("output, cut, message", [
+    ("sum", 2, "sweep of the sum covers"),
+    ("diff", 3, "sweep of the difference covers"),
+])
+def test_a_sweep_short_of_its_range_fails(tmp_path, output, cut, message):
     found = tables(tmp_path)
-    found[("diff", "band")] = found[("diff", "band")][:-2]
-    with pytest.raises(array_mc.BenchError, match="not the band"):
+    found[output] = found[output][:-cut]
+    with pytest.raises(array_mc.BenchError, match=message):
         array_mc.noise_parts(found, current_sum=1e-4)
 
 
-def test_a_harmonic_off_its_frequency_fails(tmp_path):
+def test_falling_frequencies_fail(tmp_path):
     found = tables(tmp_path)
-    found[("diff", "harmonics")][2][0] *= 1.001
-    with pytest.raises(array_mc.BenchError, match="harmonic 5"):
+    found["diff"][3], found["diff"][4] = found["diff"][4], found["diff"][3]
+    with pytest.raises(array_mc.BenchError, match="do not rise"):
         array_mc.noise_parts(found, current_sum=1e-4)
 
 
@@ -88,7 +93,7 @@ def test_deck_runs_the_operating_point_then_the_noise_pair():
     assert ".nodeset v(vbn)=0.64" in lines and "LHOLD vbnhold vbn 1e12" in lines
     order = [line for line in lines if line == "op" or line.startswith(("print", "noise"))]
     assert order[0] == "op" and order[1] == "print i(vsw_xc0_tail1_outa)"
-    assert [line.split()[1] for line in order[2:]] == ["v(ndiff)", "v(ndiff)", "v(nsum)"]
+    assert [line.split()[1] for line in order[2:]] == ["v(ndiff)", "v(nsum)"]
 
 
 @pytest.mark.parametrize("argv", [["one", "two"], []])
