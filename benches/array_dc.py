@@ -224,6 +224,7 @@ def main(argv=None):
 
         text, nets = trimmer.nodeset_deck(trimmed, header, vdd)
         nodeset = trimmer.read_nodeset(simulate(folder, "array_dc_bias", text), nets)
+        nodeset.update(trimmer.unit_nodeset(trimmed, nodeset))
 
         states = gate_nets(trimmer.switches(netlist))
         signatures = loads(netlist, states)

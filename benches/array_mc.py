@@ -39,7 +39,8 @@ def deck(trimmed, header, vdd, nodeset):
               "FSUMA 0 nsum VOUTA 1", "FSUMB 0 nsum VOUTB 1", "RSUM nsum 0 1 noisy=0"]
     lines += [".nodeset v(%s)=%.6g" % item for item in sorted(nodeset.items())]
 
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "op"]
+    # KLU takes the operating point in a third of the time, and .noise needs the default solver back
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "option klu", "op", "option sparse"]
     lines += ["print i(v%s)" % probe for probe in trimmed["probes"]]
     for index, (output, sweep) in enumerate(SWEEPS):
         lines += ["noise v(n%s) IIREF %s" % (output, sweep), "setplot noise%d" % (2 * index + 1),
@@ -151,6 +152,7 @@ def main(argv=None):
 
         text, nets = trimmer.nodeset_deck(trimmed, header, vdd)
         nodeset = trimmer.read_nodeset(simulate(folder, "array_mc_bias", text), nets)
+        nodeset.update(trimmer.unit_nodeset(trimmed, nodeset))
         log = simulate(folder, "array_mc", deck(trimmed, header, vdd, nodeset))
         currents = trimmer.subcell_currents(probe_currents(log), trimmed)
         tables = {output: noise_table(folder / ("noise_%s.dat" % output)) for output, _ in SWEEPS}

@@ -6,7 +6,7 @@ import sys
 
 # the shared modules sit beside this script, and the tests load the script by its path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from extracted import RESISTOR_MODELS, base, current_path, stacks, tail_of  # noqa: E402
+from extracted import RESISTOR_MODELS, base, current_path, other_end, stacks, tail_of  # noqa: E402
 from readings import WEIGHTS, BenchError  # noqa: E402
 
 SUBCELLS = 48
@@ -82,6 +82,13 @@ def words_of(device):
     return pins, params
 
 
+def stack_nets(stack):
+    """The net between a stack's resistor and its source, and the one between its source and cascode."""
+    degeneration = base(other_end(stack.resistor, stack.vss)) if stack.resistor else None
+    inner = [base(net) for net in stack.cascode[0].channel() if base(net) != stack.end]
+    return degeneration, inner[0] if inner else None
+
+
 def tile_counts(kept, found):
     """Unit tiles that end on each subcell's tail; a subcell without its full weight fails."""
     counts = collections.Counter(stack.end for stack in stacks(kept) if stack.cascode and stack.end in found)
@@ -107,6 +114,9 @@ def trim(netlist, steering_of=mid_scale, subcells=SUBCELLS):
     kept = current_path(netlist)
     found = switches(netlist, subcells)
     counts = tile_counts(kept, found)
+    tiles = [stack for stack in stacks(kept) if stack.cascode]
+    units = [stack_nets(stack) for stack in tiles if stack.end in found]
+    references = [stack_nets(stack) for stack in tiles if stack.end == "iref"]
     steering = steering_of(sorted(found))
 
     groups = collections.OrderedDict()
@@ -174,7 +184,7 @@ def trim(netlist, steering_of=mid_scale, subcells=SUBCELLS):
     if sum(members.values()) != dropped:
         raise BenchError("%d devices went into the trimmed deck, not %d" % (sum(members.values()), dropped))
     return {"lines": lines, "capacitors": capacitors, "probes": probes, "tiles": counts,
-            "steering": steering, "devices": dropped}
+            "steering": steering, "devices": dropped, "units": units, "references": references}
 
 
 def bias_part(trimmed):
@@ -238,6 +248,24 @@ def nodeset_deck(trimmed, header, vdd):
     lines += ["print v(%s)" % net for net in nets]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", nets
+
+
+def unit_nodeset(trimmed, nodeset):
+    """Starting voltages of the units' two inner nets, copied from a reference tile of the bias run.
+
+    The units are copies of the reference tiles, so Newton starts next to
+    their solution. From zero it took three times the iterations at ss. The
+    tails are left free, because a guess there sent ngspice to gmin stepping.
+    """
+    known = [pair for pair in trimmed["references"] if all(net in nodeset for net in pair)]
+    if not known:
+        raise BenchError("the bias run holds no reference tile on IREF")
+    result = {}
+    for pair in trimmed["units"]:
+        for net, model in zip(pair, known[0]):
+            if net:
+                result[net] = nodeset[model]
+    return result
 
 
 def read_nodeset(log, nets):

@@ -218,3 +218,15 @@ def test_a_missing_probe_current_fails():
 
 def test_current_names():
     assert trimmer.current_name("xb13_tail2") == "i_b13_2"
+
+
+def test_unit_nodeset_copies_the_reference_tile(degenerated):
+    trimmed = trimmed_of(degenerated)
+    assert trimmed["references"] == [("xbias_r0_deg", "xbias_r0_src")]
+    nodeset = trimmer.unit_nodeset(trimmed, {"xbias_r0_deg": 0.07, "xbias_r0_src": 0.24})
+    assert nodeset == {"net_10_20": 0.07, "xc0_xt10_src": 0.24, "xc1_xt10_deg": 0.07, "net_30_40": 0.24}
+
+
+def test_unit_nodeset_without_a_reference_fails(degenerated):
+    with pytest.raises(trimmer.BenchError, match="no reference tile on IREF"):
+        trimmer.unit_nodeset(trimmed_of(degenerated), {"vbn": 0.6})
