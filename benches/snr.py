@@ -60,7 +60,10 @@ def plain_rows(lines):
     width = B_LINES + 1 + C_LINES
     if not lines or any(len(line) != width for line in lines):
         return None
-    table = np.frombuffer("".join(lines).encode("ascii", "replace"), dtype=np.uint8).reshape(-1, width)
+    return plain_rows_of(np.frombuffer("".join(lines).encode("ascii", "replace"), dtype=np.uint8).reshape(-1, width))
+
+
+def plain_rows_of(table):
     bits = np.delete(table, B_LINES, axis=1)
     if np.any(table[:, B_LINES] != ord(" ")) or np.any((bits != ord("0")) & (bits != ord("1"))):
         return None
@@ -70,6 +73,14 @@ def plain_rows(lines):
 
 def read_stream(text):
     """DB and DC, one row per clock with line 0 in column 0; '#' lines are skipped."""
+    # the stream as Icarus writes it: fixed lines of bits only
+    width = B_LINES + 1 + C_LINES + 1
+    if len(text) % width == 0 and len(text) // width >= SETTLE + RECORD and text.isascii():
+        table = np.frombuffer(text.encode("ascii"), dtype=np.uint8).reshape(-1, width)
+        if np.all(table[:, -1] == ord("\n")):
+            rows = plain_rows_of(table[:, :-1])
+            if rows is not None:
+                return rows
     lines = [line.strip() for line in text.splitlines()]
     lines = [line for line in lines if line and not line.startswith("#")]
     if len(lines) >= SETTLE + RECORD:

@@ -29,8 +29,9 @@ def tone(level_dbfs=-1.0, count=SETTLE + RECORD, cycles=TONE_BIN):
 
 def output(db, dc, b_weights=4, c_weights=1):
     """Differential output of the element bits; an element of weight w adds +w as a 1 and -w as a 0."""
-    db = np.asarray(db, dtype=np.int64)
-    dc = np.asarray(dc, dtype=np.int64)
+    # whole numbers are exact in float64, and the product then runs in BLAS
+    db = np.asarray(db, dtype=np.float64)
+    dc = np.asarray(dc, dtype=np.float64)
     b_weights = np.broadcast_to(b_weights, (B_LINES,))
     c_weights = np.broadcast_to(c_weights, (C_LINES,))
     return (2 * db - 1) @ b_weights + (2 * dc - 1) @ c_weights
