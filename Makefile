@@ -6,7 +6,7 @@ SOURCES := $(wildcard tanlay/*.py tanlay/*/*.py)
 # the unit tile: rppd W,L,BENDS under a source of four fingers, and the cascode
 UNIT := --unit-w 80 --unit-l 4 --oxide thick --fingers 8 --resistor 1,4.79,29 --cascode
 
-.PHONY: all setup cells array templates stream latchup rules signoff cell_dc test unit clean
+.PHONY: all setup cells array templates stream latchup rules signoff cell_dc unit_fold rtl-check test unit clean
 
 all: cells array templates stream
 
@@ -55,6 +55,16 @@ signoff: cells array templates stream latchup rules
 # the cells' own DC bench, a design bench since array_dc holds the compliance row in CI
 cell_dc: cells
 	signoff sim signoff/design.toml cell_dc
+
+# the units' folded noise on the extracted cells, a design bench since array_mc prints it in CI
+unit_fold: cells
+	signoff sim signoff/design.toml unit_fold
+
+# the Verilog against the model's sine vectors in Icarus; a mismatch fails
+rtl-check:
+	mkdir -p build/rtl
+	iverilog -g2005 -Wall -s tb_digital -o build/rtl/tb_digital.vvp $(wildcard rtl/*.v)
+	vvp -n build/rtl/tb_digital.vvp +vectors=tests/cases/vectors_sine.txt
 
 # element-bit stream of the -1 dBFS tone for the SNR bench, 4,096 settling clocks and 2^18 recorded
 stream: build/stream/element_bits.txt

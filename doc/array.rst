@@ -222,63 +222,196 @@ elements.
 ``tests/faults/ring_deleted.patch`` leaves the inner ptap ring out, and the
 rule check reports "no ptap ring around the tiles".
 
-Cost of one Monte Carlo sample
-------------------------------
+Array benches
+-------------
 
-The plan's ``array_mc`` reads a trimmed copy of the extracted array: the unit
-stacks, the cascodes, the output switches, the bias tile and every resistor
-network that touches them, with the switch gates tied to VSWH or VSS by the
-element pattern and a 0 V source at each switch drain. One sample is an
-operating point with the kit's mismatch and the noise pair (``.noise`` of the
-difference and of the sum of the OUTA and OUTB currents, in band and at the
-first five odd harmonics). Its budget is 8 s on one core.
-``benches/mc_sample.py`` writes that deck and times it. It was run on the
-extraction of an intermediate build whose source had four fingers of
-10 x 8 µm (3,955 MOS and 343 rppd in the extraction), at tt with mismatch
-seed 1, one thread, on a machine shared with up to eight other simulations:
+``array_mc`` and ``array_dc`` measure the specification's DC rows on a
+trimmed copy of the extracted array. Both are ``command`` benches on
+``dacarray`` that read ``$SIGNOFF_NETLIST`` through ``benches/trimmer.py``,
+which keeps the unit stacks, the cascodes, the output switches and the bias
+tile, ties each switch gate to VSWH or VSS by the bench's pattern and puts a
+0 V source at each switch drain. It drops the logic and the dummy tiles, and
+it refuses a netlist with a missing subcell or switch, a subcell whose unit
+tiles do not add up to its weight, a garbled line, a device it does not know
+or an empty file. It counts the devices it writes against the devices it
+kept, so none is dropped silently.
+
+The trimmer collapses every net to one node. The wiring resistance goes, the
+parallel fingers of each device become one device of as many fingers (the
+source of a unit is eight devices in the extraction), and the capacitors are
+summed between nets, with those to the dropped logic taken to ground. That
+is what makes a sample cheap: the deck holds 766 devices instead of 1,799,
+and ngspice spends about 3 ms expanding each of the kit's device
+subcircuits. It is also the bench's largest approximation, and the
+cross-check below measures it.
+
+Two things stall Newton on this deck, and the bench works around both
+without changing the circuit. VBN hangs on the reference through a
+pseudo-resistor of tens of GΩ once the bypass has opened, so its DC level is
+left to junction leakage. A copy of the IREF node drives VBN through a
+1e12 H choke, which holds it in DC as it is just after the bypass opens and
+is 3e14 Ω at 47 Hz, so the filter and its noise stay as drawn. The bias tile
+itself (its mirror, the VSWH loop and the timer) does not converge from zero
+either, so a short run of the tile alone seeds the array's operating point
+with ``.nodeset``. From there Newton converges directly at every corner.
+
+``array_mc`` sets the mid-scale pattern: subcell 1 of every cell on an
+output, the cells of each kind alternating between OUTA and OUTB, and
+subcell 2 dumped. One operating point gives all 48 subcell currents, and
+three ``.noise`` sweeps give the device noise. The difference of the OUTA
+and OUTB currents carries the 72 active units alone, in band (47 Hz to
+47 kHz, two points a decade) and at the odd harmonics 1 to 9 of 6.144 MHz.
+Their sum adds the noise that moves every unit alike, in band. The units'
+part is folded as in ``unit_fold`` (a quarter of the band, 2/(πk)² of each
+harmonic's density, the rest at the ninth's) and doubled for the two
+subcells. The common part, divided by the square of the 72 units' current,
+is a relative noise that multiplies the signal. ``benches/snr.py`` weights
+the Verilog's element stream with the currents, takes each cell's weight as
+the mean of its two subcells, and adds both noise parts to the noise bins.
+The bench prints the 48 currents, ``snr_db``, ``snr_pass``, ``snr_off_db``,
+``unit_current`` (subcell 1 of C cell 0), and for reading
+``snr_mismatch_db`` (no device noise), ``units_snr_db`` and
+``gate_snr_db`` (the common part).
+
+``array_dc`` sets full scale: subcell 1 on OUTA and subcell 2 dumped, as in
+the half period with CLK high. It steps OUTA through 0.5, 0.6 and 0.7 V in
+one DC continuation and prints ``gain_error_pct`` (the OUTA current at
+0.6 V against 72 x IREF / 4), ``compliance_pct`` (the largest current change
+from 0.5 to 0.7 V of any cell on OUTA and of full scale, as a magnitude) and
+the worst B and C cell apart. It draws the drivers' VSWH load as a resistor,
+because their charge is C x VSWH a period. The load comes from the
+extraction: at each clock edge, every switch-gate net that ends high takes
+from VSWH the charge of each of its capacitors across the voltage step
+between the capacitor's two ends (C x VSWH to a quiet net, twice that to a
+gate net that falls, none to one that rises with it), and the devices on a
+rising net add the charge that a short transient of one copy of each kind of
+gate net draws from 0 V to VSWH. In a period each subcell's OUTA and DUMP
+gates rise once at full scale.
+
+Cross-checks
+~~~~~~~~~~~~
+
+Each figure that ``signoff`` takes from these benches was compared once with
+a second calculation or simulation. All were run at tt and 1.08 V from the
+shell (``SIGNOFF_VDD=1.08 .venv/bin/python benches/array_mc.py NETLIST
+HEADER FOLDER``, and the same for ``array_dc``) on the extraction named in
+each row, with the kit's nominal models unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
+   :widths: 24 38 38
 
-   * - Run
-     - Trimmed deck
-     - Operating point
-     - Noise
-   * - As the plan says
-     - 1,011 MOS, 151 rppd, 142,536 R (134,475 of them on VSS), 31,046 C;
-       read in 8.7 s
-     - 1,756 s
-     - 1,887 s for the band and 2,025 s for the harmonics of the difference;
-       ended before the sum
-   * - Exact series and parallel merging of the resistors
-     - 141,063 R (1% fewer, because Magic puts a capacitor on almost every
-       wire node)
-     - 2,287 s
-     - 2,547 s for the band; ended
-   * - KLU for the operating point (timing only)
-     - as above
-     - 51 s
-     - refused: ngspice has no ``.noise`` with KLU
-   * - Every VSS piece joined, and a ``.nodeset`` of the 510 net names from a
-       nominal run (timing only, not exact)
-     - 7,804 R
-     - 10.2 s
-     - 17.3 s (band, 6 points) and 13.9 s (harmonics) for one output
+   * - Figure
+     - This bench
+     - Second calculation or simulation
+   * - The 48 subcell currents
+     - trimmed and collapsed deck, extraction of b3274ed
+     - the whole extracted array (5,357 MOS, every wire and the VSS mesh,
+       logic included, the timer held at power-up so that the bypass ties
+       VBN to the reference), 209 s: the trimmed currents are −61 to
+       +438 ppm off (mean +162 ppm). The whole array spreads its subcells by
+       163 ppm (σ) through its wiring, which the collapsed deck leaves out.
+       Our aim of 10 ppm is missed.
+   * - Gain error
+     - −0.0165% at full scale (``array_dc`` without the VSWH load)
+     - the subcell 1 currents of ``array_mc``'s mid-scale run added by hand,
+       107.982 µA against 72 x 1.5 µA: −0.0165%. The whole extracted array
+       gives −0.032%.
+   * - Compliance
+     - 0.0035% (B) and 0.0030% (C) without the VSWH load
+     - ``cell_dc`` on the extracted cells, run of 7c16e16: 0.0046% (B) and
+       0.0037% (C)
+   * - Units' folded noise
+     - ``units_snr_db`` 99.80 dB (mismatch seed 1), extraction of b3274ed
+     - ``unit_fold`` on the extracted cells: 99.81 to 99.83 dB
+   * - SNR without device noise
+     - ``snr_mismatch_db`` 133.16 dB with the nominal currents
+     - the closed form of an ideal modulator, 133.31 dB, and the Verilog
+       stream through ``benches/snr.py`` with equal currents, 133.16 dB
+       (``tests/test_snr.py``)
+   * - Harmonic densities read between points
+     - 99.81 dB and 101.35 dB (units, common part), seed 1
+     - sweeps with a point on each harmonic: 99.80 dB and 101.37 dB
+   * - VSWH load
+     - the same calculation on the extracted ``rtz_b`` and ``rtz_c`` alone
+       (their nets renamed as in the array): 84.4 and 63.6 fC a period at
+       VSWH = 0.976 V
+     - a transient of the same two extracted cells at full scale,
+       6.144 MHz, charge from an ideal VSWH over one period: 81.5 and
+       61.9 fC, so the calculation reads 3.5% and 2.7% high. ``array_tran``
+       measures the array's own current later.
 
-The runs that were ended were stopped from outside after more than an hour,
-to free the machine. The sample is over its budget by more than two orders
-of magnitude. Four things set the cost, in this order: the VSS mesh, whose
-reordering the default solver pays at every operating point and in every
-noise sweep; 180 to 260 Newton iterations with gmin stepping from a cold
-start; the repeat of that operating point inside each ``.noise`` sweep; and
-reading a 308,000-line deck with mismatch (8.7 s alone). The number of noise
-points matters least. The drawn unit has eight fingers, so its extraction
-holds 5,320 MOS against the 3,955 of the timed build, and it was not timed
-again. Taking the VSS mesh out of the sample (``vss_mesh`` measures its
-offsets, which the mismatch moves by a fraction of a percent), seeding the
-operating point, and running the noise pair once per corner rather than once
-per sample are the candidates for ``array_mc``, and none of them was tried as
-an attempt here.
+Results
+~~~~~~~
+
+The CI run of 35c3e8a (clean clone, two cores) gave these figures. Each
+``array_mc`` corner is 40 samples with ``signoff``'s fixed seeds, each
+``array_dc`` corner one run at each supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 14 16 16 15 15
+
+   * - Corner
+     - ``unit_mismatch`` (σ/mean)
+     - ``snr_db``, all samples
+     - ``snr_mismatch_db``, worst
+     - ``snr_off_db``, worst
+     - ``compliance_pct``, worst supply
+     - ``gain_error_pct``
+   * - tt
+     - 0.339%
+     - 97.43 to 97.50
+     - 124.05
+     - 69.74
+     - 0.0031%
+     - −0.018%
+   * - ss
+     - 0.336%
+     - 97.42 to 97.49
+     - 124.11
+     - 69.81
+     - 0.0031%
+     - −0.024 to −0.023%
+   * - ff
+     - 0.341%
+     - 97.35 to 97.42
+     - 123.99
+     - 69.66
+     - 0.0030%
+     - −0.013%
+   * - sf
+     - 0.338%
+     - 97.38 to 97.45
+     - 124.08
+     - 69.77
+     - 0.0031%
+     - −0.021 to −0.020%
+   * - fs
+     - 0.340%
+     - 97.46 to 97.53
+     - 124.02
+     - 69.70
+     - 0.0031%
+     - −0.015%
+
+``unit_mismatch`` (0.5% at most), ``compliance`` (0.1%) and ``gain_error``
+(±2%) hold at every corner. No sample reaches 100 dB, so ``snr_yield`` reads
+0 of 40 at every corner: the device noise sets ``snr_db`` (see the noise
+notes), while the element mismatch alone would allow 124 dB. VSWH sits at
+0.90 V (ff) to 1.02 V (ss) under the drivers' load of 6.2 to 6.8 µA.
+
+The first ``array_dc`` on the array of b3274ed computed 29.9 µA of VSWH
+load, 4.6 times today's. The band engine then packed the six cells' switches
+of each row at the left end of the switch band, so each gate track ran up to
+290 µm beside another gate's and coupled 50 to 60 fF into it. The tile's
+VSWH fell to 0.35 V under that load and the full-scale current to 16 µA. The
+switches now sit under their own drivers (see Drawing).
+
+The planted cascode of 0.13 µm (``cascode_min_l``) must fail
+``compliance``. The stuck swapper of scrambler B (``swapper_stuck_b``)
+cannot fail ``snr_yield`` while the clean design already misses it, so it
+stays open on the pending list.
 
 What is missing
 ---------------
@@ -446,11 +579,8 @@ spends it finding the first operating point: dynamic and true gmin stepping
 both fail on the written netlist before source stepping finds a solution,
 because every cell holds two latches and two cross-coupled phase generators
 that can settle either way. The extracted netlist adds some 40,000 nodes of
-wiring to the same search. Before ``array_mc`` is written, the latch states
-must be given to the operating point (``.ic`` in a short transient, as the
-cell bench does), and the bench should read an extraction with capacitance
-only, or a netlist trimmed to the current sources and switches that the
-Monte Carlo figures need.
+wiring to the same search. ``array_mc`` and ``array_dc`` therefore leave
+the logic out and collapse the nets of what they keep (see Array benches).
 
 With the rings and the VSS mesh drawn, the extraction holds 83,739 resistors,
 71,325 of them on VSS. An operating point of the whole extracted array at
@@ -461,4 +591,5 @@ the 5,576 resistors of their nets but VSS, VSS as one node, no switches and
 no logic), solved in 6.3 s at tt without mismatch, and the same path with
 its VSS wiring in 298 s. So the wiring of VSS, not the devices, is what
 a Monte Carlo run of the trimmed array must keep out of its nonlinear
-solution, for example by merging the VSS network to the tile sources first.
+solution, and the array benches join VSS into one node. ``vss_mesh`` measures
+the offsets that this leaves out.

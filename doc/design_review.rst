@@ -10,8 +10,9 @@ test or run covers today and which are still open.
 Today the dual return-to-zero cells ``rtz_c`` and ``rtz_b``, the bias tile
 and the array ``dacarray`` are drawn with the degenerated unit and signed off
 in DRC, LVS and extraction by ``signoff``, the cells have benches of their
-own, and the digital side writes its element stream. Everything that needs
-the specification's array benches is still open.
+own, the digital side writes its element stream, and ``array_mc`` and
+``array_dc`` measure the array after extraction. What needs ``array_tran``
+is still open.
 
 .. list-table::
    :header-rows: 1
@@ -50,12 +51,11 @@ the specification's array benches is still open.
        periods. Every run has a time budget, the measured bench times are
        recorded, and CI logs its wall time.
      - The CI wall-time log, and bench timings on the extracted array at ss
-     - Partly covered. CI prints its wall time on every run. The extracted
-       array's operating point and a DC sweep were timed (see the array
-       notes): the whole array is far over the budget, and the current path
-       alone solves in seconds once the VSS wiring is kept out of the
-       nonlinear solution. The benches of the specification are not written
-       yet, so their times are open.
+     - Partly covered. CI prints its wall time on every run, and the design
+       notes keep each bench's time. ``array_mc`` and ``array_dc`` run on a
+       trimmed, collapsed copy of the extracted array (see the array notes),
+       compliance and gain in the 10 plain runs only. ``array_tran`` is
+       open.
    * - 3
      - A 1 kHz tone makes 10.67 cycles in 2^16 clocks and is not coherent. An
        ideal modulator then reads 43.5 dB through a Hann window, and no sample
@@ -92,9 +92,11 @@ the specification's array benches is still open.
        ``swapper_stuck_c`` exist and the Icarus comparison catches both.
        At 0.3% unit mismatch the model leaves 11 of 40 samples passing with
        the B swapper stuck and 39 of 40 with the C swapper stuck, which the
-       yield row misses (``python -m model.study stuck``). The ``[[fault]]``
-       entry and the run on each corner's measured mismatch wait for
-       ``array_mc``.
+       yield row misses (``python -m model.study stuck``). The B case is the
+       ``[[fault]]`` entry ``swapper_stuck_b`` on ``spec:snr_yield``. It is
+       not caught, because device noise already keeps every sample of the
+       clean design under 100 dB, and it stays on the pending list. The C
+       case is a listed miss.
    * - 5
      - With the switch gates driven to VDD, the switch stays in triode at
        1.32 V and the cascode drain tracks OUTA. A schematic check put the
@@ -106,10 +108,10 @@ the specification's array benches is still open.
        VDD.
      - Compliance at 1.32 V in ``array_dc``, and the cascode fault checked
        again on the final cell
-     - Covered for the cells, open for the array. The drivers run from the
-       cell pin VSWH, and ``cell_dc`` reads at most 0.041% of compliance on
-       the extracted cells at every corner and at 1.32 V as well as 1.08 V.
-       ``array_dc`` and the cascode fault on the array are open.
+     - Covered. ``array_dc`` reads at most 0.0031% on the trimmed
+       extracted array at every corner and at 1.32 V as well as 1.08 V, with
+       the drivers' VSWH load that it computes from the extraction drawn
+       from the bias tile. @CASCODE@
    * - 6
      - The unit source was 17 to 34 µm long, while the kit's model and PCells
        hold only up to 10 µm. The mismatch budget also left out the kit's
@@ -120,10 +122,9 @@ the specification's array benches is still open.
        about 0.31% with the reference branch.
      - A unit test that no netlist writer emits L or W over 10 µm, and
        ``unit_mismatch``
-     - Partly covered. The size limit is covered by the netlist-writer tests.
-       The unit is now two 10 x 10 µm segments, and the cell design notes
-       work out its σ with the width term at about 0.36% per unit and 0.40%
-       with the reference. ``unit_mismatch`` is open until ``array_mc``.
+     - Covered. The size limit is covered by the netlist-writer tests, and
+       ``unit_mismatch`` reads 0.336 to 0.341% over the 40 samples of
+       ``array_mc`` at each corner, against 0.5%.
    * - 7
      - L2 opens on the same rising edge that sends subcell 2 to DUMP. When the
        bit changes, the new value steers subcell 2 to OUTA until the DUMP
@@ -160,10 +161,11 @@ the specification's array benches is still open.
      - B switches are four times as wide as C switches. The stack is checked
        per segment with the on-chip VCAS at ss and ff and at both supplies.
      - Compliance of the B cell in ``array_dc`` at ss
-     - Covered for the cells. The B switches are four times as wide, and
-       ``cell_dc`` reads at least 56 mV of VDS above VDSAT for the source and
-       the cascode at ss, at both supplies, with VCAS from the bias stand-in.
-       The switch itself is in triode at 0.5 V by design.
+     - Covered. The B switches are four times as wide, and ``cell_dc``
+       reads at least 56 mV of VDS above VDSAT for the source and the cascode
+       at ss, at both supplies, with VCAS from the bias stand-in. ``array_dc``
+       reads a B cell compliance of 0.0030% at 1.08 V and 0.0031% at 1.32 V at ss. The switch itself is in
+       triode at 0.5 V by design.
    * - 10
      - The measured subcell always takes its bit from a latch that is holding.
        A second ``.dc`` starts from fresh junction voltages and leaves the
@@ -176,11 +178,15 @@ the specification's array benches is still open.
        printed as a magnitude.
      - Tests of the benches' checks on a log with a wrong latch state, and
        ``array_dc`` itself
-     - Partly covered. A DC sweep that walks CLK loses the latch states,
-       because the phase generator folds at each edge, so ``cell_dc`` walks
-       the latches in a slow transient from states set by ``.ic``. Its post
+     - Covered. A DC sweep that walks CLK loses the latch states, because
+       the phase generator folds at each edge, so ``cell_dc`` walks the
+       latches in a slow transient from states set by ``.ic``. Its post
        script voids a run when a latch does not hold its 1 or a current has
-       not settled (``tests/test_cell_dc.py``). The array benches are open.
+       not settled (``tests/test_cell_dc.py``). The array benches keep no
+       latches: the trimmer ties each switch gate by the pattern, and
+       ``array_mc`` voids a run when a subcell's current is more than 20%
+       from its weight (``tests/test_trimmer.py``). ``array_dc`` steps OUTA
+       in one continuation.
 
 Findings on Revision 2
 ----------------------
@@ -217,7 +223,9 @@ The plan was fixed for each, and no limit was eased.
        and the drawn unit folds only about 0.2 dB because its short source
        keeps the degeneration working up to 30 MHz. The tone-transfer
        check agrees with the weights within 0.010 dB. The noise pair of
-       ``array_mc`` is open with that bench.
+       ``array_mc`` counts the units and the common part in ``snr_db`` at
+       every corner, and its units' figure agrees with ``unit_fold``
+       within 0.03 dB.
    * - 12
      - ``array_dc`` was to draw the drivers' VSWH current as ``array_tran``
        measures it, but ``signoff`` runs every bench on its own, in no fixed
@@ -229,9 +237,11 @@ The plan was fixed for each, and no limit was eased.
        compared once with ``array_tran``'s measured current at tt.
      - ``array_dc`` at every corner, the cascode fault, the one-time
        comparison
-     - Open with ``array_dc`` (issue "array_mc and array_dc on the extracted
-       array"). The new benches of this revision (``unit_fold``,
-       ``vss_mesh``) read only ``$SIGNOFF_NETLIST`` and their own runs.
+     - Covered, but for the comparison with ``array_tran``. ``array_dc``
+       computes the load from the extracted capacitances itself, and the
+       same calculation on the extracted ``rtz_b`` and ``rtz_c`` reads 3.5%
+       and 2.7% above a transient of those cells. No bench reads another's
+       output.
    * - 13
      - The logic's supply budget was set against a current measured at
        1.08 V, but switching charge grows with the supply, so the same logic
@@ -252,10 +262,9 @@ The plan was fixed for each, and no limit was eased.
        noise pair before the unit's device count is fixed.
      - The per-sample time recorded with the unit, and CI's printed wall
        time
-     - Partly covered. CI prints its wall time. One trimmed sample of the
-       new unit was timed (see the array notes), and it is far over its 8 s.
-       Magic extracts each finger of the source as a device of its own, so
-       drawing the source as one device does not lower the instance count.
+     - Covered. CI prints its wall time, and a sample of ``array_mc`` takes
+       @SAMPLE@ on one core with the noise pair. Magic extracts each finger
+       of the source as a device of its own, so the trimmer merges them.
 
 Cases from a second review
 --------------------------

@@ -24,26 +24,28 @@ SNR row asks for 100 dB, so each part has a target that leaves the sum about
        (``tests/test_snr.py``)
    * - Element mismatch after scrambling, worst of 40 samples
      - 112 or more
-     - 117.68 at an element σ of 0.25%, the nearest row of the study
-       table; the unit's own σ of 0.20 to 0.22% gives a B element about
-       0.07% and a C element about 0.15%
-     - ``python -m model.study mismatch`` (the modulator and mismatch study)
+     - 123.99 (ff) to 124.11 (ss), worst sample at each corner
+     - ``snr_mismatch_db`` of ``array_mc`` (the SNR with the sample's currents
+       and no device noise), CI run of 35c3e8a
    * - Units, folded
      - 103 or more
-     - 99.81 to 99.83 at the five corners, extracted cells
-     - ``unit_fold`` in ``signoff run signoff/dacarray.toml``
-   * - Gate line, filtered (attempt 3 below)
+     - 99.75 (ss) to 99.79 (ff), mean of the 40 samples at each corner
+     - ``units_snr_db`` of ``array_mc``, CI run of 35c3e8a; ``unit_fold`` on
+       the extracted cells reads 99.81 to 99.83
+   * - Common to every unit (gate line and VCAS)
      - 110 or more
-     - 104.37 (ff, 1.08 V) to 105.47 (ss), extracted bias tile
-     - ``gate_snr_db`` of the bench ``bias`` in ``signoff run signoff/dacarray.toml``
+     - 101.10 (ff) to 101.39 (fs), mean at each corner
+     - ``gate_snr_db`` of ``array_mc``, CI run of 35c3e8a; the bias bench's
+       VBN alone reads 104.37 (ff, 1.08 V) to 105.47 (ss) on the extracted tile
    * - Sum
      - 101.5 or more
-     - about 98.5 to 98.7 at the five corners, set by the units
-     - the rows above, added as powers
+     - 97.35 (ff) to 97.53 (fs), every sample of every corner
+     - ``snr_db`` of ``array_mc``, CI run of 35c3e8a
 
-The units now set the sum, and ``snr_db`` of the array counts neither part
-until ``array_mc`` exists. Both stay on the pending list under
-``tanlay:study:noise_budget``.
+``snr_db`` of the array counts both noise parts at every corner, and no
+sample reaches the row's 100 dB. The units set the sum, and the common part
+takes 2.3 dB more. Both stay on the pending list under
+``tanlay:study:noise_budget``, and the row under ``dacarray:spec:snr_yield``.
 
 The unit source
 ---------------
@@ -457,11 +459,17 @@ at the worst corner being 104.37 dB (ff, 1.08 V), and the units' folded
 noise now sets the sum. Two levers are left on the line: the 8 µm source, if
 the array can afford its area, and a quieter VCAS diode.
 
-Cost of one Monte Carlo sample
-------------------------------
+In the array
+------------
 
-The noise pair of ``array_mc`` was timed on a trimmed copy of an extracted
-array (see the array notes). One sample took more than an hour against its
-8 s, set by the VSS mesh and the repeated operating points, not by the number
-of noise points, so ``array_mc`` needs a smaller netlist before it can count
-the noise in ``snr_db``.
+``array_mc`` measures both noise parts on the trimmed extracted array in
+every Monte Carlo sample (see the array notes for the bench). Its units'
+figure agrees with ``unit_fold`` within 0.1 dB, but the part common to every
+unit reads 101.1 to 101.4 dB, 3 to 4 dB worse than the bias bench gives for
+VBN alone. The common part there is whatever moves OUTA and OUTB alike at
+mid-scale, so it holds VCAS and VSWH as well as the gate line. A run at tt
+with VCAS held by a noiseless source at its operating point (mismatch seed
+1, extraction of b3274ed, the deck of ``array_mc`` with one line added) read
+116.4 dB for the common part against 101.4 dB with the drawn VCAS line. So
+in the array it is VCAS, not VBN, that sets the common part, and filtering
+VCAS is the first lever for the next attempts. The units still set the sum.

@@ -7,15 +7,18 @@ current-cell array of a segmented, scrambled multibit sigma-delta audio DAC that
 kit's SG13_dev PCells and comes with a SPICE netlist written from the same parameters.
 
 Today the two DAC cells are drawn, `rtz_c` (weight 1) and `rtz_b` (weight 4), with two cell
-benches (`benches/cell_dc.sp` and `benches/cell_tran.sp`) whose figures `signoff run` prints
-against targets of our own, and the array `dacarray` of 24 cells with its bias tile, its three
-guard rings (a ptap ring, an NWell ring over nBuLay and an outer ptap ring), a VSS mesh and its
-pins on the edges. The bench `benches/vss_mesh.py` measures the VSS offset of every unit source
+benches (`benches/cell_dc.sp` and `benches/cell_tran.sp`), and the array `dacarray` of 24 cells
+with its bias tile, its three guard rings (a ptap ring, an NWell ring over nBuLay and an outer
+ptap ring), a VSS mesh and its pins on the edges. Two benches of the specification run on a
+trimmed copy of the extracted array: `benches/array_mc.py` (unit mismatch and SNR with device
+noise, 40 samples at each corner) and `benches/array_dc.py` (compliance and gain error with the
+drivers' VSWH load). The bench `benches/vss_mesh.py` measures the VSS offset of every unit source
 after extraction. The digital side is a Python reference model in `model/` and matching Verilog
-in `rtl/`, compared bit for bit in Icarus, with the SNR post script `benches/snr.py` and a study
-of the first reference's figures (`doc/study.rst`). The specification's array benches follow in
-later issues, and every item that is still open stands in `signoff/pending`. The design notes are
-in `doc/`: the generators, the cell design, the array, the study and the review table.
+in `rtl/`, compared bit for bit in Icarus, with the SNR script `benches/snr.py` and a study of
+the first reference's figures (`doc/study.rst`). The transient bench of the array follows in a
+later issue, and every item that is still open stands in `signoff/pending`. `cell_dc` is a
+design bench outside CI (`make cell_dc`). The design notes are in `doc/`: the generators, the
+cell design, the array, the noise budget, the study and the review table.
 
 ## Set-up on a fresh machine
 
@@ -89,7 +92,7 @@ In Python:
 | `tanlay/placement.py`, `tanlay/array.py` | `CentroidArray` and the `dacarray` |
 | `tanlay/guardring.py`, `tanlay/check.py` | the ptap ring and the NWell ring over nBuLay, and our own layout checks (LU.a, the array's rules) |
 | `model/`, `rtl/` | the reference model of the digital side and the study, and its Verilog with the Icarus testbench |
-| `benches/` | the cell benches, their post scripts, the folded-noise bench of the units, the VSS mesh bench, the SNR post script and the study decks (the unit's sizing study, the tone-transfer check of the noise folding, the Monte Carlo sample timing) |
+| `benches/` | the cell benches, their post scripts, the folded-noise bench of the units, the VSS mesh bench, the array benches and their trimmer, the SNR script and the study decks (the unit's sizing study, the tone-transfer check of the noise folding) |
 | `signoff/` | `dacarray.toml`, the locked limits and the open items |
 | `tests/` | pytest tests, `cases/` (our inputs), `faults/` (planted bugs as patches) |
 | `doc/` | design notes (cells, array, generators, noise budget, modulator study) and the review table |
