@@ -13,7 +13,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 from extracted import NetlistError, base, read, tail_of  # noqa: E402
-from readings import BenchError, simulate, spiceinit, supply  # noqa: E402
+from readings import BenchError, simulate, spiceinit  # noqa: E402
 import trimmer  # noqa: E402
 
 CELL = "dacarray"
@@ -198,29 +198,16 @@ def figures(currents, trimmed):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) == 3:
-        netlist_path, header, folder = argv
-    elif not argv:
-        netlist_path, header, folder = (os.environ.get(name, "") for name in
-                                        ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"))
-    else:
-        print("usage: array_dc.py [NETLIST HEADER FOLDER]", file=sys.stderr)
+    inputs = trimmer.command_inputs("array_dc", sys.argv[1:] if argv is None else argv)
+    if inputs is None:
         return 2
-    vdd = supply()
-    if vdd is None:
-        print("array_dc: SIGNOFF_VDD is not set to a number", file=sys.stderr)
-        return 2
+    netlist_path, header, folder, vdd = inputs
     try:
-        for path, what in ((netlist_path, "netlist"), (header, "header")):
-            if not path or not os.path.isfile(path):
-                raise BenchError("no %s %r" % (what, path))
-        folder = pathlib.Path(folder or ".")
+        folder = pathlib.Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         netlist = read(pathlib.Path(netlist_path).read_text(), CELL, wiring=False)
         trimmed = trimmer.trim(netlist, trimmer.full_scale)
         (folder / ".spiceinit").write_text(spiceinit())
-        header = os.path.abspath(header)
 
         text, nets = trimmer.nodeset_deck(trimmed, header, vdd)
         nodeset = trimmer.read_nodeset(simulate(folder, "array_dc_bias", text), nets)

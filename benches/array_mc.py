@@ -14,7 +14,7 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 from extracted import NetlistError, read  # noqa: E402
-from readings import BenchError, simulate, supply, spiceinit  # noqa: E402
+from readings import BenchError, simulate, spiceinit  # noqa: E402
 import snr  # noqa: E402
 import trimmer  # noqa: E402
 from unit_fold import BAND, CLOCK, HARMONICS, TAIL_WEIGHT, band_power, density_at, harmonic_weight  # noqa: E402
@@ -126,29 +126,16 @@ def noise_parts(tables, current_sum):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) == 3:
-        netlist_path, header, folder = argv
-    elif not argv:
-        netlist_path, header, folder = (os.environ.get(name, "") for name in
-                                        ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"))
-    else:
-        print("usage: array_mc.py [NETLIST HEADER FOLDER]", file=sys.stderr)
+    inputs = trimmer.command_inputs("array_mc", sys.argv[1:] if argv is None else argv)
+    if inputs is None:
         return 2
-    vdd = supply()
-    if vdd is None:
-        print("array_mc: SIGNOFF_VDD is not set to a number", file=sys.stderr)
-        return 2
+    netlist_path, header, folder, vdd = inputs
     start = time.perf_counter()
     try:
-        for path, what in ((netlist_path, "netlist"), (header, "header")):
-            if not path or not os.path.isfile(path):
-                raise BenchError("no %s %r" % (what, path))
-        folder = pathlib.Path(folder or ".")
+        folder = pathlib.Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         trimmed = trimmer.trim(read(pathlib.Path(netlist_path).read_text(), CELL, wiring=False), trimmer.mid_scale)
         (folder / ".spiceinit").write_text(spiceinit())
-        header = os.path.abspath(header)
 
         text, nets = trimmer.nodeset_deck(trimmed, header, vdd)
         nodeset = trimmer.read_nodeset(simulate(folder, "array_mc_bias", text), nets)

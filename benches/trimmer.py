@@ -7,7 +7,7 @@ import sys
 # the shared modules sit beside this script, and the tests load the script by its path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from extracted import RESISTOR_MODELS, base, current_path, other_end, stacks, tail_of  # noqa: E402
-from readings import WEIGHTS, BenchError  # noqa: E402
+from readings import WEIGHTS, BenchError, supply  # noqa: E402
 
 SUBCELLS = 48
 OUTPUTS = ("outa", "outb", "dump")
@@ -215,6 +215,28 @@ def bias_part(trimmed):
 
 IREF = 6e-6
 OUTPUT_VOLTAGE = 0.6
+INPUTS = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR")
+
+
+def command_inputs(tool, argv):
+    """Netlist, header, run folder and VDD of a command bench, from its arguments or from signoff's
+    environment; None after a one-line message when they are unusable."""
+    if len(argv) == 3:
+        netlist, header, folder = argv
+    elif not argv:
+        netlist, header, folder = (os.environ.get(name, "") for name in INPUTS)
+    else:
+        print("usage: %s.py [NETLIST HEADER FOLDER]" % tool, file=sys.stderr)
+        return None
+    vdd = supply()
+    if vdd is None:
+        print("%s: SIGNOFF_VDD is not set to a number" % tool, file=sys.stderr)
+        return None
+    for path, what in ((netlist, "netlist"), (header, "header")):
+        if not path or not os.path.isfile(path):
+            print("%s: no %s %r" % (tool, what, path), file=sys.stderr)
+            return None
+    return netlist, os.path.abspath(header), folder or ".", vdd
 VOLTAGE = re.compile(r"^v\((\w+)\)\s*=\s*(\S+)", re.IGNORECASE)
 
 

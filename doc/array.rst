@@ -243,7 +243,10 @@ summed between nets, with those to the dropped logic taken to ground. That
 is what makes a sample cheap: the deck holds 766 devices instead of 1,799,
 and ngspice spends about 3 ms expanding each of the kit's device
 subcircuits. It is also the bench's largest approximation, and the
-cross-check below measures it.
+cross-check below measures it. The kit draws a width and a length offset
+once per instance (3 nm each), so a merged source draws one length error
+where its eight fingers drew eight. Through the degeneration that term is
+about 0.02% of a unit's current, beside a measured σ of 0.34%.
 
 Two things stall Newton on this deck, and the bench works around both
 without changing the circuit. VBN hangs on the reference through a
@@ -253,18 +256,22 @@ left to junction leakage. A copy of the IREF node drives VBN through a
 is 3e14 Ω at 47 Hz, so the filter and its noise stay as drawn. The bias tile
 itself (its mirror, the VSWH loop and the timer) does not converge from zero
 either, so a short run of the tile alone seeds the array's operating point
-with ``.nodeset``. From there Newton converges directly at every corner.
+with ``.nodeset``, and each unit's two inner nets start at the reference
+tile's values. From there Newton converges directly at every corner, and
+the operating point runs on KLU.
 
 ``array_mc`` sets the mid-scale pattern: subcell 1 of every cell on an
 output, the cells of each kind alternating between OUTA and OUTB, and
 subcell 2 dumped. One operating point gives all 48 subcell currents, and
-three ``.noise`` sweeps give the device noise. The difference of the OUTA
-and OUTB currents carries the 72 active units alone, in band (47 Hz to
-47 kHz, two points a decade) and at the odd harmonics 1 to 9 of 6.144 MHz.
-Their sum adds the noise that moves every unit alike, in band. The units'
-part is folded as in ``unit_fold`` (a quarter of the band, 2/(πk)² of each
-harmonic's density, the rest at the ninth's) and doubled for the two
-subcells. The common part, divided by the square of the 72 units' current,
+two ``.noise`` sweeps give the device noise. The difference of the OUTA and
+OUTB currents carries the 72 active units alone. It is swept from 47 Hz to
+111 MHz at five points a decade, and its densities at the odd harmonics 1 to
+9 of 6.144 MHz are read between points on a power law, which agreed with
+points on the harmonics within 0.02 dB. The sum of the two currents adds the
+noise that moves every unit alike, and it is swept in band at two points a
+decade. The units' part is folded as in ``unit_fold`` (a quarter of the
+band, 2/(πk)² of each harmonic's density, the rest at the ninth's) and
+doubled for the two subcells. The common part, divided by the square of the 72 units' current,
 is a relative noise that multiplies the signal. ``benches/snr.py`` weights
 the Verilog's element stream with the currents, takes each cell's weight as
 the mean of its two subcells, and adds both noise parts to the noise bins.
@@ -314,7 +321,7 @@ each row, with the kit's nominal models unless a row says otherwise.
        Our aim of 10 ppm is missed.
    * - Gain error
      - −0.0165% at full scale (``array_dc`` without the VSWH load)
-     - the subcell 1 currents of ``array_mc``'s mid-scale run added by hand,
+     - the subcell 1 currents of ``array_mc``'s mid-scale run, summed,
        107.982 µA against 72 x 1.5 µA: −0.0165%. The whole extracted array
        gives −0.032%.
    * - Compliance
@@ -408,10 +415,15 @@ of each row at the left end of the switch band, so each gate track ran up to
 VSWH fell to 0.35 V under that load and the full-scale current to 16 µA. The
 switches now sit under their own drivers (see Drawing).
 
-The planted cascode of 0.13 µm (``cascode_min_l``) must fail
-``compliance``. The stuck swapper of scrambler B (``swapper_stuck_b``)
-cannot fail ``snr_yield`` while the clean design already misses it, so it
-stays open on the pending list.
+The planted cascode of 0.13 µm (``cascode_min_l``) fails ``compliance``:
+under it ``array_dc`` reads 0.060 to 0.260%, the worst at ss and 1.08 V,
+and 6 of its 10 runs are over 0.1% (the fault run inside the same CI run).
+The stuck swapper of scrambler B cannot fail ``snr_yield`` while the clean
+design misses that row, because the fault must turn a passing item into a
+failing one. Its entry on the row (``swapper_stuck_b_snr``) therefore runs
+with ``--release``, which needs the row met, and saves CI the 200 samples of
+``array_mc`` that it costs. In CI the Icarus comparison with the model
+catches the same patch (``swapper_stuck_b``, ``make rtl-check``).
 
 What is missing
 ---------------

@@ -92,11 +92,13 @@ is still open.
        ``swapper_stuck_c`` exist and the Icarus comparison catches both.
        At 0.3% unit mismatch the model leaves 11 of 40 samples passing with
        the B swapper stuck and 39 of 40 with the C swapper stuck, which the
-       yield row misses (``python -m model.study stuck``). The B case is the
-       ``[[fault]]`` entry ``swapper_stuck_b`` on ``spec:snr_yield``. It is
-       not caught, because device noise already keeps every sample of the
-       clean design under 100 dB, and it stays on the pending list. The C
-       case is a listed miss.
+       yield row misses (``python -m model.study stuck``). The B case cannot
+       fail ``snr_yield`` yet, because device noise already keeps every
+       sample of the clean design under 100 dB. So in CI its ``[[fault]]``
+       (``swapper_stuck_b``) is caught by the Icarus comparison with the
+       model (``make rtl-check``), and its entry on ``spec:snr_yield``
+       (``swapper_stuck_b_snr``) runs with ``--release``, which needs the row
+       met first. The C case is a listed miss.
    * - 5
      - With the switch gates driven to VDD, the switch stays in triode at
        1.32 V and the cascode drain tracks OUTA. A schematic check put the
@@ -111,7 +113,10 @@ is still open.
      - Covered. ``array_dc`` reads at most 0.0031% on the trimmed
        extracted array at every corner and at 1.32 V as well as 1.08 V, with
        the drivers' VSWH load that it computes from the extraction drawn
-       from the bias tile. @CASCODE@
+       from the bias tile. The planted cascode of 0.13 µm
+       (``cascode_min_l``) is caught: under it ``array_dc`` reads 0.060 to
+       0.260% (ss, 1.08 V), over the limit in 6 of its 10 runs (the fault
+       run inside the CI run of 35c3e8a).
    * - 6
      - The unit source was 17 to 34 µm long, while the kit's model and PCells
        hold only up to 10 µm. The mismatch budget also left out the kit's

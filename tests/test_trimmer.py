@@ -230,3 +230,37 @@ def test_unit_nodeset_copies_the_reference_tile(degenerated):
 def test_unit_nodeset_without_a_reference_fails(degenerated):
     with pytest.raises(trimmer.BenchError, match="no reference tile on IREF"):
         trimmer.unit_nodeset(trimmed_of(degenerated), {"vbn": 0.6})
+
+
+# a command bench's inputs
+
+def test_command_inputs_from_the_environment(tmp_path, monkeypatch):
+    for name in ("netlist.spice", "header.spice"):
+        (tmp_path / name).write_text("*\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.32")
+    assert trimmer.command_inputs("array_dc", []) == (
+        str(tmp_path / "netlist.spice"), str(tmp_path / "header.spice"), str(tmp_path / "run"), 1.32)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("arguments", "usage: array_dc.py"),
+    ("vdd", "SIGNOFF_VDD is not set"),
+    ("netlist", "no netlist"),
+    ("header", "no header"),
+])
+def test_unusable_command_inputs_fail(tmp_path, monkeypatch, capsys, case, message):
+    (tmp_path / "netlist.spice").write_text("*\n")
+    (tmp_path / "header.spice").write_text("*\n")
+    argv = [str(tmp_path / "netlist.spice"), str(tmp_path / "header.spice"), str(tmp_path)]
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    if case == "arguments":
+        argv = argv[:2]
+    elif case == "vdd":
+        monkeypatch.setenv("SIGNOFF_VDD", "high")
+    else:
+        (tmp_path / ("%s.spice" % case)).unlink()
+    assert trimmer.command_inputs("array_dc", argv) is None
+    assert message in capsys.readouterr().err
