@@ -342,11 +342,12 @@ wall time, most of it the extraction of ``dacarray`` (1,328 s).
 CI on two cores
 ---------------
 
-CI runs ``.ci/run`` on a clean clone with an empty HOME. The run of ebe71a0,
-pinned to two cores (``taskset -c 0,1``), ended green in 2,823 s, under the
-50-minute alarm. The unit tests (928, 450 s) run beside ``signoff``, whose
-groups took the times below. Bench times are the span of each run folder's
-files, so they include the wait for the second core.
+CI runs ``.ci/run`` on a clean clone with an empty HOME. The run of 7e66fcf,
+pinned to two cores (``taskset -c 2,3``), ended green in 3,515 s, which is
+under 60 minutes but past the 50-minute alarm. The unit tests (968, 662 s)
+run beside ``signoff``, whose groups and benches took the times below. Bench
+times are the span of each run folder's files, so they include any wait for
+the second core.
 
 .. list-table::
    :header-rows: 1
@@ -354,36 +355,39 @@ files, so they include the wait for the second core.
    * - Step
      - Runs
      - Seconds
-   * - DRC of four cells
-     - 4
-     - 213
-   * - LVS of four cells
-     - 4
-     - 203
-   * - RC extraction of four cells
-     - 4
-     - 895
-   * - ``bias``
+   * - DRC, LVS and RC extraction of four cells, to the first bench
+     - 12
+     - 1,116 (extraction 897)
+   * - ``array_mc``
+     - 200
+     - 4 to 8 a run, 1,343 in all (6.44 s a sample inside the script)
+   * - ``array_dc``
      - 10
-     - 187 to 268 a run, 2,208 in all
-   * - ``cell_dc``
-     - 10
-     - 99 to 286 a run, 1,483 in all
-   * - ``cell_tran``
-     - 10
-     - 63 to 134 a run, 831 in all
-   * - ``unit_fold``
-     - 5
-     - 19 to 28 a run, 112 in all
+     - 4 to 5 a run, 54 in all
+   * - ``cell_tran`` (tt)
+     - 2
+     - 95 to 97 a run, 193 in all
    * - ``vss_mesh``
      - 5
-     - 20 to 26 a run, 121 in all
+     - 31 to 43 a run, 184 in all
+   * - ``bias`` (tt, 1.08 V)
+     - 1
+     - 319
    * - Benches together, on two cores
-     - 40
-     - 2,389
-   * - Faults (bias short, throwaway via, ring)
-     - 3
-     - 300
+     - 218
+     - 1,205 from the first to the last
+   * - Faults (cascode, bias short, throwaway via, ring, swapper in Icarus)
+     - 5
+     - 1,189, of which the cascode fault 830 (a second extraction of the
+       array and ten runs of ``array_dc``)
+
+In that run the one ``bias`` run and the cascode fault each ran last in their
+group with the second core idle. They are now listed first in the
+configuration, so each runs beside the others, the ``vss_mesh`` row is held at
+tt (its offsets read 40.5 to 40.9 µV at the five corners in that run), and the
+cascode fault rebuilds only the array. The stuck swapper's fault on
+``snr_yield`` would add another 200 samples of ``array_mc`` (about 11
+minutes), and it runs only with ``--release`` until that row is met.
 
 The test of the -1 dBFS Verilog stream through ``benches/snr.py`` adds about
 23 s to the unit tests, nearly all of it Icarus writing 266,240 clocks.
