@@ -378,7 +378,7 @@ the second core.
      - 1,205 from the first to the last
    * - Faults (cascode, bias short, throwaway via, ring, swapper in Icarus)
      - 5
-     - 1,189, of which the cascode fault 830 (a second extraction of the
+     - 1,189, of which the cascode fault 855 (a second extraction of the
        array and ten runs of ``array_dc``)
 
 In that run the one ``bias`` run and the cascode fault each ran last in their
