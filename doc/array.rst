@@ -351,9 +351,10 @@ each row, with the kit's nominal models unless a row says otherwise.
 Results
 ~~~~~~~
 
-The CI run of 35c3e8a (clean clone, two cores) gave these figures. Each
+The CI run of 7e66fcf (clean clone, two cores) gave these figures. Each
 ``array_mc`` corner is 40 samples with ``signoff``'s fixed seeds, each
-``array_dc`` corner one run at each supply.
+``array_dc`` corner one run at each supply. ``unit_mismatch`` is the figure
+that ``signoff`` computes from the 40 values of ``unit_current``.
 
 .. list-table::
    :header-rows: 1
@@ -367,35 +368,35 @@ The CI run of 35c3e8a (clean clone, two cores) gave these figures. Each
      - ``compliance_pct``, worst supply
      - ``gain_error_pct``
    * - tt
-     - 0.339%
+     - 0.343%
      - 97.43 to 97.50
      - 124.05
      - 69.74
      - 0.0031%
      - −0.018%
    * - ss
-     - 0.336%
+     - 0.341%
      - 97.42 to 97.49
      - 124.11
      - 69.81
      - 0.0031%
      - −0.024 to −0.023%
    * - ff
-     - 0.341%
+     - 0.345%
      - 97.35 to 97.42
      - 123.99
-     - 69.66
+     - 69.64
      - 0.0030%
      - −0.013%
    * - sf
-     - 0.338%
+     - 0.342%
      - 97.38 to 97.45
      - 124.08
      - 69.77
      - 0.0031%
      - −0.021 to −0.020%
    * - fs
-     - 0.340%
+     - 0.344%
      - 97.46 to 97.53
      - 124.02
      - 69.70

@@ -128,7 +128,7 @@ is still open.
      - A unit test that no netlist writer emits L or W over 10 µm, and
        ``unit_mismatch``
      - Covered. The size limit is covered by the netlist-writer tests, and
-       ``unit_mismatch`` reads 0.336 to 0.341% over the 40 samples of
+       ``unit_mismatch`` reads 0.341 to 0.345% over the 40 samples of
        ``array_mc`` at each corner, against 0.5%.
    * - 7
      - L2 opens on the same rising edge that sends subcell 2 to DUMP. When the
