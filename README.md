@@ -16,9 +16,10 @@ drivers' VSWH load). The bench `benches/vss_mesh.py` measures the VSS offset of 
 after extraction. The digital side is a Python reference model in `model/` and matching Verilog
 in `rtl/`, compared bit for bit in Icarus, with the SNR script `benches/snr.py` and a study of
 the first reference's figures (`doc/study.rst`). The transient bench of the array follows in a
-later issue, and every item that is still open stands in `signoff/pending`. `cell_dc` is a
-design bench outside CI (`make cell_dc`). The design notes are in `doc/`: the generators, the
-cell design, the array, the noise budget, the study and the review table.
+later issue, and every item that is still open stands in `signoff/pending`. `cell_dc` and
+`unit_fold` are design benches outside CI (`make cell_dc`, `make unit_fold`). The design notes
+are in `doc/`: the generators, the cell design, the array, the noise budget, the study and the
+review table.
 
 ## Set-up on a fresh machine
 
