@@ -342,12 +342,12 @@ wall time, most of it the extraction of ``dacarray`` (1,328 s).
 CI on two cores
 ---------------
 
-CI runs ``.ci/run`` on a clean clone with an empty HOME. The run of 7e66fcf,
-pinned to two cores (``taskset -c 2,3``), ended green in 3,515 s, which is
-under 60 minutes but past the 50-minute alarm. The unit tests (968, 662 s)
-run beside ``signoff``, whose groups and benches took the times below. Bench
-times are the span of each run folder's files, so they include any wait for
-the second core.
+CI runs ``.ci/run`` on a clean clone with an empty HOME. The run of 86a5cf3,
+pinned to two cores (``taskset -c 2,3``, with another CI run on two other
+cores for most of it), ended green in 2,798 s, under the 50-minute alarm.
+The unit tests (973, 558 s) run beside ``signoff``, whose groups and benches
+took the times below. Bench times are the span of each run folder's files,
+so they include any wait for the second core.
 
 .. list-table::
    :header-rows: 1
@@ -355,39 +355,41 @@ the second core.
    * - Step
      - Runs
      - Seconds
-   * - DRC, LVS and RC extraction of four cells, to the first bench
+   * - DRC, LVS and RC extraction of four cells
      - 12
-     - 1,116 (extraction 897)
+     - 270, 238 and 770
    * - ``array_mc``
      - 200
-     - 4 to 8 a run, 1,343 in all (6.44 s a sample inside the script)
+     - 3 to 8 a run, 1,183 in all (5.68 s a sample inside the script,
+       3.66 to 8.04 s)
    * - ``array_dc``
      - 10
-     - 4 to 5 a run, 54 in all
+     - 3 to 5 a run, 47 in all
    * - ``cell_tran`` (tt)
      - 2
-     - 95 to 97 a run, 193 in all
-   * - ``vss_mesh``
-     - 5
-     - 31 to 43 a run, 184 in all
+     - 71 to 72 a run, 144 in all
+   * - ``vss_mesh`` (tt)
+     - 1
+     - 31
    * - ``bias`` (tt, 1.08 V)
      - 1
-     - 319
+     - 288
    * - Benches together, on two cores
-     - 218
-     - 1,205 from the first to the last
+     - 214
+     - 1,763 as ``signoff`` counts the group, 988 from the first run's start
+       to the last run's end
    * - Faults (cascode, bias short, throwaway via, ring, swapper in Icarus)
      - 5
-     - 1,189, of which the cascode fault 855 (a second extraction of the
-       array and ten runs of ``array_dc``)
+     - 851, of which the cascode fault 848 (a second extraction of the array
+       and ten runs of ``array_dc``) beside the four others
 
-In that run the one ``bias`` run and the cascode fault each ran last in their
-group with the second core idle. They are now listed first in the
-configuration, so each runs beside the others, the ``vss_mesh`` row is held at
-tt (its offsets read 40.5 to 40.9 µV at the five corners in that run), and the
-cascode fault rebuilds only the array. The stuck swapper's fault on
-``snr_yield`` would add another 200 samples of ``array_mc`` (about 11
-minutes), and it runs only with ``--release`` until that row is met.
+The run of 7e66fcf, before the cascode fault and the ``bias`` run were
+moved forward, took 3,515 s: both ran last in their group with the second
+core idle, and ``vss_mesh`` ran at five corners (40.5 to 40.9 µV). The bias
+bench's rows now come before the cell benches' rows, so that its one run
+starts beside them. The stuck swapper's fault on ``snr_yield`` would add
+another 200 samples of ``array_mc`` (about ten minutes), and it runs only
+with ``--release`` until that row is met.
 
 The test of the -1 dBFS Verilog stream through ``benches/snr.py`` adds about
 23 s to the unit tests, nearly all of it Icarus writing 266,240 clocks.

@@ -268,8 +268,8 @@ The plan was fixed for each, and no limit was eased.
      - The per-sample time recorded with the unit, and CI's printed wall
        time
      - Covered. CI prints its wall time, and a sample of ``array_mc`` takes
-       6.44 s on average on one core with the noise pair (4 to 8 s, CI run
-       of 7e66fcf). Magic extracts each finger
+       5.68 s on average on one core with the noise pair (3.66 to 8.04 s,
+       CI run of 86a5cf3). Magic extracts each finger
        of the source as a device of its own, so the trimmer merges them.
 
 Cases from a second review
