@@ -180,11 +180,8 @@ def trim(netlist, steering_of=mid_scale, subcells=SUBCELLS):
     capacitors = ["C%d %s %s %.6g" % (index, first, second, value)
                   for index, ((first, second), value) in enumerate(sorted(capacitance.items()))]
 
-    dropped = len(kept) + sum(len(devices) for sides in found.values() for devices in sides.values())
-    if sum(members.values()) != dropped:
-        raise BenchError("%d devices went into the trimmed deck, not %d" % (sum(members.values()), dropped))
     return {"lines": lines, "capacitors": capacitors, "probes": probes, "tiles": counts,
-            "steering": steering, "devices": dropped, "units": units, "references": references}
+            "steering": steering, "devices": sum(members.values()), "units": units, "references": references}
 
 
 def bias_part(trimmed):

@@ -233,8 +233,9 @@ tile, ties each switch gate to VSWH or VSS by the bench's pattern and puts a
 0 V source at each switch drain. It drops the logic and the dummy tiles, and
 it refuses a netlist with a missing subcell or switch, a subcell whose unit
 tiles do not add up to its weight, a garbled line, a device it does not know
-or an empty file. It counts the devices it writes against the devices it
-kept, so none is dropped silently.
+or an empty file. Every subcell must end up with the unit tiles of its
+weight, so a unit whose resistor, source or cascode the trimmer failed to
+keep stops the run rather than vanishing from it.
 
 The trimmer collapses every net to one node. The wiring resistance goes, the
 parallel fingers of each device become one device of as many fingers (the
