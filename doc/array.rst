@@ -450,6 +450,23 @@ tied to IREF, so their drains on VBN have no junction bias once the line has
 settled, and every device on VBN has thick oxide, so the line draws no gate
 current. The noise notes give the study behind these choices.
 
+The timer counts from the start of the supply ramp, not from the moment VDD
+reaches its level, because the mirror starts charging the capacitors as soon
+as it conducts and the inverters' threshold follows VDD. VDD and IREF must
+therefore reach their final values well before the timer flips, as they do in
+the bias bench's 1 µs ramp. With a 1 ms ramp the bypass opens during the ramp,
+while VBN is still far below IREF, and the full scale then stays far off for
+as long as the pseudo-resistor takes to settle VBN. A dropout of 1 µs fails
+too. The capacitors keep their charge, so the timer does not restart, and VBN
+comes back without the charge it lost while VDD was off. We ran the extracted
+tile of 5e79a3a with the 144 unit tiles on VBN and VCAS (the bias bench
+without the drivers, drains at 0.6 V) at the five corners and both supplies,
+VDD and IREF ramped together, and read the full scale 0.5 ms after VDD was
+back, against 144 times IREF / 4. A 1 ms ramp left it 31% (ss) to 88% (fs)
+low, and a 1 µs dropout 0.6% (ss) to 16% (sf) low, past the 2% of the gain
+row at tt, ff and sf. A 100 µs ramp, and a dropout of 20 µs, after which the
+timer restarts, both held at +0.14 to +0.21%.
+
 An uncascoded copy of the unit (its resistor and source, gate on IREF) feeds
 a PMOS mirror, which starts the tile from zero, because that leg does not wait
 for VCAS. That mirror sends 12 µA into VSWH in seven 10 x 2 µm sources, which

@@ -255,8 +255,10 @@ The plan was fixed for each, and no limit was eased.
      - The logic's budget is set at 1.32 V and the worst corner (50 µA), and
        the bias branches are budgeted from their measured 21 µA plus IREF.
      - ``array_tran``'s ``supply_ua`` at every corner and both supplies
-     - Open with ``array_tran`` (issue "array_tran and the logic's share of
-       the supply").
+     - Open. ``array_tran`` is not written, and the built array already
+       misses the row at tt and 1.08 V, because after extraction its logic
+       draws more than its share. The row counts every current into the
+       array: VDD, IREF, OUTA, OUTB and DUMP.
    * - 14
      - The CI table divided every minute by two cores, though the build and
        unit tests run on one, gave the faults no time, and took the trimmed
